@@ -1,0 +1,3 @@
+from ibris.cli import main
+
+raise SystemExit(main())

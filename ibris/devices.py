@@ -1,0 +1,74 @@
+"""Operating points of sky130 devices, measured with ngspice — the numbers the hand equations use.
+
+The hand analysis takes gm, Vgs, Vdsat and Cgg from the kit's BSIM4 models at the bias it intends, not
+from textbook constants: sky130's Vth moves ~0.3 V between tt/27 C and ss/-40 C (docs/hand_analysis.md).
+Each device is diode-connected and fed a current, so Vds = Vgs (saturated) as in an input pair or mirror.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import engine
+
+_N = "@m.xn.msky130_fd_pr__nfet_01v8"
+_P = "@m.xp.msky130_fd_pr__pfet_01v8"
+_QUANT = ("gm", "vdsat", "vth", "cgg", "gds")
+
+DECK = """
+.param id_n=100u w_n=10 l_n=0.15 id_p=100u w_p=20 l_p=0.15
+Vdd vdd 0 DC={vdd}
+In vdd dn DC={id_n}
+Xn dn dn 0 0 sky130_fd_pr__nfet_01v8 W={w_n} L={l_n} nf=1
+Ip dp 0 DC={id_p}
+Xp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W={w_p} L={l_p} nf=1
+"""
+
+
+@dataclass(frozen=True)
+class OpPoint:
+    kind: str        # "n" or "p"
+    id: float        # A
+    w: float         # um
+    l: float         # um
+    vgs: float       # V, magnitude
+    gm: float        # S
+    vdsat: float     # V, magnitude
+    vth: float       # V, magnitude
+    cgg: float       # F
+    gds: float       # S
+
+    @property
+    def gm_id(self) -> float:
+        return self.gm / self.id
+
+
+def _commands() -> list[str]:
+    lets = []
+    for tag, inst in (("n", _N), ("p", _P)):
+        lets += [f"let {tag}{q}={inst}[{q}]" for q in _QUANT]
+    vecs = ["v(dn)", "v(vdd)-v(dp)"] + [f"{t}{q}" for t in "np" for q in _QUANT]
+    return ["op", *lets, "wrdata {out} " + " ".join(vecs)]
+
+
+def measure(points: list[str], biases: list[tuple[float, float, float, float, float, float]]
+            ) -> dict[str, list[tuple[OpPoint, OpPoint]]]:
+    """biases: (idn, wn, ln, idp, wp, lp) per job. Returns, per corner, (nfet, pfet) op points."""
+    def jobs(_point: str) -> list[engine.Job]:
+        return [engine.Job(f"op{i}", _commands(),
+                           dict(zip(("id_n", "w_n", "l_n", "id_p", "w_p", "l_p"), b)))
+                for i, b in enumerate(biases)]
+
+    raw = engine.run_corners("devices_op", points, DECK, jobs)
+    out: dict[str, list[tuple[OpPoint, OpPoint]]] = {}
+    for point, res in raw.items():
+        rows = []
+        for i, b in enumerate(biases):
+            d = res[f"op{i}"].data[0]
+            # wrdata writes (scale, value) pairs: values sit in the odd columns.
+            v = d[1::2]
+            vgs_n, vsg_p, q = v[0], v[1], v[2:]
+            n = OpPoint("n", b[0], b[1], b[2], vgs_n, *(abs(x) for x in q[:5]))
+            p = OpPoint("p", b[3], b[4], b[5], vsg_p, *(abs(x) for x in q[5:]))
+            rows.append((n, p))
+        out[point] = rows
+    return out

@@ -1,0 +1,228 @@
+"""Batch ngspice engine: one model load per corner, many simulations per load.
+
+Why a pipe and not one process per simulation: loading sky130's combined library costs ~3-4 s, while an
+`alterparam` + `reset` + small analysis costs ~0.05-0.2 s (docs/engine.md, `make bench-engine`). So each
+corner gets ONE ngspice process in pipe mode (`ngspice -p deck`); the engine writes each job's commands to
+its stdin and reads its stdout up to a per-job marker, with a per-job timeout. Corners run in parallel
+processes (one ngspice is single-threaded).
+
+Failure is never silent: a job whose data file was not written, whose output shows an aborted analysis,
+that exceeds its timeout, or whose ngspice died becomes a SimError naming bench, corner and job.
+"""
+from __future__ import annotations
+
+import os
+import re
+import select
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import corners as cornerlib
+from .errors import IbrisError
+from .paths import BUILD, ROOT, pdk_dir, pdk_lib
+
+# Lines in ngspice output that mean the analysis did not produce trustworthy data.
+_FATAL = re.compile(
+    r"(simulation\(s\) aborted|timestep too small|singular matrix|no such vector|"
+    r"could not find a valid modelname|unknown subckt|error on line|gmin stepping failed|"
+    r"source stepping failed|iteration limit reached|Error: )",
+    re.IGNORECASE,
+)
+_MARK = "@@IBRIS_DONE"
+
+
+class SimError(IbrisError):
+    """A simulation that did not give data: names bench, corner and job."""
+
+
+@dataclass
+class Job:
+    """One simulation inside a corner's ngspice: parameter values, then control commands.
+
+    Commands may use {out} for the job's data file (ngspice `wrdata` target); every job must write it,
+    so a missing file is proof that the analysis failed.
+    """
+    name: str
+    commands: list[str]
+    params: dict[str, float] = field(default_factory=dict)
+    timeout: float = 120.0
+
+
+@dataclass
+class JobResult:
+    name: str
+    data: np.ndarray          # columns as written by wrdata
+    log: str
+
+
+def spiceinit(folder: Path) -> None:
+    """The kit's ngspice settings (hsa behaviour, no model check) where ngspice will look for them."""
+    shutil.copyfile(pdk_dir() / "libs.tech/combined/spinit", folder / ".spiceinit")
+
+
+def corner_header(point: str, mismatch: bool = False) -> str:
+    """Model section, temperature and supply for a corner point. `mismatch` selects the kit's _mm section
+    (process corner plus local mismatch drawn per instance)."""
+    c = cornerlib.parse(point)
+    section = c.lib_section + ("_mm" if mismatch else "")
+    return (f".lib {pdk_lib()} {section}\n"
+            f".temp {c.temp:g}\n"
+            f".param vdd={c.vdd:g}\n")
+
+
+class CornerRun:
+    """One ngspice process holding one corner's models; `run(job)` simulates one job in it."""
+
+    def __init__(self, bench: str, point: str, deck: str, folder: Path, mismatch: bool = False,
+                 load_timeout: float = 120.0):
+        self.bench, self.point, self.folder = bench, point, folder
+        folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(folder)
+        text = f"* {bench} at {point}\n" + corner_header(point, mismatch) + deck.replace("{ROOT}", str(ROOT))
+        if not text.rstrip().lower().endswith(".end"):
+            text += "\n.end\n"
+        (folder / "deck.spice").write_text(text)
+        self.proc = subprocess.Popen(
+            # ngspice block-buffers a piped stdout, so the marker would never arrive: unbuffer it.
+            ["stdbuf", "-o0", "-e0", "ngspice", "-p", "deck.spice"], cwd=folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self._n = 0
+        load_log = self._exchange([], load_timeout, "load")
+        bad = _FATAL.search(load_log)
+        if bad:
+            self.close()
+            raise SimError(f"{bench} at {point}: netlist did not load: {_line_of(load_log, bad)}")
+
+    def _exchange(self, commands: list[str], timeout: float, job: str) -> str:
+        """Send commands, then a marker; return everything printed up to the marker."""
+        self._n += 1
+        mark = f"{_MARK} {self._n}"
+        try:
+            self.proc.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise SimError(f"{self.bench} at {self.point}, job {job}: ngspice died "
+                           f"(exit {self.proc.poll()})") from None
+        buf = b""
+        end = time.monotonic() + timeout
+        fd = self.proc.stdout.fileno()
+        while True:
+            # The marker is echoed twice: once as the command, once as its output (a line of its own).
+            text = buf.decode(errors="replace")
+            if mark in text.splitlines() or any(l.strip() == mark for l in text.splitlines()):
+                return text
+            # ngspice asks on stdin after a netlist error and would wait for ever: that is fatal.
+            if "y/n ?" in text or "fatal error in ngspice" in text:
+                self.kill()
+                bad = _FATAL.search(text) or re.search(r".*(error|Undefined).*", text, re.I)
+                why = _line_of(text, bad) if bad else "netlist error"
+                raise SimError(f"{self.bench} at {self.point}, job {job}: ngspice stopped: {why}")
+            left = end - time.monotonic()
+            if left <= 0:
+                self.kill()
+                raise SimError(f"{self.bench} at {self.point}, job {job}: timeout after {timeout:g} s")
+            ready, _, _ = select.select([fd], [], [], min(left, 1.0))
+            if not ready:
+                continue
+            chunk = os.read(fd, 1 << 16)
+            if not chunk:
+                code = self.proc.wait()
+                tail = " | ".join(buf.decode(errors="replace").strip().splitlines()[-3:])
+                raise SimError(f"{self.bench} at {self.point}, job {job}: ngspice exited "
+                               f"(code {code}) mid-job: {tail}")
+            buf += chunk
+
+    def run(self, job: Job) -> JobResult:
+        out = self.folder / f"{_safe(job.name)}.dat"
+        out.unlink(missing_ok=True)
+        cmds = [f"alterparam {k}={v:.9g}" for k, v in job.params.items()]
+        if job.params:
+            cmds.append("reset")
+        cmds += [c.replace("{out}", out.name) for c in job.commands]
+        log = self._exchange(cmds, job.timeout, job.name)
+        bad = _FATAL.search(log)
+        if bad:
+            raise SimError(f"{self.bench} at {self.point}, job {job.name}: {_line_of(log, bad)}")
+        if not out.exists() or out.stat().st_size == 0:
+            raise SimError(f"{self.bench} at {self.point}, job {job.name}: no data written "
+                           "(analysis did not complete)")
+        return JobResult(job.name, _load(out), log)
+
+    def kill(self) -> None:
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=10)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.kill()
+
+    def __enter__(self) -> "CornerRun":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()
+
+
+def run_corner(bench: str, point: str, deck: str, jobs: list[Job], mismatch: bool = False,
+               preamble: list[str] | None = None) -> dict[str, JobResult]:
+    """All jobs of one bench at one corner, in one ngspice (one model load).
+
+    `preamble` runs once after the load (e.g. `setseed 7` before Monte Carlo jobs).
+    """
+    folder = BUILD / "run" / bench / (point + ("_mm" if mismatch else ""))
+    with CornerRun(bench, point, deck, folder, mismatch) as cr:
+        if preamble:
+            log = cr._exchange(preamble, 30, "preamble")
+            bad = _FATAL.search(log)
+            if bad:
+                raise SimError(f"{bench} at {point}, preamble: {_line_of(log, bad)}")
+        return {j.name: cr.run(j) for j in jobs}
+
+
+def run_corners(bench: str, points: list[str], deck: str, jobs_for, workers: int | None = None,
+                mismatch: bool = False, preamble: list[str] | None = None) -> dict[str, dict[str, JobResult]]:
+    """One ngspice per corner, corners in parallel. `jobs_for(point)` gives that corner's jobs.
+
+    The first failing corner's SimError is raised (after the others finish), never swallowed.
+    """
+    workers = workers or int(os.environ.get("IBRIS_JOBS", os.cpu_count() or 2))
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(points)))) as ex:
+        futs = {p: ex.submit(run_corner, bench, p, deck, jobs_for(p), mismatch, preamble) for p in points}
+        results, errors = {}, []
+        for p, f in futs.items():
+            try:
+                results[p] = f.result()
+            except IbrisError as e:
+                errors.append(e)
+    if errors:
+        raise errors[0]
+    return results
+
+
+def _load(path: Path) -> np.ndarray:
+    try:
+        return np.atleast_2d(np.loadtxt(path))
+    except ValueError as e:
+        raise SimError(f"unreadable data file {path.name}: {e}") from None
+
+
+def _line_of(log: str, m: re.Match) -> str:
+    start = log.rfind("\n", 0, m.start()) + 1
+    end = log.find("\n", m.end())
+    return log[start:end if end >= 0 else None].strip()[:200]
+
+
+def _safe(name: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_.-]", "_", name)

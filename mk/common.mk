@@ -1,0 +1,21 @@
+# Shared make machinery: the Python venv and the ibris CLI. Included by the top Makefile.
+SHELL      := /bin/bash
+VENV       := .venv
+PY         := $(VENV)/bin/python
+IBRIS      := $(PY) -m ibris
+BUILD      := build
+JOBS       ?= $(shell nproc)
+export PYTHONDONTWRITEBYTECODE := 1
+
+# The venv is rebuilt whenever the pinned requirements change.
+$(VENV)/.stamp: requirements.txt
+	@test -x $(PY) || python3 -m venv $(VENV)
+	@$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+venv: $(VENV)/.stamp
+.PHONY: venv pdk
+
+# One-line error instead of a trace when the kit is missing.
+pdk:
+	@$(IBRIS) pdk

@@ -1,0 +1,168 @@
+# Ibris specification table: the one source of every limit.
+# Fields per row:
+#   id        short name used by benches and result files
+#   what      what is measured, in words
+#   origin    brief | derived
+#   brief     brief rows: the brief's figure, verbatim (tests check it is a substring of the brief)
+#   limit     {min: x} | {max: x} | {min: x, max: y}, in `unit`
+#   unit
+#   bench     the bench that measures it (sim/<cell>/<bench>)
+#   corners   a named set from spec/corners.yaml (typ is always checked as well)
+#   reason    why the limit is what it is; derived rows cite docs/hand_analysis.md
+#   revision  only at milestone 1, only with a reason citing the hand analysis (the brief allows one)
+#   estimate  optional: the issue that replaces an estimate by a measurement
+# Milestone 1a confirms every brief row without revision (docs/hand_analysis.md, section 10).
+milestone_fixed: 1
+rows:
+  # ---------------------------------------------------------------- brief rows
+  - id: supply
+    what: bit errors of a PRBS7 run through the channel at the supply ends
+    origin: brief
+    brief: "supply 1.62 to 1.98 V"
+    limit: {max: 0}
+    unit: errors
+    bench: tb_eye_prbs7
+    corners: supply_ends
+    reason: the lane works over the whole supply range; held at the 1.62 V and 1.98 V corners.
+  - id: boost
+    what: CTLE peak-to-DC boost at 400 MHz, nominal trim code
+    origin: brief
+    brief: "boost at least 4 dB at 400 MHz"
+    limit: {min: 4.0}
+    unit: dB
+    bench: tb_ac_boost
+    corners: extreme_speed
+    reason: 4 dB channel loss at Nyquist (brief); docs/hand_analysis.md section 2.
+  - id: trim_low
+    what: boost at 400 MHz at the lowest trim code
+    origin: brief
+    brief: "three trim codes spanning 2 to 6 dB"
+    limit: {max: 2.0}
+    unit: dB
+    bench: tb_ac_boost
+    corners: extreme_speed
+    reason: the three codes must span at least 2 dB to 6 dB; the low code reaches down to 2 dB.
+  - id: trim_high
+    what: boost at 400 MHz at the highest trim code
+    origin: brief
+    brief: "three trim codes spanning 2 to 6 dB"
+    limit: {min: 6.0}
+    unit: dB
+    bench: tb_ac_boost
+    corners: extreme_speed
+    reason: the three codes must span at least 2 dB to 6 dB; the high code reaches up to 6 dB.
+  - id: icmr
+    what: lowest boost at 400 MHz over the input common-mode sweep 0.2 to 1.6 V in 50 mV steps
+    origin: brief
+    brief: "ICMR 0.2 to 1.6 V"
+    limit: {min: 4.0}
+    unit: dB
+    bench: tb_icmr_sweep
+    corners: extreme_speed
+    reason: boost must survive the whole common-mode range, including the crossover of the two pairs
+      (docs/hand_analysis.md sections 3 and 4); DC gain alone would hide a collapsed boost.
+  - id: sensitivity
+    what: smallest differential PRBS7 amplitude at the channel input resolved without bit errors
+    origin: brief
+    brief: "100 mV differential input sensitivity"
+    limit: {max: 100}
+    unit: mV
+    bench: tb_sensitivity
+    corners: extreme_speed
+    reason: brief figure; the bench bisects the amplitude so the margin is in millivolts.
+  - id: duty
+    what: output duty cycle at 800 Mb/s, 1010 pattern, after the duty-cycle corrector
+    origin: brief
+    brief: "output duty cycle 50 ±2 %"
+    limit: {min: 48.0, max: 52.0}
+    unit: "%"
+    bench: tb_dcc_lock
+    corners: extreme_skew
+    reason: brief figure.
+  - id: power
+    what: lane supply power at 800 Mb/s PRBS7
+    origin: brief
+    brief: "at most 4 mW per lane (5 pJ/bit)"
+    limit: {max: 4.0}
+    unit: mW
+    bench: tb_power
+    corners: extreme_power
+    reason: brief figure; 4 mW / 0.8 Gb/s = 5 pJ/bit, the same fact; the budget is section 5.
+  - id: offset
+    what: 3-sigma input-referred offset, local mismatch Monte Carlo, worst input common mode
+    origin: brief
+    brief: "3-sigma input offset at most 15 mV"
+    limit: {max: 15.0}
+    unit: mV
+    bench: tb_offset_mc
+    corners: mc_headroom
+    reason: brief figure; Pelgrom estimate in docs/hand_analysis.md section 6.
+  - id: area
+    what: lane area
+    origin: brief
+    brief: "lane area at most 0.02 mm²"
+    limit: {max: 0.02}
+    unit: mm²
+    bench: layout_area
+    corners: none
+    estimate: issue 6 (layout); until then the estimate of docs/hand_analysis.md section 7
+    reason: brief figure.
+  # ---------------------------------------------------------------- derived rows
+  - id: eye_height
+    what: inner eye height at the latch output (sampler-facing, differential), PRBS7 800 Mb/s,
+      100 mV input through the channel
+    origin: derived
+    limit: {min: 200}
+    unit: mV
+    bench: tb_eye_prbs7
+    corners: extreme_speed
+    reason: the CML-to-CMOS inverter must switch cleanly despite its own threshold spread;
+      docs/hand_analysis.md section 8.1.
+  - id: eye_width
+    what: inner eye width at the CMOS output, PRBS7 800 Mb/s, 100 mV input through the channel
+    origin: derived
+    limit: {min: 0.6}
+    unit: UI
+    bench: tb_eye_prbs7
+    corners: extreme_speed
+    reason: leaves a sky130 flop's setup+hold plus strobe skew; docs/hand_analysis.md section 8.1.
+  - id: dcc_lock
+    what: duty-cycle corrector lock time from power-up to duty within 50 ±2 %
+    origin: derived
+    limit: {max: 2.0}
+    unit: us
+    bench: tb_dcc_lock
+    corners: extreme_skew
+    reason: shorter than the controller's interface initialisation; docs/hand_analysis.md section 8.2.
+  - id: dcc_ripple
+    what: peak-to-peak ripple on the DCC control node in lock, PRBS7
+    origin: derived
+    limit: {max: 10}
+    unit: mV
+    bench: tb_dcc_lock
+    corners: extreme_skew
+    reason: keeps the duty wander well inside the ±2 % window; docs/hand_analysis.md section 8.2.
+  - id: kickback
+    what: peak glitch reflected to the input pins through a 50 ohm source
+    origin: derived
+    limit: {max: 10}
+    unit: mV
+    bench: tb_kickback
+    corners: extreme_speed
+    reason: a tenth of the 100 mV sensitivity; docs/hand_analysis.md section 8.3.
+  - id: supply_step
+    what: recovery time after 1.8 to 1.62 to 1.98 V supply steps (1 ns edges) with PRBS7 running
+    origin: derived
+    limit: {max: 20}
+    unit: ns
+    bench: tb_supply_step
+    corners: extreme_speed
+    reason: at most 16 bits disturbed, no error outside them; docs/hand_analysis.md section 8.4.
+  - id: bias_drift
+    what: constant-gm reference gm drift over -40 to 125 C and 1.62 to 1.98 V, relative to typical
+    origin: derived
+    limit: {max: 10}
+    unit: "%"
+    bench: tb_bias_cgm
+    corners: extreme_bias
+    reason: the CTLE boost 1+gm*Rs/2 must stay above 4 dB; docs/hand_analysis.md section 8.5.

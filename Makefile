@@ -4,15 +4,19 @@ include mk/common.mk
 .DEFAULT_GOAL := all
 .PHONY: all hand channel sim check datasheet test bench-engine clean
 
-all: hand channel sim check      ## size -> simulate -> check -> datasheet, as far as exists
+all: hand sim check                ## size -> simulate -> check -> datasheet, as far as exists
 
-hand: venv pdk                   ## operating points -> hand equations -> docs/hand_analysis.md
+HAND_IN := ibris/hand.py ibris/devices.py ibris/mismatch.py ibris/engine.py docs/src/hand_analysis.md.in \
+           spec/spec.yaml spec/corners.yaml
+
+hand: $(BUILD)/hand.json         ## operating points -> hand equations -> docs/hand_analysis.md
+$(BUILD)/hand.json: $(HAND_IN) | venv pdk
 	$(IBRIS) hand
 
 channel: venv pdk                ## fit the lumped RLGC channel to 4 dB at 400 MHz
 	$(IBRIS) channel fit
 
-sim: venv pdk                    ## benches that exist so far, at typ + extreme corners
+sim: $(BUILD)/hand.json | venv pdk  ## benches that exist so far, at typ + extreme corners
 	$(IBRIS) sim --jobs $(JOBS)
 
 check: venv                      ## spec checker over build/results

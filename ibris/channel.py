@@ -22,13 +22,11 @@ source and termination with a zero-length channel: |H| = |Vrx_diff| / |Vrx_diff_
 """
 from __future__ import annotations
 
-import argparse
 import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 from dataclasses import dataclass, asdict
 from pathlib import Path
@@ -276,8 +274,8 @@ def _check(meas: dict[float, float]) -> None:
 
 
 def main_channel(args) -> int:
-    """CLI entry: args.channel_cmd (or args.cmd) in {'fit', 'verify'}."""
-    cmd = getattr(args, "channel_cmd", None) or getattr(args, "cmd", None)
+    """CLI entry (`python -m ibris channel fit|verify`)."""
+    cmd = args.channel_cmd
     if cmd == "fit":
         ch = fit()
         write_subckt(SUBCKT_PATH, ch)
@@ -300,20 +298,3 @@ def main_channel(args) -> int:
         print("channel verify: OK")
         return 0
     raise IbrisError(f"unknown channel subcommand {cmd!r} (use fit or verify)")
-
-
-def add_parser(sub) -> None:
-    """Optional helper for the CLI: `sub.add_parser('channel')` with fit|verify."""
-    p = sub.add_parser("channel", help="fit / verify the lumped RLGC bench channel")
-    p.add_argument("channel_cmd", choices=["fit", "verify"])
-    p.set_defaults(func=main_channel)
-
-
-if __name__ == "__main__":
-    ap = argparse.ArgumentParser(prog="python -m ibris.channel")
-    ap.add_argument("channel_cmd", choices=["fit", "verify"])
-    try:
-        sys.exit(main_channel(ap.parse_args()))
-    except IbrisError as e:
-        print(f"ibris: error: {e}", file=sys.stderr)
-        sys.exit(2)

@@ -55,6 +55,81 @@ def _check(args: argparse.Namespace) -> int:
     return 0 if report.passed else 1
 
 
+# ------------------------------------------------------------------ bench-engine
+
+def _configure_bench_engine(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--n", type=int, default=20, help="simulations per mode (default: 20)")
+    p.add_argument("--json", default=None, metavar="PATH", help="result file (default: build/bench_engine.json)")
+
+
+@command("bench-engine", "sims/s of the batch engine vs one ngspice process per sim", _configure_bench_engine)
+def _bench_engine(args: argparse.Namespace) -> int:
+    from pathlib import Path
+
+    from ibris import bench_engine
+
+    result = bench_engine.bench(args.n)
+    print(bench_engine.format_result(result))
+    path = bench_engine.write_json(result, Path(args.json) if args.json else None)
+    print(f"wrote {path}")
+    return 0 if result.agree else 1
+
+
+# ------------------------------------------------------------------ pdk
+
+@command("pdk", "check that the process kit is where $PDK_ROOT/$PDK say")
+def _pdk(args: argparse.Namespace) -> int:
+    from ibris import paths
+
+    print(f"kit: {paths.pdk_lib()}")
+    return 0
+
+
+# ------------------------------------------------------------------ hand
+
+@command("hand", "operating points -> hand equations -> docs/hand_analysis.md")
+def _hand(args: argparse.Namespace) -> int:
+    from ibris import hand
+
+    numbers = hand.run()
+    ss = numbers[hand.HEADROOM_CORNER]
+    print(f"wrote {hand.DOC.relative_to(hand.ROOT)} and {hand.RESULT}")
+    print(f"headroom corner {hand.HEADROOM_CORNER}: both pairs need {ss['vdd_min_both']:.3f} V, "
+          f"dead zone {ss['dead_lo']:.3f}..{ss['dead_hi']:.3f} V without dividers; with dividers "
+          f"p pair to {ss['p_in_max']:.3f} V, n pair from {ss['n_in_min']:.3f} V")
+    print(f"offset 3-sigma estimate {numbers['offset']['three_sigma'] * 1e3:.1f} mV, "
+          f"area estimate {numbers['area']['total_mm2']:.4f} mm2")
+    return 0
+
+
+# ------------------------------------------------------------------ channel
+
+def _configure_channel(p: argparse.ArgumentParser) -> None:
+    p.add_argument("channel_cmd", choices=["fit", "verify"], help="fit: refit and rewrite; verify: ngspice check")
+
+
+@command("channel", "fit or verify the lumped RLGC bench channel (4 dB at 400 MHz)", _configure_channel)
+def _channel(args: argparse.Namespace) -> int:
+    from ibris import channel
+
+    return channel.main_channel(args)
+
+
+# ------------------------------------------------------------------ sim
+
+def _configure_sim(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: nproc)")
+
+
+@command("sim", "run the benches that exist, write build/results", _configure_sim)
+def _sim(args: argparse.Namespace) -> int:
+    from ibris import benches
+
+    for line in benches.run_all(args.jobs):
+        print(line)
+    return 0
+
+
 # ------------------------------------------------------------------ entry
 
 def build_parser() -> argparse.ArgumentParser:

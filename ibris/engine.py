@@ -107,8 +107,8 @@ class CornerRun:
             self.proc.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
             self.proc.stdin.flush()
         except BrokenPipeError:
-            raise SimError(f"{self.bench} at {self.point}, job {job}: ngspice died "
-                           f"(exit {self.proc.poll()})") from None
+            raise SimError(f"{self.bench} at {self.point}, job {job}: ngspice exited "
+                           f"(code {self.proc.wait()}) before the job") from None
         buf = b""
         end = time.monotonic() + timeout
         fd = self.proc.stdout.fileno()

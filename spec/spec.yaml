@@ -25,7 +25,7 @@ rows:
     corners: supply_ends
     reason: the lane works over the whole supply range; held at the 1.62 V and 1.98 V corners.
   - id: boost
-    what: CTLE peak-to-DC boost at 400 MHz, nominal trim code
+    what: CTLE gain at 400 MHz relative to its DC gain, nominal (middle) trim code
     origin: brief
     brief: "boost at least 4 dB at 400 MHz"
     limit: {min: 4.0}
@@ -129,11 +129,13 @@ rows:
   - id: dcc_lock
     what: duty-cycle corrector lock time from power-up to duty within 50 ±2 %
     origin: derived
-    limit: {max: 2.0}
+    limit: {max: 5.0}
     unit: us
     bench: tb_dcc_lock
     corners: extreme_skew
-    reason: shorter than the controller's interface initialisation; docs/hand_analysis.md section 8.2.
+    reason: ripple x lock time is fixed by the longest run and the control gain, so with ripple <= 10 mV
+      the loop cannot lock faster than ~3 us; 5 us is far inside a NAND interface's power-up;
+      docs/hand_analysis.md section 8.2.
   - id: dcc_ripple
     what: peak-to-peak ripple on the DCC control node in lock, PRBS7
     origin: derived

@@ -1,0 +1,54 @@
+"""The bench registry `make sim` walks. Each bench measures spec rows and writes one result file per
+corner, build/results/<bench>/<corner>.json, in the format ibris.check reads.
+
+Milestone 1a has no lane yet: the channel is verified, and the area row carries the hand analysis'
+estimate, flagged `"estimate": true` so the checker prints it as such (replaced by layout, issue 6).
+Lane benches (boost, ICMR, eye, power, offset, ...) register here as issue 3 adds them.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+from typing import Callable, Iterator
+
+from .errors import IbrisError
+from .paths import BUILD, atomic_write
+
+RESULTS = BUILD / "results"
+
+
+def write_result(bench: str, corner: str, values: dict[str, float], estimate: bool = False) -> Path:
+    path = RESULTS / bench / f"{corner}.json"
+    doc = {"bench": bench, "corner": corner, "values": values}
+    if estimate:
+        doc["estimate"] = True
+    atomic_write(path, json.dumps(doc, indent=1) + "\n")
+    return path
+
+
+def _channel(jobs: int | None) -> Iterator[str]:
+    from . import channel
+
+    meas = channel.measure_ngspice(channel.SUBCKT_PATH)
+    yield "channel: " + ", ".join(f"{f / 1e6:g} MHz {db:.3f} dB" for f, db in sorted(meas.items()) if f > 1)
+
+
+def _area_estimate(jobs: int | None) -> Iterator[str]:
+    from . import hand
+
+    if not hand.RESULT.exists():
+        raise IbrisError(f"{hand.RESULT} missing: run `make hand` first")
+    area = json.loads(hand.RESULT.read_text())["area"]["total_mm2"]
+    write_result("layout_area", "layout", {"area": area}, estimate=True)
+    yield f"layout_area: {area:.4f} mm2 (estimate from the hand analysis, until issue 6)"
+
+
+BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
+    "channel": _channel,
+    "layout_area": _area_estimate,
+}
+
+
+def run_all(jobs: int | None = None) -> Iterator[str]:
+    for name, bench in BENCHES.items():
+        yield from bench(jobs)

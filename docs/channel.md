@@ -23,7 +23,7 @@ differential = 2 × 50 ohm to ground. Loss = insertion loss vs. the same source 
 with a zero-length channel: `|H| = |Vrx_diff| / |Vrx_diff(no channel)|`. The bench has the
 reference path in the same deck and prints `IBRIS_LOSS <f> <dB>`.
 
-**Fitted table** (printed by `python -m ibris channel fit`, same as `python -m ibris.channel fit`):
+**Fitted table** (printed by `python -m ibris channel fit`):
 
 | f | Python ABCD (dB) | ngspice AC (dB) |
 |---|---|---|

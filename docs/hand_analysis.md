@@ -1,0 +1,276 @@
+# Ibris lane — hand analysis
+
+<!-- docs/hand_analysis.md is GENERATED from docs/src/hand_analysis.md.in by `make hand`
+     (python -m ibris hand). Edit the template; every number comes from ibris/hand.py. -->
+
+Every number below is computed by `make hand` (`python -m ibris hand`, code in `ibris/hand.py`).
+Operating points (gm, Vgs, Vdsat, Cgg) come from ngspice runs of the kit's BSIM4 models at the
+stated bias (`ibris/devices.py`); Pelgrom coefficients come from the kit's `_mm` mismatch sections
+(`ibris/mismatch.py`). Nothing is a textbook constant except where the text says so (the MIM and
+res_high_po densities of section 7). Raw figures: `build/hand.json`.
+
+The three corners quoted are typical (tt, 1.80 V, 27 °C), the **headroom corner** (ss, 1.62 V,
+−40 °C) and the fast/hot corner (ff, 1.98 V, 125 °C).
+
+## 1. Architecture
+
+```
+ inp/inn ──┬─ divider to VDD (ratio a_n) ── n pair ─┐            folded cascode      ┌ latch ┐   ┌ inverter ┐   ┌ charge-pump ┐
+           │                                       ├─ Rs‖Cs ──► (sums n and p pair) ─► gain  ├──►│ CML→CMOS ├──►│ duty-cycle  ├─► out
+           └─ divider to GND (ratio a_p) ── p pair ─┘  trim       RL load, CMFB      │ stage │   └──────────┘   │ corrector   │
+                                                                                     └───────┘                  └─────────────┘
+                               constant-gm reference (pnp_05v5) ─► every current source
+```
+
+* **Rail-to-rail input**: complementary n and p input pairs, each with split tails and source
+  degeneration Rs‖Cs, summed in a folded cascode (brief). Section 3 shows that at the headroom corner
+  neither pair alone, nor both together, reaches the middle of the input common mode: a passive,
+  capacitively compensated resistive divider in front of each pair moves its gate toward its own
+  working range. A divider is linear at every input voltage, so it has none of the dead zone of an
+  active level shifter (the thesis seed, table 2.1); what it costs is attenuation (sections 2, 6).
+* **Boost trim**: three codes switch Rs (transistor switches, their on-resistance is part of Rs); Cs
+  stays, so the zero moves down as the boost rises.
+* **Bias**: a constant-gm reference on pnp_05v5 whose gm is set by a res_high_po resistor. The CTLE's
+  boost K = 1 + gm·Rs/2 then depends on a ratio of two res_high_po resistors, not on the process
+  corner (section 8.5).
+
+## 2. The CTLE equations
+
+Per pair, with gm the transconductance of one input device at its per-side current (the thesis seed,
+eqs. 3.1–3.5):
+
+| quantity | equation | code |
+|---|---|---|
+| zero | ωz = 1/(Rs·Cs) | `hand.zero_hz` |
+| first pole | ωp1 = (1 + gm·Rs/2)/(Rs·Cs) | `hand.pole1_hz` |
+| boost factor | K = 1 + gm·Rs/2 = ωp1/ωz | `hand.boost_factor` |
+| roll-off pole | ωp2 = 1/(RL·CL) | `hand.pole2_hz` |
+| DC gain | A = a·gm·RL/(1 + gm·Rs/2) | `hand.dc_gain` |
+| transfer | H = A (1 + s/ωz)/((1 + s/ωp1)(1 + s/ωp2)) | `hand.response` |
+| boost at 400 MHz | 20·log10 \|H(400 MHz)\|/\|H(0)\| | `hand.boost_db` |
+
+K is the plateau ratio; what the spec rows measure is the gain at 400 MHz over the DC gain, which is
+smaller than K because ωp1 and ωp2 are near 400 MHz. The trim codes are therefore solved numerically:
+`hand.rs_for_boost` finds the Rs that gives each code's target at 400 MHz at typ, with
+Cs = 0.50 pF, RL = 2000 Ω and CL = 60 fF (latch input, cascode
+drains and wiring; issue 3 replaces it by the extracted value). The p pair's Rs is scaled by
+gm,n/gm,p = 1.047 (typ) so both pairs have the same K, and its Cs by the inverse so both have the
+same zero: Cs,p = 0.478 pF.
+
+| code | target at typ | Rs,n | Rs,p | zero |
+|---|---|---|---|---|
+| 0 (low) | 1.5 dB | 863 Ω | 903 Ω | 369 MHz |
+| 1 (nominal) | 5.4 dB | 2000 Ω | 2094 Ω | 159 MHz |
+| 2 (high) | 7.4 dB | 2757 Ω | 2886 Ω | 115 MHz |
+
+The targets sit above the rows (≤ 2, ≥ 4, ≥ 6 dB) by the crossover dip of section 4 and the bias
+drift of section 8.5. Roll-off pole: RL·CL gives 1326 MHz, above Nyquist so the
+peak is near 400 MHz.
+
+Boost at 400 MHz, per pair, **at a fixed current** (no constant-gm bias), per corner:
+
+| | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 |
+|---|---|---|---|
+| gm,n (mS) at 100 µA | 1.600 | 1.841 | 1.332 |
+| gm,p (mS) at 100 µA | 1.528 | 1.945 | 1.148 |
+| code 0, n / p (dB) | 1.50 / 1.50 | 1.65 / 1.75 | 1.31 / 1.21 |
+| code 1, n / p (dB) | 5.40 / 5.40 | 5.76 / 6.00 | 4.92 / 4.64 |
+| code 2, n / p (dB) | 7.40 / 7.40 | 7.84 / 8.14 | 6.80 / 6.45 |
+| K code 1, n | 2.60 | 2.84 | 2.33 |
+| DC gain code 1, n / p | 0.861 / 0.764 | 0.907 / 0.833 | 0.800 / 0.678 |
+
+At a fixed current gm,n falls from 1.60 mS (typ) to 1.33 mS (ff/125 °C) and the
+boost with it; this spread is what the constant-gm bias removes (section 8.5). The DC gain is below one:
+the CTLE equalises, the latch gives gain (the thesis' choice, section 3.2.3).
+
+## 3. Headroom and input common-mode range
+
+A pair conducts when its gate common mode leaves room for its gate-source voltage and its tail's
+saturation voltage: the n pair needs V_G ≥ Vgs,n + Vdsat,tn, the p pair V_G ≤ VDD − |Vgs,p| − Vdsat,tp.
+Both conduct at one common mode only if
+
+  VDD ≥ Vgs,n + |Vgs,p| + Vdsat,tn + Vdsat,tp  (`hand.vdd_min_both`).
+
+Operating points at the design currents (100 µA per side; n pair W/L =
+40/0.50, p pair 180/0.15, tails 40/0.50 and
+64/0.50):
+
+| | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 |
+|---|---|---|---|
+| Vgs,n (V) | 0.696 | 0.749 | 0.637 |
+| \|Vgs,p\| (V) | 0.695 | 0.908 | 0.398 |
+| Vdsat tail n / p (V) | 0.097 / 0.148 | 0.076 / 0.131 | 0.127 / 0.170 |
+| **VDD needed for both pairs** (V) | 1.636 | **1.863** | 1.331 |
+| VDD available (V) | 1.80 | **1.62** | 1.98 |
+| p pair works for gate CM ≤ (V) | 0.957 | 0.581 | 1.412 |
+| n pair works for gate CM ≥ (V) | 0.793 | 0.825 | 0.763 |
+
+**At ss/1.62 V/−40 °C a plain complementary pair needs 1.86 V and has 1.62 V**:
+between 0.58 V and 0.82 V of input common mode
+**neither pair conducts** — a dead zone of 243 mV in the middle of the 0.2–1.6 V range,
+where the eye would close. The cause is sky130's thresholds at the cold slow corner (Vth,n =
+0.700 V, |Vth,p| = 0.923 V at these lengths; at L = 0.5 µm and the same current
+density the pfet's |Vth| is 1.123 V and |Vgs| 1.246 V, which is why the p pair
+uses minimum length). No device of the allowed set (nfet_01v8,
+pfet_01v8) has a lower threshold.
+
+**What carries the signal in the middle.** Each pair sees the input through a passive divider:
+the n pair's gate sits at a_n·Vin + (1 − a_n)·VDD (a leg to VDD), the p pair's at a_p·Vin (a leg to
+ground), with a_n = 0.70 and a_p = 0.65 (legs of 20 kΩ, compensated by MIM capacitors
+in the same ratio so the division is flat to well past 400 MHz). The input ranges then become
+(`hand.n_input_min`, `hand.p_input_max`):
+
+| | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 |
+|---|---|---|---|
+| n pair amplifies for Vin ≥ (V) | 0.361 | **0.484** | 0.242 |
+| p pair amplifies for Vin ≤ (V) | 1.472 | **0.895** | 2.172 |
+| overlap (both pairs) (V) | 1.111 | **0.411** | 1.931 |
+
+At the headroom corner the p pair covers 0.2 V up to 0.89 V and the n pair
+0.48 V up to 1.6 V: the whole 0.2–1.6 V range is covered with an overlap of
+411 mV, so at every input common mode at least one pair with its full current,
+its full gm and so its full boost carries the signal. Boost ≥ 4 dB at the nominal code holds with a
+single pair at every corner of the table of section 2, and in the overlap with the dip of section 4.
+The upper ends are safe too: the n pair's gate never exceeds VDD, which keeps it saturated against its
+folded drains (VDD − Vdsat of the top sources), and the p pair's gate never goes below 0 V.
+
+The divider's costs, counted where they land: the signal at the gates is a·Vin (in the DC gain of
+section 2 and the offset of section 6); each input pin draws at most VDD/(2·20 kΩ) from the
+transmitter; the legs burn the current in section 5.
+
+## 4. Crossover: no jump in gain, offset or boost
+
+The pairs are not current-steered: each keeps its own tail, so where both conduct their outputs add.
+Both pairs have the same K and the same zero by construction (section 2), so adding them changes the
+gain but not the shape of the response: in the overlap the DC and high-frequency gain both rise by
+20·log10(1 + A_p/A_n) = 5.7 dB (ss/1.62/−40) and the boost is unchanged. The change
+is a ramp over the range in which the second pair's tail comes out of triode (a few hundred mV), not
+a step, and the latch that follows limits, so the eye after it depends little on it.
+
+Where one pair is only partly on (a fraction f of its current, gm ∝ f in moderate inversion), its K
+is lower and it adds relatively more DC than high-frequency gain: the boost dips. The worst over
+0 ≤ f ≤ 1 beside a fully-on pair (`hand.crossover_boost_db`):
+
+| code | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 | typ gm −10 % (constant-gm, section 8.5) |
+|---|---|---|---|---|
+| 1 (nominal) | 4.39 dB | 4.68 dB | 4.00 dB | 4.17 dB |
+| 2 (high) | 6.05 dB | 6.41 dB | 5.56 dB | 5.77 dB |
+
+This is why the code targets of section 2 sit above the rows. Offset does not jump either: in the
+overlap the input offset is the gain-weighted mean of the two pairs' offsets, which moves continuously
+from one to the other; the single-pair regions are the worst case and are what section 6 bounds.
+The ICMR row measures the boost at every 50 mV step (`tb_icmr_sweep`), so a dip deeper than this
+analysis predicts fails the table.
+
+## 5. Power budget at 1.98 V
+
+Currents per block, with both pairs conducting (the most the CTLE draws):
+
+| block | current basis | power at ff/1.98/125 |
+|---|---|---|
+| n pair + top folding sources | 2 × (100 + 60) µA | 0.634 mW |
+| p pair tails | 2 × 100 µA | 0.396 mW |
+| input dividers | 2 × VDD/(2 R) | 0.196 mW |
+| latch gain stage | 150 µA | 0.297 mW |
+| CML-to-CMOS inverters (crowbar + CV²f) | 180 µA | 0.356 mW |
+| duty-cycle corrector | 40 µA | 0.079 mW |
+| constant-gm bias + mirrors | 80 µA | 0.158 mW |
+| **total** | | **2.12 mW = 2.65 pJ/bit** |
+
+Against the brief's 4 mW (5 pJ/bit) this leaves 2.12 mW used, margin for the CMFB, the
+trim switches' drivers and the extracted parasitics' extra CV²f. The latch, inverter and DCC currents
+are budgets the schematic must meet (issue 3 measures them); the CTLE and divider figures follow
+from the sizes above.
+
+## 6. Offset (Pelgrom)
+
+A_VT measured from the kit's `_mm` sections at the headroom corner (60 instances per geometry, one
+operating point; `ibris/mismatch.py`): nfet 5.25 mV·µm, pfet 7.81 mV·µm (pair,
+i.e. √2 × single device). The kit writes Vth mismatch as sw_mm_vth0 × k_bin / √(W·L) with a bin factor
+k_bin (`continuous/models_fet.spice`), plus oxide and mobility terms, hence a measurement rather than one
+constant from the files.
+
+Input-referred sigma of one pair's path (`hand.input_offset_sigma`), referred through its divider:
+
+  σ_in = (1/a) · √( σ_pair² + (gm_src/gm_in · σ_src)² + (σ_latch / A_ctle · a)² )
+
+| term (at the gate) | n path | p path |
+|---|---|---|
+| input pair, A_VT/√(WL) | 1.17 mV | 1.50 mV |
+| folding current source, scaled by gm_src/gm_in | 1.33 mV | 1.55 mV |
+| latch (32/0.50 nfet pair × 1.3 for its loads: 1.71 mV) / A_ctle | 1.32 mV | 1.33 mV |
+| **σ at the input** (÷ a) | **2.86 mV** | **3.58 mV** |
+
+Worst path: **3σ = 10.7 mV** against the brief's 15 mV. The estimate is for the
+single-pair regions; in the overlap the two independent paths average and the offset is lower. The
+margin is thin: the divider doubles the p path's offset and the CTLE's DC gain is below one, so the
+latch's offset counts almost fully. Issue 3's optimiser scores every finalist with a mismatch Monte
+Carlo at this corner; if it cannot meet the row with the input capacitance the channel allows, the
+lane gets an offset trim (a small current DAC on the CTLE outputs), not a revised limit.
+
+## 7. Area estimate
+
+From the kit densities (MIM ≈ 2 fF/µm², res_high_po ≈ 320 Ω/□ at 0.35 µm width; TOOLCHAIN.md) plus
+factors for dummies, plate margins, guard rings and routing (`hand._area`): MIM
+2325 µm², resistors 196 µm², transistors 4752 µm²; with 1.5× routing,
+**0.0109 mm²** against 0.02 mm². This is an estimate until the layout of issue 6 measures it.
+
+## 8. Derived rows: why each limit
+
+### 8.1 Eye at the sampler
+* **Eye height ≥ 200 mV differential at the latch output.** The latch output drives the inverter
+  CML-to-CMOS converter. ±100 mV per side around the inverter's trip point is the smallest swing that
+  a few inverter stages of gain ~5–10 each (an assumption; issue 3 measures the converter) turn into
+  full CMOS levels at 1.62 V, and it stays well above the inverter's own trip-point mismatch (a few mV).
+* **Eye width ≥ 0.6 UI at the CMOS output.** The controller captures data in a flop. The kit's slow
+  liberty (0.346 ns setup and -0.055 ns hold for `sky130_fd_sc_hd__dfxtp_1` at
+  ss/−40 °C/1.60 V, fastest slews; read by `hand.flop_aperture_ns`) needs an aperture of
+  0.28 UI at 800 Mb/s. The row's 0.6 UI leaves 0.32 UI beyond that aperture for
+  strobe skew and jitter on the controller's side.
+
+### 8.2 Duty-cycle corrector
+The pump integrates duty error; over a run of N identical bits (N = 7 for PRBS7) the control node walks
+N·Icp·UI/C — that is the ripple; from a duty error e the mean pump current is 2e·Icp, so correcting e
+takes t = C·ΔV/(2e·Icp). **Ripple × lock time depends only on the run length and the control gain**
+(`hand.dcc_loop`): with Icp = 0.80 µA, C = 1.0 pF and ±10 % of duty per
+0.6 V of control:
+
+| per-bit step | ripple (7-bit run) | duty wobble from ripple | lock from 10 % error | ripple × lock |
+|---|---|---|---|---|
+| 1.00 mV | 7.0 mV | 0.117 % | 3.75 µs | 26250.0e-3 ns·V |
+
+* **Ripple ≤ 10 mV**: keeps the duty wobble an order of magnitude inside the ±2 % window.
+* **Lock ≤ 5 µs**: with ripple held at 10 mV the loop cannot lock in less than ripple×lock / 10 mV ≈ 3 µs
+  at a 10 % error; 5 µs leaves margin and is far inside a NAND interface's power-up (the controller
+  waits for the device's own power-on reset, which is orders of magnitude longer).
+
+### 8.3 Kickback ≤ 10 mV
+A tenth of the 100 mV sensitivity, through a 50 Ω source: glitches coupled back from the latch must not
+reach a neighbouring lane's input as a meaningful fraction of its own signal.
+
+### 8.4 Supply-step recovery ≤ 20 ns
+A step from 1.8 to 1.62 or 1.98 V with a 1 ns edge shifts the CMFB and the inverter trip points; the
+CTLE and latch settle in a few RC time constants (ns). 20 ns = 16 UI of disturbed bits, with no error
+outside them, is what a controller's CRC-protected burst tolerates as an isolated event.
+
+### 8.5 Bias gm drift ≤ 10 %
+With a constant-gm reference gm·R_bias is fixed, and Rs is the same res_high_po, so K = 1 + gm·Rs/2 is a
+ratio of like resistors. The row allows the reference to drift 10 %; at typ gm −10 % the single-pair
+boost at the nominal code is 5.12 dB and the crossover minimum 4.17 dB,
+still above the 4 dB row; the high code keeps 7.06 dB (single pair).
+
+## 9. Channel
+The bench channel is a 16-section lumped RLGC ladder per leg fitted to 4.0 dB at 400 MHz; see
+`docs/channel.md` (`make channel`).
+
+## 10. Review of the specification table (milestone 1a)
+Each brief row was checked against this analysis; **none is revised**:
+* supply 1.62–1.98 V: covered by the dividers of section 3 at the headroom corner;
+* boost ≥ 4 dB and trim codes spanning 2–6 dB: sections 2, 4 and 8.5 leave margin for the crossover
+  dip and the bias drift;
+* ICMR 0.2–1.6 V: section 3;
+* 100 mV sensitivity: with a = 0.65 the gates see ≥ 50 mV, the latch amplifies it (issue 3 measures);
+* duty 50 ± 2 %: the DCC loop of section 8.2;
+* 4 mW: 2.12 mW budget (section 5);
+* 3σ offset 15 mV: 10.7 mV estimated (section 6) — the thinnest margin, watched by Monte Carlo;
+* area 0.02 mm²: 0.0109 mm² estimated (section 7).

@@ -183,7 +183,7 @@ class Start:
     rl: float = 2000.0
     cl: float = 60e-15              # latch input + cascode drains + wiring (section 2)
     cs: float = 0.5e-12
-    boost_targets_db: tuple[float, float, float] = (1.5, 5.4, 7.4)   # trim codes at typ, single pair (section 2)
+    boost_targets_db: tuple[float, float, float] = (1.5, 5.6, 8.0)   # trim codes at typ, single pair (section 2)
     i_latch: float = 150e-6         # latch gain stage tail
     i_cml2cmos: float = 180e-6      # average, inverter crowbar while biased at the CML level
     i_dcc: float = 40e-6
@@ -281,6 +281,10 @@ def analyse(s: Start | None = None, points: list[str] | None = None) -> dict:
     out["flop"]["eye_width_limit_ui"] = spec.load().row("eye_width").limit.min
     out["flop"]["margin_ui"] = out["flop"]["eye_width_limit_ui"] - out["flop"]["aperture_ui"]
     out["dcc"] = dcc_loop(s.i_cp, s.c_loop, s.dv_dcc, s.duty_dcc, 7, s.duty_dcc)
+    ripple_limit = spec.load().row("dcc_ripple").limit.max * 1e-3
+    out["dcc"]["ripple_limit_v"] = ripple_limit
+    out["dcc"]["t_lock_min_s"] = out["dcc"]["ripple_x_lock"] / ripple_limit
+    out["offset"]["div_gain_p"] = 1 / s.a_p
     out["area"] = _area(s, rs_n, cs_p)
     return out
 
@@ -369,10 +373,10 @@ _PLACE = re.compile(r"\{\{\s*([\w.]+)\s*(?::\s*([^}]+?))?\s*\}\}")
 
 def render(template: str, numbers: dict) -> str:
     """Replace {{key}} or {{key:fmt}} (Python format spec, plus scale suffixes: `|m` milli, `|u` micro,
-    `|f` femto, `|M` mega, `|k` kilo, `|p` pico, `|%` ratio to percent) by the analysis' numbers.
+    `|n` nano, `|f` femto, `|M` mega, `|k` kilo, `|p` pico, `|%` ratio to percent) by the analysis' numbers.
     An unknown key is an error: the document never shows a figure the analysis did not produce."""
     flat = flatten(numbers)
-    scale = {"m": 1e3, "u": 1e6, "f": 1e15, "M": 1e-6, "k": 1e-3, "p": 1e12, "%": 100.0}
+    scale = {"m": 1e3, "u": 1e6, "n": 1e9, "f": 1e15, "M": 1e-6, "k": 1e-3, "p": 1e12, "%": 100.0}
 
     def sub(m: re.Match) -> str:
         key, fmt = m.group(1), (m.group(2) or ".3g")

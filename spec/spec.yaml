@@ -25,7 +25,7 @@ rows:
     corners: supply_ends
     reason: the lane works over the whole supply range; held at the 1.62 V and 1.98 V corners.
   - id: boost
-    what: CTLE gain at 400 MHz relative to its DC gain, nominal (middle) trim code
+    what: CTLE gain at 400 MHz relative to its DC gain, nominal (middle) trim code, input CM 0.9 V
     origin: brief
     brief: "boost at least 4 dB at 400 MHz"
     limit: {min: 4.0}
@@ -34,7 +34,7 @@ rows:
     corners: extreme_speed
     reason: 4 dB channel loss at Nyquist (brief); docs/hand_analysis.md section 2.
   - id: trim_low
-    what: boost at 400 MHz at the lowest trim code
+    what: boost at 400 MHz at the lowest trim code, input CM 0.9 V
     origin: brief
     brief: "three trim codes spanning 2 to 6 dB"
     limit: {max: 2.0}
@@ -43,7 +43,7 @@ rows:
     corners: extreme_speed
     reason: the three codes must span at least 2 dB to 6 dB; the low code reaches down to 2 dB.
   - id: trim_high
-    what: boost at 400 MHz at the highest trim code
+    what: boost at 400 MHz at the highest trim code, input CM 0.9 V
     origin: brief
     brief: "three trim codes spanning 2 to 6 dB"
     limit: {min: 6.0}

@@ -60,8 +60,8 @@ same zero: Cs,p = 0.478 pF.
 | code | target at typ | Rs,n | Rs,p | zero |
 |---|---|---|---|---|
 | 0 (low) | 1.5 dB | 863 Ω | 903 Ω | 369 MHz |
-| 1 (nominal) | 5.4 dB | 2000 Ω | 2094 Ω | 159 MHz |
-| 2 (high) | 7.4 dB | 2757 Ω | 2886 Ω | 115 MHz |
+| 1 (nominal) | 5.6 dB | 2069 Ω | 2166 Ω | 154 MHz |
+| 2 (high) | 8.0 dB | 3018 Ω | 3159 Ω | 105 MHz |
 
 The targets sit above the rows (≤ 2, ≥ 4, ≥ 6 dB) by the crossover dip of section 4 and the bias
 drift of section 8.5. Roll-off pole: RL·CL gives 1326 MHz, above Nyquist so the
@@ -74,10 +74,10 @@ Boost at 400 MHz, per pair, **at a fixed current** (no constant-gm bias), per co
 | gm,n (mS) at 100 µA | 1.600 | 1.841 | 1.332 |
 | gm,p (mS) at 100 µA | 1.528 | 1.945 | 1.148 |
 | code 0, n / p (dB) | 1.50 / 1.50 | 1.65 / 1.75 | 1.31 / 1.21 |
-| code 1, n / p (dB) | 5.40 / 5.40 | 5.76 / 6.00 | 4.92 / 4.64 |
-| code 2, n / p (dB) | 7.40 / 7.40 | 7.84 / 8.14 | 6.80 / 6.45 |
-| K code 1, n | 2.60 | 2.84 | 2.33 |
-| DC gain code 1, n / p | 0.861 / 0.764 | 0.907 / 0.833 | 0.800 / 0.678 |
+| code 1, n / p (dB) | 5.60 / 5.60 | 5.97 / 6.21 | 5.11 / 4.82 |
+| code 2, n / p (dB) | 8.00 / 8.00 | 8.47 / 8.78 | 7.36 / 6.99 |
+| K code 1, n | 2.65 | 2.90 | 2.38 |
+| DC gain code 1, n / p | 0.844 / 0.748 | 0.887 / 0.814 | 0.784 / 0.665 |
 
 At a fixed current gm,n falls from 1.60 mS (typ) to 1.33 mS (ff/125 °C) and the
 boost with it; this spread is what the constant-gm bias removes (section 8.5). The DC gain is below one:
@@ -153,10 +153,12 @@ is lower and it adds relatively more DC than high-frequency gain: the boost dips
 
 | code | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 | typ gm −10 % (constant-gm, section 8.5) |
 |---|---|---|---|---|
-| 1 (nominal) | 4.39 dB | 4.68 dB | 4.00 dB | 4.17 dB |
-| 2 (high) | 6.05 dB | 6.41 dB | 5.56 dB | 5.77 dB |
+| 1 (nominal) | 4.56 dB | 4.86 dB | 4.15 dB | 4.33 dB |
+| 2 (high) | 6.55 dB | 6.93 dB | 6.03 dB | 6.25 dB |
 
-This is why the code targets of section 2 sit above the rows. Offset does not jump either: in the
+This is why the code targets of section 2 sit above the rows. The boost and trim rows are measured at
+0.9 V input common mode (ONFI's reference, VccQ/2), which at the headroom corner lies at the p pair's
+edge, i.e. inside this dip; the ICMR row covers every other common mode. Offset does not jump either: in the
 overlap the input offset is the gain-weighted mean of the two pairs' offsets, which moves continuously
 from one to the other; the single-pair regions are the worst case and are what section 6 bounds.
 The ICMR row measures the boost at every 50 mV step (`tb_icmr_sweep`), so a dip deeper than this
@@ -198,12 +200,12 @@ Input-referred sigma of one pair's path (`hand.input_offset_sigma`), referred th
 |---|---|---|
 | input pair, A_VT/√(WL) | 1.17 mV | 1.50 mV |
 | folding current source, scaled by gm_src/gm_in | 1.33 mV | 1.55 mV |
-| latch (32/0.50 nfet pair × 1.3 for its loads: 1.71 mV) / A_ctle | 1.32 mV | 1.33 mV |
-| **σ at the input** (÷ a) | **2.86 mV** | **3.58 mV** |
+| latch (32/0.50 nfet pair × 1.3 for its loads: 1.71 mV) / A_ctle | 1.35 mV | 1.36 mV |
+| **σ at the input** (÷ a) | **2.87 mV** | **3.59 mV** |
 
-Worst path: **3σ = 10.7 mV** against the brief's 15 mV. The estimate is for the
+Worst path: **3σ = 10.8 mV** against the brief's 15 mV. The estimate is for the
 single-pair regions; in the overlap the two independent paths average and the offset is lower. The
-margin is thin: the divider doubles the p path's offset and the CTLE's DC gain is below one, so the
+margin is thin: the divider multiplies the p path's offset by 1.54 and the CTLE's DC gain is below one, so the
 latch's offset counts almost fully. Issue 3's optimiser scores every finalist with a mismatch Monte
 Carlo at this corner; if it cannot meet the row with the input capacitance the channel allows, the
 lane gets an offset trim (a small current DAC on the CTLE outputs), not a revised limit.
@@ -212,7 +214,7 @@ lane gets an offset trim (a small current DAC on the CTLE outputs), not a revise
 
 From the kit densities (MIM ≈ 2 fF/µm², res_high_po ≈ 320 Ω/□ at 0.35 µm width; TOOLCHAIN.md) plus
 factors for dummies, plate margins, guard rings and routing (`hand._area`): MIM
-2325 µm², resistors 196 µm², transistors 4752 µm²; with 1.5× routing,
+2325 µm², resistors 197 µm², transistors 4752 µm²; with 1.5× routing,
 **0.0109 mm²** against 0.02 mm². This is an estimate until the layout of issue 6 measures it.
 
 ## 8. Derived rows: why each limit
@@ -237,11 +239,11 @@ takes t = C·ΔV/(2e·Icp). **Ripple × lock time depends only on the run length
 
 | per-bit step | ripple (7-bit run) | duty wobble from ripple | lock from 10 % error | ripple × lock |
 |---|---|---|---|---|
-| 1.00 mV | 7.0 mV | 0.117 % | 3.75 µs | 26250.0e-3 ns·V |
+| 1.00 mV | 7.0 mV | 0.117 % | 3.75 µs | 26.2 ns·V |
 
 * **Ripple ≤ 10 mV**: keeps the duty wobble an order of magnitude inside the ±2 % window.
-* **Lock ≤ 5 µs**: with ripple held at 10 mV the loop cannot lock in less than ripple×lock / 10 mV ≈ 3 µs
-  at a 10 % error; 5 µs leaves margin and is far inside a NAND interface's power-up (the controller
+* **Lock ≤ 5 µs**: with ripple held at 10 mV the loop cannot lock in less than
+  ripple×lock / 10 mV = 2.62 µs at a 10 % error; 5 µs leaves margin and is far inside a NAND interface's power-up (the controller
   waits for the device's own power-on reset, which is orders of magnitude longer).
 
 ### 8.3 Kickback ≤ 10 mV
@@ -250,14 +252,17 @@ reach a neighbouring lane's input as a meaningful fraction of its own signal.
 
 ### 8.4 Supply-step recovery ≤ 20 ns
 A step from 1.8 to 1.62 or 1.98 V with a 1 ns edge shifts the CMFB and the inverter trip points; the
-CTLE and latch settle in a few RC time constants (ns). 20 ns = 16 UI of disturbed bits, with no error
-outside them, is what a controller's CRC-protected burst tolerates as an isolated event.
+CTLE and latch settle in a few RC time constants (ns), while the DCC loop (section 8.2) takes µs and
+only moves the duty cycle, not the decisions. 20 ns = 16 UI bounds the burst of disturbed bits a rare
+supply event may cause to a short error burst that a NAND page's ECC corrects; no error is allowed
+outside it.
 
 ### 8.5 Bias gm drift ≤ 10 %
 With a constant-gm reference gm·R_bias is fixed, and Rs is the same res_high_po, so K = 1 + gm·Rs/2 is a
 ratio of like resistors. The row allows the reference to drift 10 %; at typ gm −10 % the single-pair
-boost at the nominal code is 5.12 dB and the crossover minimum 4.17 dB,
-still above the 4 dB row; the high code keeps 7.06 dB (single pair).
+boost at the nominal code is 5.32 dB and the crossover minimum 4.33 dB,
+still above the 4 dB row; the high code keeps 7.64 dB with a single pair and
+6.25 dB in the crossover, above the 6 dB row.
 
 ## 9. Channel
 The bench channel is a 16-section lumped RLGC ladder per leg fitted to 4.0 dB at 400 MHz; see
@@ -272,5 +277,5 @@ Each brief row was checked against this analysis; **none is revised**:
 * 100 mV sensitivity: with a = 0.65 the gates see ≥ 50 mV, the latch amplifies it (issue 3 measures);
 * duty 50 ± 2 %: the DCC loop of section 8.2;
 * 4 mW: 2.12 mW budget (section 5);
-* 3σ offset 15 mV: 10.7 mV estimated (section 6) — the thinnest margin, watched by Monte Carlo;
+* 3σ offset 15 mV: 10.8 mV estimated (section 6) — the thinnest margin, watched by Monte Carlo;
 * area 0.02 mm²: 0.0109 mm² estimated (section 7).

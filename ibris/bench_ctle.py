@@ -1,0 +1,276 @@
+"""CTLE benches (issue 3): boost per trim code, ICMR sweep (boost + PRBS7 eye per CM step), power.
+
+Decks: sim/ctle_r2r/tb_ac_boost.spice, tb_icmr_sweep.spice, tb_power.spice. Each function runs one
+ngspice per corner (ibris.engine.run_corners: one model load), every code / CM step as a Job in it,
+writes build/results/<bench>/<corner>.json with the spec rows it measures (ibris.benches.write_result),
+saves the full per-corner detail next to the engine's run folder (build/run/<bench>/<corner>/measured.json)
+and returns {corner: detail}.
+
+Forms: "short" (CI) and "full" (sign-off). Only the ICMR sweep and the transient lengths differ.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import time
+
+import numpy as np
+
+from . import corners as cornerlib
+from . import engine
+from .benches import write_result
+from .errors import IbrisError
+from .eye import PRBS7_PERIOD, eye, prbs7, pwl
+from .paths import BUILD, SIM, atomic_write
+
+UI = 1.25e-9                   # 800 Mb/s
+TR = 40e-12                    # transmitter edges
+STEP = 5e-12                   # tran print step = eye phase resolution
+TMAX = 10e-12                  # tran max internal step
+SETTLE = 20                    # bits discarded before the eye
+AMP = 0.1                      # differential amplitude launched at the channel input (+-50 mV)
+CM_NOM = 0.9
+F_BOOST = 400e6
+CODES = {0: (0, 0), 1: (1, 0), 2: (1, 1)}      # code -> (bst1, bst2)
+ROW_OF_CODE = {0: "trim_low", 1: "boost", 2: "trim_high"}
+FORMS = ("short", "full")
+PERIODS = {"short": 1, "full": 2}             # PRBS7 periods after the settle bits
+TAIL = 2                       # extra bits simulated so the last measured bit's sample falls in the record
+AC_CMD = "ac dec 20 1 20e9"
+PLACEHOLDER = "{PRBS7_PWL}"
+DECKS = SIM / "ctle_r2r"
+
+
+def form_from_env() -> str:
+    return _form(os.environ.get("IBRIS_FORM", "short"))
+
+
+def _form(form: str) -> str:
+    if form not in FORMS:
+        raise IbrisError(f"unknown bench form '{form}' (known: {', '.join(FORMS)})")
+    return form
+
+
+def cm_steps(form: str) -> list[float]:
+    """Full: 0.2..1.6 V in 50 mV steps (29). Short: 0.2..1.6 V in 200 mV steps plus 0.9 V (9)."""
+    if _form(form) == "full":
+        return [round(0.2 + 0.05 * k, 3) for k in range(29)]
+    return sorted({round(0.2 + 0.2 * k, 3) for k in range(8)} | {CM_NOM})
+
+
+def _points(row_id: str, points: list[str] | None) -> list[str]:
+    if points:
+        return list(points)
+    from . import spec as speclib
+    return cornerlib.row_points(speclib.load().row(row_id).corners)
+
+
+def _nbits(form: str) -> int:
+    """Bits measured (settle + PRBS7 periods); the deck simulates TAIL more."""
+    return SETTLE + PERIODS[_form(form)] * PRBS7_PERIOD
+
+
+def _single_thread() -> None:
+    """ngspice's OpenMP device evaluation is slower than one thread on this small circuit (measured:
+    ~15-30 % slower at the default thread count, worse when corners run side by side)."""
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+
+def _deck(name: str, nbits: int | None = None) -> str:
+    text = (DECKS / f"{name}.spice").read_text()
+    if nbits is not None:
+        if PLACEHOLDER not in text:
+            raise IbrisError(f"{name}.spice: no {PLACEHOLDER} placeholder for the PRBS7 source")
+        text = text.replace(PLACEHOLDER, pwl(prbs7(nbits + TAIL), UI, TR, 2.0))
+    return text
+
+
+def _ac_job(name: str, inp: str, inn: str, params: dict) -> engine.Job:
+    return engine.Job(name, [AC_CMD,
+                             f"let h = (v(outp) - v(outn)) / (v({inp}) - v({inn}))",
+                             "let hm = mag(h)",
+                             "wrdata {out} hm"], params, timeout=60)
+
+
+def _tran_job(name: str, nbits: int, params: dict, what: str = "eye") -> engine.Job:
+    vec = "vd" if what == "eye" else "vv ii"
+    return engine.Job(name, [f"tran {STEP:g} {(nbits + TAIL) * UI:g} 0 {TMAX:g}",
+                             "let vd = v(outp) - v(outn)",
+                             "let vv = v(vdd)",
+                             "let ii = -i(vdd)",
+                             f"wrdata {{out}} {vec}"], params, timeout=300)
+
+
+def ac_metrics(data: np.ndarray) -> dict[str, float]:
+    """From wrdata columns (f, |H|): DC gain, gain at 400 MHz, boost, peak frequency and gain (dB)."""
+    f, m = data[:, 0], data[:, 1]
+    if not (np.all(np.isfinite(m)) and np.all(m > 0)):
+        raise IbrisError("AC response has zero or non-finite points")
+    db = 20 * np.log10(m)
+    dc = db[0]
+    at = float(np.interp(math.log10(F_BOOST), np.log10(f), db))
+    k = int(np.argmax(db))
+    lf, pk = math.log10(f[k]), float(db[k])
+    if 0 < k < len(db) - 1:          # parabola through the three points around the maximum, in log f
+        y0, y1, y2 = db[k - 1], db[k], db[k + 1]
+        den = y0 - 2 * y1 + y2
+        if den < 0:
+            d = 0.5 * (y0 - y2) / den
+            h = math.log10(f[k + 1]) - lf
+            lf, pk = lf + d * h, float(y1 - 0.25 * (y0 - y2) * d)
+    return {"dc_gain_db": float(dc), "gain_400m_db": at, "boost_db": at - float(dc),
+            "peak_hz": 10 ** lf, "peak_db": pk}
+
+
+def _save(bench: str, point: str, detail: dict) -> None:
+    atomic_write(BUILD / "run" / bench / point / "measured.json", json.dumps(detail, indent=1) + "\n")
+
+
+# ------------------------------------------------------------------ boost per code
+
+def ac_boost(points: list[str] | None = None, form: str = "short",
+             workers: int | None = None) -> dict[str, dict]:
+    """Boost at 400 MHz vs DC for codes 0, 1, 2 at input CM 0.9 V. Rows boost, trim_low, trim_high.
+
+    Returns {corner: {"codes": {code: ac_metrics}, "monotonic": bool, "values": row values}}.
+    Both forms are the same (three AC jobs per corner).
+    """
+    _form(form)
+    bench = "tb_ac_boost"
+    pts = _points("boost", points)
+
+    def jobs(_p):
+        return [_ac_job(f"code{c}", "inp", "inn", {"vcm": CM_NOM, "b1": b1, "b2": b2})
+                for c, (b1, b2) in CODES.items()]
+
+    _single_thread()
+    res = engine.run_corners(bench, pts, _deck(bench), jobs, workers=workers)
+    out = {}
+    for p in pts:
+        codes = {c: ac_metrics(res[p][f"code{c}"].data) for c in CODES}
+        b = [codes[c]["boost_db"] for c in CODES]
+        values = {ROW_OF_CODE[c]: codes[c]["boost_db"] for c in CODES}
+        detail = {"codes": codes, "monotonic": bool(b[0] < b[1] < b[2]), "values": values, "cm": CM_NOM}
+        write_result(bench, p, values)
+        _save(bench, p, detail)
+        out[p] = detail
+    return out
+
+
+# ------------------------------------------------------------------ ICMR
+
+def icmr_sweep(points: list[str] | None = None, form: str = "short",
+               workers: int | None = None) -> dict[str, dict]:
+    """Per input-CM step: AC boost at code 1 and a PRBS7 eye (100 mV differential through the channel).
+
+    Row icmr = the lowest boost over the sweep. Returns {corner: {"table": [...], "values": {...},
+    "worst_cm": v, "form": form}}; each table row: cm, boost_db, dc_gain_db, peak_hz, eye_mv,
+    width_ui, errors, latency_ns.
+    """
+    form = _form(form)
+    bench = "tb_icmr_sweep"
+    pts = _points("icmr", points)
+    nbits = _nbits(form)
+    steps = cm_steps(form)
+    b1, b2 = CODES[1]
+
+    def jobs(_p):
+        js = []
+        for cm in steps:
+            js.append(_ac_job(f"ac_{cm:.3f}", "rxp", "rxn",
+                              {"vcm": cm, "amp": 0.0, "b1": b1, "b2": b2}))
+            js.append(_tran_job(f"tran_{cm:.3f}", nbits,
+                                {"vcm": cm, "amp": AMP, "b1": b1, "b2": b2}))
+        return js
+
+    _single_thread()
+    res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers)
+    bits = prbs7(nbits)
+    out = {}
+    for p in pts:
+        table = []
+        for cm in steps:
+            ac = ac_metrics(res[p][f"ac_{cm:.3f}"].data)
+            d = res[p][f"tran_{cm:.3f}"].data
+            e = eye(d[:, 0], d[:, 1], bits, UI, SETTLE, step=STEP)
+            table.append({"cm": cm, "boost_db": ac["boost_db"], "dc_gain_db": ac["dc_gain_db"],
+                          "peak_hz": ac["peak_hz"], "eye_mv": 1e3 * e.height, "width_ui": e.width,
+                          "errors": e.errors, "nbits": e.nbits, "latency_ns": 1e9 * e.latency})
+        worst = min(table, key=lambda r: r["boost_db"])
+        values = {"icmr": worst["boost_db"]}
+        detail = {"form": form, "table": table, "values": values, "worst_cm": worst["cm"],
+                  "amp_v": AMP, "nbits": nbits}
+        write_result(bench, p, values)
+        _save(bench, p, detail)
+        out[p] = detail
+    return out
+
+
+# ------------------------------------------------------------------ power
+
+def power(points: list[str] | None = None, form: str = "short",
+          workers: int | None = None) -> dict[str, dict]:
+    """Mean vdd*I(Vdd) over the last full PRBS7 period, PRBS7 800 Mb/s at CM 0.9 V, code 1, in mW.
+
+    Covers the CTLE (and its 10 uA bias) alone until the lane top exists: the result file is flagged
+    as an estimate. Short: 1 period after the settle bits; full: 2 periods (the last one is averaged).
+    """
+    form = _form(form)
+    bench = "tb_power"
+    pts = _points("power", points)
+    nbits = _nbits(form)
+    b1, b2 = CODES[1]
+
+    def jobs(_p):
+        return [_tran_job("tran", nbits, {"vcm": CM_NOM, "amp": AMP, "b1": b1, "b2": b2}, what="power")]
+
+    _single_thread()
+    res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers)
+    out = {}
+    for p in pts:
+        d = res[p]["tran"].data
+        t, pw = d[:, 0], d[:, 1] * d[:, 3]
+        t1 = (nbits + TAIL) * UI            # any 127 consecutive bits are one full PRBS7 period
+        t0 = t1 - PRBS7_PERIOD * UI
+        grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+        pi = np.interp(grid, t, pw)
+        mean = float(np.sum(np.diff(grid) * (pi[1:] + pi[:-1]) / 2) / (t1 - t0))
+        values = {"power": 1e3 * mean}
+        detail = {"form": form, "values": values, "covers": "CTLE and its 10 uA bias only",
+                  "window_ns": [1e9 * t0, 1e9 * t1], "i_mean_ma": 1e3 * mean / float(np.mean(d[:, 1]))}
+        write_result(bench, p, values, estimate=True)
+        _save(bench, p, detail)
+        out[p] = detail
+    return out
+
+
+# ------------------------------------------------------------------ registry helpers (ibris.benches)
+
+def run_bench(name: str, workers: int | None = None):
+    """Generator of report lines for ibris.benches; form from IBRIS_FORM (default short)."""
+    form = form_from_env()
+    start = time.monotonic()
+    if name == "tb_ac_boost":
+        r = ac_boost(form=form, workers=workers)
+        for p, d in r.items():
+            c = d["codes"]
+            yield (f"tb_ac_boost {p}: boost code0/1/2 = " +
+                   "/".join(f"{c[k]['boost_db']:.2f}" for k in CODES) +
+                   f" dB, DC {c[1]['dc_gain_db']:.2f} dB, peak {c[1]['peak_hz'] / 1e6:.0f} MHz" +
+                   ("" if d["monotonic"] else "  NOT MONOTONIC"))
+    elif name == "tb_icmr_sweep":
+        r = icmr_sweep(form=form, workers=workers)
+        for p, d in r.items():
+            bad = [row["cm"] for row in d["table"] if row["errors"] or row["eye_mv"] <= 0]
+            low = min(row["eye_mv"] for row in d["table"])
+            yield (f"tb_icmr_sweep {p} ({form}, {len(d['table'])} steps): min boost "
+                   f"{d['values']['icmr']:.2f} dB at {d['worst_cm']:g} V, min eye {low:.1f} mV" +
+                   (f", errors/closed at CM {bad}" if bad else ", no errors"))
+    elif name == "tb_power":
+        r = power(form=form, workers=workers)
+        for p, d in r.items():
+            yield f"tb_power {p}: {d['values']['power']:.3f} mW (estimate: CTLE alone)"
+    else:
+        raise IbrisError(f"unknown CTLE bench '{name}'")
+    yield f"  ({name}, {form} form: {time.monotonic() - start:.1f} s)"

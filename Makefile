@@ -2,7 +2,7 @@
 include mk/common.mk
 
 .DEFAULT_GOAL := all
-.PHONY: all hand channel sim check datasheet test bench-engine clean
+.PHONY: all hand channel size sim check datasheet test bench-engine netlist clean
 
 all: hand sim check                ## size -> simulate -> check -> datasheet, as far as exists
 
@@ -12,6 +12,9 @@ HAND_IN := ibris/hand.py ibris/devices.py ibris/mismatch.py ibris/engine.py docs
 hand: $(BUILD)/hand.json         ## operating points -> hand equations -> docs/hand_analysis.md
 $(BUILD)/hand.json: $(HAND_IN) | venv pdk
 	$(IBRIS) hand
+
+size: venv pdk                   ## optuna + scipy + Monte Carlo -> design/params.spice, reports/sizing.md
+	$(IBRIS) size
 
 channel: venv pdk                ## fit the lumped RLGC channel to 4 dB at 400 MHz
 	$(IBRIS) channel fit
@@ -27,6 +30,9 @@ bench-engine: venv pdk           ## one model load per corner vs one process per
 
 test: venv pdk                   ## unit tests + short benches + checker
 	$(PY) -m pytest -q tests
+
+netlist: venv pdk                ## xschem schematic -> build/netlist, netgen LVS vs design/ctle_r2r/ctle_r2r.spice
+	$(IBRIS) netlist ctle_r2r
 
 clean:
 	rm -rf $(BUILD)

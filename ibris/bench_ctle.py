@@ -37,7 +37,7 @@ ROW_OF_CODE = {0: "trim_low", 1: "boost", 2: "trim_high"}
 FORMS = ("short", "full")
 PERIODS = {"short": 1, "full": 2}             # PRBS7 periods after the settle bits
 TAIL = 2                       # extra bits simulated so the last measured bit's sample falls in the record
-AC_CMD = "ac dec 20 1 20e9"
+AC_CMD = "ac dec 20 4 40e9"            # 4 Hz * 10^(160/20) = 400 MHz falls on the grid; 4 Hz is "DC"
 PLACEHOLDER = "{PRBS7_PWL}"
 DECKS = SIM / "ctle_r2r"
 
@@ -71,10 +71,14 @@ def _nbits(form: str) -> int:
     return SETTLE + PERIODS[_form(form)] * PRBS7_PERIOD
 
 
-def _single_thread() -> None:
-    """ngspice's OpenMP device evaluation is slower than one thread on this small circuit (measured:
-    ~15-30 % slower at the default thread count, worse when corners run side by side)."""
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
+def _threads_preamble(n_points: int, workers: int | None) -> list[str]:
+    """ngspice evaluates devices with OpenMP and defaults to 2 threads whatever OMP_NUM_THREADS says.
+    Measured on tb_icmr_sweep (184 ns tran, tt): 1 thread 5.1 s / 8.8 CPU-s; 2 threads 4.2-6.8 s /
+    11.7-18 CPU-s; 4 threads no faster. So: 2 threads only when every corner process can have two
+    cores, else 1 (e.g. 3 corners on 2 cores)."""
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    parallel = max(1, min(workers or int(os.environ.get("IBRIS_JOBS", cores)), n_points))
+    return [f"set num_threads={2 if cores >= 2 * parallel else 1}"]
 
 
 def _deck(name: str, nbits: int | None = None) -> str:
@@ -120,7 +124,7 @@ def ac_metrics(data: np.ndarray) -> dict[str, float]:
             h = math.log10(f[k + 1]) - lf
             lf, pk = lf + d * h, float(y1 - 0.25 * (y0 - y2) * d)
     return {"dc_gain_db": float(dc), "gain_400m_db": at, "boost_db": at - float(dc),
-            "peak_hz": 10 ** lf, "peak_db": pk}
+            "peak_hz": float(10 ** lf), "peak_db": pk}
 
 
 def _save(bench: str, point: str, detail: dict) -> None:
@@ -144,8 +148,8 @@ def ac_boost(points: list[str] | None = None, form: str = "short",
         return [_ac_job(f"code{c}", "inp", "inn", {"vcm": CM_NOM, "b1": b1, "b2": b2})
                 for c, (b1, b2) in CODES.items()]
 
-    _single_thread()
-    res = engine.run_corners(bench, pts, _deck(bench), jobs, workers=workers)
+    res = engine.run_corners(bench, pts, _deck(bench), jobs, workers=workers,
+                             preamble=_threads_preamble(len(pts), workers))
     out = {}
     for p in pts:
         codes = {c: ac_metrics(res[p][f"code{c}"].data) for c in CODES}
@@ -184,8 +188,8 @@ def icmr_sweep(points: list[str] | None = None, form: str = "short",
                                 {"vcm": cm, "amp": AMP, "b1": b1, "b2": b2}))
         return js
 
-    _single_thread()
-    res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers)
+    res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers,
+                             preamble=_threads_preamble(len(pts), workers))
     bits = prbs7(nbits)
     out = {}
     for p in pts:
@@ -225,8 +229,8 @@ def power(points: list[str] | None = None, form: str = "short",
     def jobs(_p):
         return [_tran_job("tran", nbits, {"vcm": CM_NOM, "amp": AMP, "b1": b1, "b2": b2}, what="power")]
 
-    _single_thread()
-    res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers)
+    res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers,
+                             preamble=_threads_preamble(len(pts), workers))
     out = {}
     for p in pts:
         d = res[p]["tran"].data

@@ -43,9 +43,21 @@ def _area_estimate(jobs: int | None) -> Iterator[str]:
     yield f"layout_area: {area:.4f} mm2 (estimate from the hand analysis, until issue 6)"
 
 
+def _ctle(name: str) -> Callable[[int | None], Iterator[str]]:
+    """CTLE benches (ibris/bench_ctle.py); form from IBRIS_FORM=short|full (default short, CI)."""
+    def run(jobs: int | None) -> Iterator[str]:
+        from . import bench_ctle
+
+        yield from bench_ctle.run_bench(name, jobs)
+    return run
+
+
 BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
     "channel": _channel,
     "layout_area": _area_estimate,
+    "tb_ac_boost": _ctle("tb_ac_boost"),
+    "tb_icmr_sweep": _ctle("tb_icmr_sweep"),
+    "tb_power": _ctle("tb_power"),
 }
 
 

@@ -115,6 +115,23 @@ def _channel(args: argparse.Namespace) -> int:
     return channel.main_channel(args)
 
 
+# ------------------------------------------------------------------ size
+
+def _configure_size(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--trials", type=int, default=None, help="TPE trials (default: ibris.size.N_TRIALS)")
+    p.add_argument("--local", type=int, default=None, help="Nelder-Mead evaluations (default: N_LOCAL)")
+
+
+@command("size", "optimise the lane sizes: optuna + scipy + Monte Carlo -> design/params.spice", _configure_size)
+def _size(args: argparse.Namespace) -> int:
+    from ibris import size
+
+    result = size.run(args.trials or size.N_TRIALS, args.local or size.N_LOCAL)
+    size.write_report(result)
+    print(f"wrote design/params.spice and {size.REPORT.relative_to(size.ROOT)}")
+    return 0
+
+
 # ------------------------------------------------------------------ sim
 
 def _configure_sim(p: argparse.ArgumentParser) -> None:
@@ -128,6 +145,22 @@ def _sim(args: argparse.Namespace) -> int:
     for line in benches.run_all(args.jobs):
         print(line)
     return 0
+
+
+# ------------------------------------------------------------------ netlist
+
+def _configure_netlist(p: argparse.ArgumentParser) -> None:
+    p.add_argument("cell", help="cell name: design/<cell>/<cell>.sch, checked against design/<cell>/<cell>.spice")
+
+
+@command("netlist", "xschem schematic -> build/netlist/<cell>.spice, LVS against the cell's SPICE", _configure_netlist)
+def _netlist(args: argparse.Namespace) -> int:
+    from ibris import netlist
+
+    result = netlist.compare(args.cell)
+    print(f"wrote {result.schematic_netlist}")
+    print(result.summary())
+    return 0 if result.passed else 1
 
 
 # ------------------------------------------------------------------ entry

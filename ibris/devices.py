@@ -12,7 +12,7 @@ from . import engine
 
 _N = "@m.xn.msky130_fd_pr__nfet_01v8"
 _P = "@m.xp.msky130_fd_pr__pfet_01v8"
-_QUANT = ("gm", "vdsat", "vth", "cgg", "gds")
+_QUANT = ("gm", "vdsat", "vth", "cgg", "gds", "cdd")
 
 DECK = """
 .param id_n=100u w_n=10 l_n=0.15 id_p=100u w_p=20 l_p=0.15
@@ -36,6 +36,7 @@ class OpPoint:
     vth: float       # V, magnitude
     cgg: float       # F
     gds: float       # S
+    cdd: float       # F, drain capacitance (junction + overlap)
 
     @property
     def gm_id(self) -> float:
@@ -67,8 +68,9 @@ def measure(points: list[str], biases: list[tuple[float, float, float, float, fl
             # wrdata writes (scale, value) pairs: values sit in the odd columns.
             v = d[1::2]
             vgs_n, vsg_p, q = v[0], v[1], v[2:]
-            n = OpPoint("n", b[0], b[1], b[2], vgs_n, *(abs(x) for x in q[:5]))
-            p = OpPoint("p", b[3], b[4], b[5], vsg_p, *(abs(x) for x in q[5:]))
+            k = len(_QUANT)
+            n = OpPoint("n", b[0], b[1], b[2], vgs_n, *(abs(x) for x in q[:k]))
+            p = OpPoint("p", b[3], b[4], b[5], vsg_p, *(abs(x) for x in q[k:]))
             rows.append((n, p))
         out[point] = rows
     return out

@@ -176,15 +176,15 @@ class CornerRun:
 
 
 def run_corner(bench: str, point: str, deck: str, jobs: list[Job], mismatch: bool = False,
-               preamble: list[str] | None = None) -> dict[str, JobResult]:
+               preamble: list[str] | None = None, load_timeout: float = 120.0) -> dict[str, JobResult]:
     """All jobs of one bench at one corner, in one ngspice (one model load).
 
     `preamble` runs once after the load (e.g. `setseed 7` before Monte Carlo jobs).
     """
     folder = BUILD / "run" / bench / (point + ("_mm" if mismatch else ""))
-    with CornerRun(bench, point, deck, folder, mismatch) as cr:
+    with CornerRun(bench, point, deck, folder, mismatch, load_timeout) as cr:
         if preamble:
-            log = cr._exchange(preamble, 30, "preamble")
+            log = cr._exchange(preamble, load_timeout, "preamble")
             bad = _FATAL.search(log)
             if bad:
                 raise SimError(f"{bench} at {point}, preamble: {_line_of(log, bad)}")
@@ -200,15 +200,21 @@ def run_corners(bench: str, points: list[str], deck: str, jobs_for, workers: int
     workers = workers or int(os.environ.get("IBRIS_JOBS", os.cpu_count() or 2))
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(points)))) as ex:
         futs = {p: ex.submit(run_corner, bench, p, deck, jobs_for(p), mismatch, preamble) for p in points}
-        results, errors = {}, []
-        for p, f in futs.items():
-            try:
-                results[p] = f.result()
-            except IbrisError as e:
-                errors.append(e)
+        return _gather(futs)
+
+
+def _gather(futs: dict) -> dict:
+    """Wait for every corner, then raise the first corner's error: no failure is swallowed, and no
+    corner is abandoned half-way (its process is closed by its own context)."""
+    out, errors = {}, []
+    for p, f in futs.items():
+        try:
+            out[p] = f.result()
+        except IbrisError as e:
+            errors.append(e)
     if errors:
         raise errors[0]
-    return results
+    return out
 
 
 def _load(path: Path) -> np.ndarray:
@@ -226,3 +232,46 @@ def _line_of(log: str, m: re.Match) -> str:
 
 def _safe(name: str) -> str:
     return re.sub(r"[^A-Za-z0-9_.-]", "_", name)
+
+
+class CornerPool:
+    """Long-lived ngspice processes, one per corner, for many rounds of jobs (the optimiser's candidates,
+    Monte Carlo batches): each corner loads its models once for the whole search.
+
+    `run(jobs_for)` sends every corner its jobs in parallel and returns {point: {job: JobResult}}; a dead
+    process (crash, timeout) is restarted for the next round, and its error is raised for this one.
+    """
+
+    def __init__(self, bench: str, points: list[str], deck: str, mismatch: bool = False,
+                 preamble: list[str] | None = None):
+        self.bench, self.points, self.deck, self.mismatch = bench, points, deck, mismatch
+        self.preamble = preamble or []
+        self.runs: dict[str, CornerRun] = {}
+        self.pool = ThreadPoolExecutor(max_workers=len(points))
+
+    def _run(self, point: str) -> CornerRun:
+        cr = self.runs.get(point)
+        if cr is None or cr.proc.poll() is not None:
+            folder = BUILD / "run" / self.bench / (point + ("_mm" if self.mismatch else ""))
+            cr = self.runs[point] = CornerRun(self.bench, point, self.deck, folder, self.mismatch)
+            if self.preamble:
+                cr._exchange(self.preamble, 30, "preamble")
+        return cr
+
+    def _corner(self, point: str, jobs: list[Job]) -> dict[str, JobResult]:
+        cr = self._run(point)
+        return {j.name: cr.run(j) for j in jobs}
+
+    def run(self, jobs_for) -> dict[str, dict[str, JobResult]]:
+        return _gather({p: self.pool.submit(self._corner, p, jobs_for(p)) for p in self.points})
+
+    def close(self) -> None:
+        for cr in self.runs.values():
+            cr.close()
+        self.pool.shutdown()
+
+    def __enter__(self) -> "CornerPool":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()

@@ -79,6 +79,42 @@ def crossover_boost_db(gm: float, rs: float, cs: float, rl: float, cl: float, fr
     return float(20 * np.log10(abs(h[1]) / abs(h[0])))
 
 
+def divider_response(f, r_in: float, r_sh: float, c_in: float, c_sh: float):
+    """Input divider: R_in||C_in from the pin to the gate, R_sh||C_sh from the gate to its rail (C_sh is
+    the gate's own capacitance). DC ratio R_sh/(R_in+R_sh); above both corners C_in/(C_in+C_sh)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    z_in = r_in / (1 + s * r_in * c_in)
+    z_sh = r_sh / (1 + s * r_sh * c_sh)
+    return z_sh / (z_in + z_sh)
+
+
+def fold_pole_hz(gm_casc: float, c_node: float) -> float:
+    """The folding node: the pair's drain current enters the cascode's source, 1/gm_casc, loaded by the
+    pair's and the folding source's drain capacitance and the cascode's own gate capacitance."""
+    return gm_casc / (2 * math.pi * c_node)
+
+
+def ctle_sum_response(f, paths: list[dict], rl: float, cl: float):
+    """Both pairs summed at the folded-cascode output: each path is its divider times its degenerated
+    pair times its folding-node pole, {r_in, r_sh, c_in, c_g, gm, rs, cs, f_fold}. The hand model that
+    issue 3 checks against simulation."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    h = 0
+    for p in paths:
+        h = h + divider_response(f, p["r_in"], p["r_sh"], p["c_in"], p["c_g"]) * \
+            response(f, p["gm"], p["rs"], p["cs"], rl, cl) / (1 + s / (2 * math.pi * p["f_fold"]))
+    return h
+
+
+def rise_3db_hz(f, h) -> float:
+    """First frequency where |H| is 3 dB above its DC value: where the zero shows in a response."""
+    db = 20 * np.log10(np.abs(h) / abs(h[0]))
+    k = int(np.argmax(db >= 3.0))
+    if db[k] < 3.0:
+        raise IbrisError("response never rises 3 dB above DC")
+    return float(10 ** np.interp(3.0, db[k - 1:k + 1], np.log10(f[k - 1:k + 1])))
+
+
 # ----------------------------------------------------------------------------- section 3: headroom
 
 def vdd_min_both(vgs_n: float, vsg_p: float, vdsat_tail_n: float, vdsat_tail_p: float) -> float:
@@ -112,11 +148,28 @@ def pelgrom_sigma(a_vt: float, w: float, l: float) -> float:
 
 
 def input_offset_sigma(a: float, sig_pair: float, gm_in: float, sig_src: float, gm_src: float,
-                       sig_latch: float, gain_ctle: float) -> float:
-    """Input-referred sigma: the pair, the folding current sources seen through gm_src/gm_in, and the
-    latch's own offset divided by the CTLE's DC gain; all referred through the divider 1/a."""
-    at_gate = math.sqrt(sig_pair ** 2 + (gm_src / gm_in * sig_src) ** 2 + (sig_latch / gain_ctle * a) ** 2)
+                       sig_latch: float, gain_ctle: float, sig_div: float = 0.0) -> float:
+    """Input-referred sigma: the pair, the folding current sources seen through gm_src/gm_in (sig_src and
+    gm_src already combine the top and bottom sources, both of which feed the outputs in every region),
+    the divider's ratio error and the latch's own offset divided by the CTLE's DC gain; all referred
+    through the divider 1/a."""
+    at_gate = math.sqrt(sig_pair ** 2 + (gm_src / gm_in * sig_src) ** 2 + sig_div ** 2
+                        + (sig_latch / gain_ctle * a) ** 2)
     return at_gate / a
+
+
+def divider_sigma(a: float, v_across: float, sig_r: float) -> float:
+    """Differential gate offset from resistor mismatch: each side's ratio a = R2/(R1+R2) moves by
+    a(1-a)*sqrt(2)*sig_r, times the voltage across the divider; two independent sides add as sqrt(2)."""
+    return math.sqrt(2) * v_across * a * (1 - a) * math.sqrt(2) * sig_r
+
+
+def kit_res_mismatch(models_global: str) -> float:
+    """res_high_po matching constant (relative sigma * um) from the kit's models_global.spice."""
+    m = re.search(r"sw_mm_sky130_fd_pr__res_high_po\s*=\s*([0-9.eE+-]+)", models_global)
+    if not m:
+        raise IbrisError("kit: no sw_mm_sky130_fd_pr__res_high_po in models_global.spice")
+    return float(m.group(1))
 
 
 # ----------------------------------------------------------------------------- section 8: derived limits
@@ -173,10 +226,11 @@ class Start:
     l_n: float = 0.5
     w_p: float = 180.0              # short L: pfet |Vth| rises ~0.2 V from L=0.15 to 0.5 (section 3)
     l_p: float = 0.15
-    w_tail_n: float = 40.0          # tail sources sized for Vdsat ~0.1 V (section 3)
-    l_tail_n: float = 0.5
-    w_tail_p: float = 64.0
-    l_tail_p: float = 0.5
+    w_tail_n: float = 60.0          # tails and folding sources: long (their current mismatch is offset,
+    l_tail_n: float = 3.0           # section 6), wide enough for Vdsat ~0.15 V (section 3)
+    w_tail_p: float = 120.0
+    l_tail_p: float = 3.0
+    w_rdiv: float = 1.41            # divider legs: matching needs area whatever R is (section 6)
     w_latch: float = 32.0           # latch input pair (nfet), sets the latch's offset (section 6)
     l_latch: float = 0.5
     i_fold: float = 60e-6           # cascode current above the pair current in each folded branch
@@ -290,22 +344,35 @@ def analyse(s: Start | None = None, points: list[str] | None = None) -> dict:
 
 
 def _offset(s: Start, ops, points, rs_n, mismatch) -> dict:
-    """Single-pair region at the headroom corner: the worst case (no averaging of two pairs)."""
+    """Single-pair regions at the headroom corner: the worst case (no averaging of two pairs)."""
+    from . import passives
     hp = HEADROOM_CORNER if HEADROOM_CORNER in points else points[0]
     (pn, pp), _, (fn, fp), (ln_, _), _ = ops[hp]
     pel_n = mismatch.measure(hp, "n", [(s.w_n, s.l_n), (s.w_tail_n, s.l_tail_n), (s.w_latch, s.l_latch)])
     pel_p = mismatch.measure(hp, "p", [(s.w_p, s.l_p), (s.w_tail_p, s.l_tail_p)])
     sig_latch = s.latch_load_factor * pelgrom_sigma(pel_n.a_vt, s.w_latch, s.l_latch)
-    res = {"corner": hp, "avt_n": pel_n.a_vt, "avt_p": pel_p.a_vt, "sig_latch": sig_latch}
-    for tag, a, pair, src, gm_in, gm_src, avt_in, avt_src in (
-            ("n", s.a_n, (s.w_n, s.l_n), (s.w_tail_p, s.l_tail_p), pn.gm, fp.gm, pel_n.a_vt, pel_p.a_vt),
-            ("p", s.a_p, (s.w_p, s.l_p), (s.w_tail_n, s.l_tail_n), pp.gm, fn.gm, pel_p.a_vt, pel_n.a_vt)):
+    a_r = kit_res_mismatch((_pdk() / "libs.tech/combined/continuous/models_global.spice").read_text())
+    r141 = passives.res("1p41")
+    vdd = 1.62
+    res = {"corner": hp, "avt_n": pel_n.a_vt, "avt_p": pel_p.a_vt, "sig_latch": sig_latch, "a_r": a_r}
+    # both folding sources feed the outputs whichever pair conducts: top (pfet) and bottom (nfet)
+    sig_top = pelgrom_sigma(pel_p.a_vt, s.w_tail_p, s.l_tail_p)
+    sig_bot = pelgrom_sigma(pel_n.a_vt, s.w_tail_n, s.l_tail_n)
+    src_curr = math.sqrt((fp.gm * sig_top) ** 2 + (fn.gm * sig_bot) ** 2)
+    for tag, a, pair, gm_in, avt_in in (("n", s.a_n, (s.w_n, s.l_n), pn.gm, pel_n.a_vt),
+                                        ("p", s.a_p, (s.w_p, s.l_p), pp.gm, pel_p.a_vt)):
         adc = dc_gain(gm_in, rs_n[1] * (1 if tag == "n" else s.gm_ratio), s.rl, 1.0)
+        r_total = 2 * s.r_div
+        legs = (r_total * (1 - a), r_total * a)
+        sig_r = math.sqrt(sum((a_r / math.sqrt(s.w_rdiv * r141.length(r))) ** 2 for r in legs) / 2)
+        # voltage across the divider at the end of the pair's range where it is largest
+        v_across = vdd - ICMR[0] if tag == "n" else ICMR[1]
         res[f"sig_pair_{tag}"] = pelgrom_sigma(avt_in, *pair)
-        res[f"sig_src_{tag}"] = gm_src / gm_in * pelgrom_sigma(avt_src, *src)
+        res[f"sig_src_{tag}"] = src_curr / gm_in
+        res[f"sig_div_{tag}"] = divider_sigma(a, v_across, sig_r)
         res[f"sig_latch_{tag}"] = sig_latch / adc
-        res[f"sig_{tag}"] = input_offset_sigma(a, res[f"sig_pair_{tag}"], gm_in, pelgrom_sigma(avt_src, *src),
-                                               gm_src, sig_latch, adc)
+        res[f"sig_{tag}"] = input_offset_sigma(a, res[f"sig_pair_{tag}"], gm_in, src_curr / gm_in, gm_in,
+                                               sig_latch, adc, res[f"sig_div_{tag}"])
     res["three_sigma"] = 3 * max(res["sig_n"], res["sig_p"])
     return res
 
@@ -336,11 +403,14 @@ HIPO_OHM_SQ = 320.0            # res_high_po, ~320 ohm/sq (TOOLCHAIN.md)
 def _area(s: Start, rs_codes: list[float], cs_p: float) -> dict:
     """Lane area estimate from MIM and res_high_po densities plus device and routing overhead."""
     mim = (s.cs + cs_p) / MIM_F_PER_UM2 * 1.3                 # both pairs' Cs, 30 % plate margin
-    mim += 4 * 0.4e-12 / MIM_F_PER_UM2 * 1.3                  # divider compensation caps (section 3)
+    mim += 4 * 0.9e-12 / MIM_F_PER_UM2 * 1.3                  # divider compensation caps (section 3)
     mim += 1e-12 / MIM_F_PER_UM2 * 1.3                        # DCC loop capacitor (section 8.2)
+    from . import passives
     w_res = 0.35
-    squares = (2.5 * max(rs_codes) + 2 * s.rl + 8 * s.r_div) / HIPO_OHM_SQ   # both pairs' Rs
+    squares = (2.5 * max(rs_codes) + 2 * s.rl) / HIPO_OHM_SQ  # both pairs' Rs, the loads
     res = squares * w_res * w_res * 3.0                       # length x width x (pitch + dummies) factor
+    leg = passives.res("1p41")                                # divider legs: 4 per side, 2 sides
+    res += 2 * 2 * sum(s.w_rdiv * leg.length(r) for r in (2 * s.r_div * s.a_n, 2 * s.r_div * (1 - s.a_n))) * 2.0
     fets = 2 * (2 * s.w_n * s.l_n + 2 * s.w_p * s.l_p) * 4.0  # input quads with dummies, diffusion, taps
     fets += 4000.0                                            # latch, cascodes, mirrors, inverters, DCC, bias
     total_um2 = (mim + res + fets) * 1.5                      # routing, guard rings, shields

@@ -51,9 +51,9 @@ class Sizes:
     w_casc_n: float = 8.0
     w_casc_p: float = 16.0
     # bias network
-    l_bias: float = 1.0
-    w_bias: float = 2.0             # the ibias diode; sources scale from it
-    w_bias_p: float = 4.0
+    l_bias: float = 3.0             # long: the folding sources' current mismatch is offset (section 6)
+    w_bias: float = 6.0             # the ibias diode; sources scale from it
+    w_bias_p: float = 12.0
     w_cb: float = 0.42              # weak nfet diode: vbnc = Vgs(casc) + Vdsat(sink) + margin
     l_cb: float = 1.6
     w_cbp: float = 1.0              # weak pfet diode: vbpc = VDD - Vsg(casc) - Vdsat(top) - margin
@@ -69,7 +69,7 @@ class Sizes:
 
 def derived(s: Sizes) -> dict[str, float]:
     """The .param values the netlists read (prefix ctle_)."""
-    r35, r69, mim = passives.res("0p35"), passives.res("0p69"), passives.mim()
+    r35, r69, r141, mim = passives.res("0p35"), passives.res("0p69"), passives.res("1p41"), passives.mim()
     k = lambda i: i / I_REF                         # mirror ratio from the reference current
     rin_n, rup_n = s.r_div * (1 - s.a_n), s.r_div * s.a_n
     rin_p, rdn_p = s.r_div * (1 - s.a_p), s.r_div * s.a_p
@@ -79,8 +79,8 @@ def derived(s: Sizes) -> dict[str, float]:
     p = {
         "wb": s.w_bias, "lb": s.l_bias, "wbp": s.w_bias_p,
         "wcb": s.w_cb, "wcbp": s.w_cbp, "lcb": s.l_cb, "lcbp": s.l_cbp,
-        "l_rin_n": r35.length(rin_n), "l_rup_n": r35.length(rup_n),
-        "l_rin_p": r35.length(rin_p), "l_rdn_p": r35.length(rdn_p),
+        "l_rin_n": r141.length(rin_n), "l_rup_n": r141.length(rup_n),
+        "l_rin_p": r141.length(rin_p), "l_rdn_p": r141.length(rdn_p),
         "w_cin_n": mim.side(s.c_in_n - s.c_in_sw), "w_cin_p": mim.side(s.c_in_p - s.c_in_sw),
         "w_cb_n": mim.side(s.c_in_sw), "w_cb_p": mim.side(s.c_in_sw), "wswc": s.w_swc,
         "l_bleed": r35.length(200e3),
@@ -117,3 +117,19 @@ def write(s: Sizes, header: str = "") -> None:
 
 def as_dict(s: Sizes) -> dict:
     return asdict(s)
+
+
+def read_sizes(path=PARAMS) -> Sizes:
+    """The sizing variables recorded in a generated parameter file's header (what `make size` chose)."""
+    import re
+    from .errors import IbrisError
+    vals = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"\*\s+(\w+) = ([-+0-9.eE]+)$", line)
+        if m:
+            vals[m.group(1)] = float(m.group(2))
+    known = {f.name for f in fields(Sizes)}
+    missing = known - set(vals)
+    if missing:
+        raise IbrisError(f"{path}: sizing variables missing from the header: {', '.join(sorted(missing))}")
+    return Sizes(**{k: v for k, v in vals.items() if k in known})

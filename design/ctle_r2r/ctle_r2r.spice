@@ -21,17 +21,18 @@ XMB6  vbpc  vbpc  vdd vdd sky130_fd_pr__pfet_01v8 W={ctle_wcbp} L={ctle_lcbp} nf
 
 * ---------------------------------------------------------------- input dividers (section 3)
 * n side: gate = a_n*in + (1-a_n)*vdd; p side: gate = a_p*in. MIM across the input legs compensates
-* the gate capacitance so the ratio stays flat (or peaks a little: part of the equalisation).
-XRIN1 inp gn1 vss sky130_fd_pr__res_high_po_0p35 L={ctle_l_rin_n}
-XRIN2 inn gn2 vss sky130_fd_pr__res_high_po_0p35 L={ctle_l_rin_n}
-XRUP1 vdd gn1 vss sky130_fd_pr__res_high_po_0p35 L={ctle_l_rup_n}
-XRUP2 vdd gn2 vss sky130_fd_pr__res_high_po_0p35 L={ctle_l_rup_n}
+* the gate capacitance and then some: a gm-independent shelf that fills the crossover dip. Legs are 1.41 um
+* wide: their mismatch becomes offset as (VDD - Vin)*delta(a), and matching needs area whatever R is.
+XRIN1 inp gn1 vss sky130_fd_pr__res_high_po_1p41 L={ctle_l_rin_n}
+XRIN2 inn gn2 vss sky130_fd_pr__res_high_po_1p41 L={ctle_l_rin_n}
+XRUP1 vdd gn1 vss sky130_fd_pr__res_high_po_1p41 L={ctle_l_rup_n}
+XRUP2 vdd gn2 vss sky130_fd_pr__res_high_po_1p41 L={ctle_l_rup_n}
 XCIN1 inp gn1 sky130_fd_pr__cap_mim_m3_1 W={ctle_w_cin_n} L={ctle_w_cin_n} MF=1
 XCIN2 inn gn2 sky130_fd_pr__cap_mim_m3_1 W={ctle_w_cin_n} L={ctle_w_cin_n} MF=1
-XRIP1 inp gp1 vss sky130_fd_pr__res_high_po_0p35 L={ctle_l_rin_p}
-XRIP2 inn gp2 vss sky130_fd_pr__res_high_po_0p35 L={ctle_l_rin_p}
-XRDN1 gp1 vss vss sky130_fd_pr__res_high_po_0p35 L={ctle_l_rdn_p}
-XRDN2 gp2 vss vss sky130_fd_pr__res_high_po_0p35 L={ctle_l_rdn_p}
+XRIP1 inp gp1 vss sky130_fd_pr__res_high_po_1p41 L={ctle_l_rin_p}
+XRIP2 inn gp2 vss sky130_fd_pr__res_high_po_1p41 L={ctle_l_rin_p}
+XRDN1 gp1 vss vss sky130_fd_pr__res_high_po_1p41 L={ctle_l_rdn_p}
+XRDN2 gp2 vss vss sky130_fd_pr__res_high_po_1p41 L={ctle_l_rdn_p}
 XCIP1 inp gp1 sky130_fd_pr__cap_mim_m3_1 W={ctle_w_cin_p} L={ctle_w_cin_p} MF=1
 XCIP2 inn gp2 sky130_fd_pr__cap_mim_m3_1 W={ctle_w_cin_p} L={ctle_w_cin_p} MF=1
 * switched slice of the over-compensation: off at code 0, whose boost must stay below 2 dB even though

@@ -92,22 +92,22 @@ Both conduct at one common mode only if
   VDD ≥ Vgs,n + |Vgs,p| + Vdsat,tn + Vdsat,tp  (`hand.vdd_min_both`).
 
 Operating points at the design currents (100 µA per side; n pair W/L =
-40/0.50, p pair 180/0.15, tails 40/0.50 and
-64/0.50):
+40/0.50, p pair 180/0.15, tails 60/3.00 and
+120/3.00):
 
 | | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 |
 |---|---|---|---|
 | Vgs,n (V) | 0.696 | 0.749 | 0.637 |
 | \|Vgs,p\| (V) | 0.695 | 0.908 | 0.398 |
-| Vdsat tail n / p (V) | 0.097 / 0.148 | 0.076 / 0.131 | 0.127 / 0.170 |
-| **VDD needed for both pairs** (V) | 1.636 | **1.863** | 1.331 |
+| Vdsat tail n / p (V) | 0.181 / 0.237 | 0.143 / 0.207 | 0.233 / 0.273 |
+| **VDD needed for both pairs** (V) | 1.809 | **2.007** | 1.540 |
 | VDD available (V) | 1.80 | **1.62** | 1.98 |
-| p pair works for gate CM ≤ (V) | 0.957 | 0.581 | 1.412 |
-| n pair works for gate CM ≥ (V) | 0.793 | 0.825 | 0.763 |
+| p pair works for gate CM ≤ (V) | 0.868 | 0.505 | 1.309 |
+| n pair works for gate CM ≥ (V) | 0.878 | 0.892 | 0.869 |
 
-**At ss/1.62 V/−40 °C a plain complementary pair needs 1.86 V and has 1.62 V**:
-between 0.58 V and 0.82 V of input common mode
-**neither pair conducts** — a dead zone of 243 mV in the middle of the 0.2–1.6 V range,
+**At ss/1.62 V/−40 °C a plain complementary pair needs 2.01 V and has 1.62 V**:
+between 0.51 V and 0.89 V of input common mode
+**neither pair conducts** — a dead zone of 387 mV in the middle of the 0.2–1.6 V range,
 where the eye would close. The cause is sky130's thresholds at the cold slow corner (Vth,n =
 0.700 V, |Vth,p| = 0.923 V at these lengths; at L = 0.5 µm and the same current
 density the pfet's |Vth| is 1.123 V and |Vgs| 1.246 V, which is why the p pair
@@ -116,19 +116,22 @@ pfet_01v8) has a lower threshold.
 
 **What carries the signal in the middle.** Each pair sees the input through a passive divider:
 the n pair's gate sits at a_n·Vin + (1 − a_n)·VDD (a leg to VDD), the p pair's at a_p·Vin (a leg to
-ground), with a_n = 0.70 and a_p = 0.65 (legs of 20 kΩ, compensated by MIM capacitors
-in the same ratio so the division is flat to well past 400 MHz). The input ranges then become
+ground), with a_n = 0.70 and a_p = 0.65 (legs totalling 20 kΩ per side here; the
+optimiser of issue 3 owns the final values). A MIM capacitor across each input leg compensates the gate
+capacitance — and is deliberately larger than flat compensation needs: the divider then has a
+high-frequency shelf of its own, a boost that does not depend on any pair's gm (section 4). Part of that
+capacitor is switched out at trim code 0, whose boost must stay below 2 dB. The input ranges then become
 (`hand.n_input_min`, `hand.p_input_max`):
 
 | | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 |
 |---|---|---|---|
-| n pair amplifies for Vin ≥ (V) | 0.361 | **0.484** | 0.242 |
-| p pair amplifies for Vin ≤ (V) | 1.472 | **0.895** | 2.172 |
-| overlap (both pairs) (V) | 1.111 | **0.411** | 1.931 |
+| n pair amplifies for Vin ≥ (V) | 0.482 | **0.580** | 0.394 |
+| p pair amplifies for Vin ≤ (V) | 1.336 | **0.778** | 2.014 |
+| overlap (both pairs) (V) | 0.853 | **0.197** | 1.621 |
 
-At the headroom corner the p pair covers 0.2 V up to 0.89 V and the n pair
-0.48 V up to 1.6 V: the whole 0.2–1.6 V range is covered with an overlap of
-411 mV, so at every input common mode at least one pair with its full current,
+At the headroom corner the p pair covers 0.2 V up to 0.78 V and the n pair
+0.58 V up to 1.6 V: the whole 0.2–1.6 V range is covered with an overlap of
+197 mV, so at every input common mode at least one pair with its full current,
 its full gm and so its full boost carries the signal. Boost ≥ 4 dB at the nominal code holds with a
 single pair at every corner of the table of section 2, and in the overlap with the dip of section 4.
 The upper ends are safe too: the n pair's gate never exceeds VDD, which keeps it saturated against its
@@ -156,7 +159,11 @@ is lower and it adds relatively more DC than high-frequency gain: the boost dips
 | 1 (nominal) | 4.56 dB | 4.86 dB | 4.15 dB | 4.33 dB |
 | 2 (high) | 6.55 dB | 6.93 dB | 6.03 dB | 6.25 dB |
 
-This is why the code targets of section 2 sit above the rows. The boost and trim rows are measured at
+This is why the code targets of section 2 sit above the rows. Simulation of the cell (issue 3) found
+the dip deeper than this first-order estimate where the n pair turns on at low common mode (the p pair
+is then also near triode); the cure used is gm-independent boost: the input dividers' over-compensated
+MIM capacitors give every path the same high-frequency shelf whatever its current, so the sum keeps its
+boost while the pairs hand over. `tb_icmr_sweep` and `reports/sizing.md` show the result. The boost and trim rows are measured at
 0.9 V input common mode (ONFI's reference, VccQ/2), which at the headroom corner lies at the p pair's
 edge, i.e. inside this dip; the ICMR row covers every other common mode. Offset does not jump either: in the
 overlap the input offset is the gain-weighted mean of the two pairs' offsets, which moves continuously
@@ -187,26 +194,36 @@ from the sizes above.
 ## 6. Offset (Pelgrom)
 
 A_VT measured from the kit's `_mm` sections at the headroom corner (60 instances per geometry, one
-operating point; `ibris/mismatch.py`): nfet 5.25 mV·µm, pfet 7.81 mV·µm (pair,
+operating point; `ibris/mismatch.py`): nfet 5.20 mV·µm, pfet 7.28 mV·µm (pair,
 i.e. √2 × single device). The kit writes Vth mismatch as sw_mm_vth0 × k_bin / √(W·L) with a bin factor
 k_bin (`continuous/models_fet.spice`), plus oxide and mobility terms, hence a measurement rather than one
 constant from the files.
 
 Input-referred sigma of one pair's path (`hand.input_offset_sigma`), referred through its divider:
 
-  σ_in = (1/a) · √( σ_pair² + (gm_src/gm_in · σ_src)² + (σ_latch / A_ctle · a)² )
+  σ_in = (1/a) · √( σ_pair² + (gm_src/gm_in · σ_src)² + σ_div² + (σ_latch / A_ctle · a)² )
+
+with σ_div = √2 · V_across · a(1 − a) · √2 · σ_R (`hand.divider_sigma`): each side's ratio error times the
+voltage across its divider (largest at the far end of the pair's range), two independent sides. The
+kit's res_high_po matching constant A_R (`sw_mm_sky130_fd_pr__res_high_po` in the kit's
+`models_global.spice`, read by `hand.kit_res_mismatch`) gives σ_R = A_R/√(W·L) per leg. Because
+R = ρ·L/W, the area W·L = R·W²/ρ needed for a given σ_R does not depend on R: matching costs area
+whatever the resistance, so the legs are 1.41 µm wide. Simulation of issue 3 showed this term
+dominating when the legs were 0.35 µm wide.
 
 | term (at the gate) | n path | p path |
 |---|---|---|
-| input pair, A_VT/√(WL) | 1.17 mV | 1.50 mV |
-| folding current source, scaled by gm_src/gm_in | 1.33 mV | 1.55 mV |
-| latch (32/0.50 nfet pair × 1.3 for its loads: 1.71 mV) / A_ctle | 1.35 mV | 1.36 mV |
-| **σ at the input** (÷ a) | **2.87 mV** | **3.59 mV** |
+| input pair, A_VT/√(WL) | 1.16 mV | 1.40 mV |
+| folding current sources, top and bottom (both feed the outputs in every region), ÷ gm_in | 0.38 mV | 0.36 mV |
+| latch (32/0.50 nfet pair × 1.3 for its loads: 1.69 mV) / A_ctle | 1.33 mV | 1.35 mV |
+| divider ratio error, res_high_po 1.41 µm legs (0.0206 relative·µm, kit) | 1.22 mV | 1.43 mV |
+| **σ at the input** (÷ a) | **2.81 mV** | **3.41 mV** |
 
-Worst path: **3σ = 10.8 mV** against the brief's 15 mV. The estimate is for the
+Worst path: **3σ = 10.2 mV** against the brief's 15 mV. The estimate is for the
 single-pair regions; in the overlap the two independent paths average and the offset is lower. The
 margin is thin: the divider multiplies the p path's offset by 1.54 and the CTLE's DC gain is below one, so the
-latch's offset counts almost fully. Issue 3's optimiser scores every finalist with a mismatch Monte
+latch's offset counts almost fully; the tails and folding sources are long (3 µm) so their current
+mismatch stays small. Issue 3's optimiser scores every finalist with a mismatch Monte
 Carlo at this corner; if it cannot meet the row with the input capacitance the channel allows, the
 lane gets an offset trim (a small current DAC on the CTLE outputs), not a revised limit.
 
@@ -214,8 +231,8 @@ lane gets an offset trim (a small current DAC on the CTLE outputs), not a revise
 
 From the kit densities (MIM ≈ 2 fF/µm², res_high_po ≈ 320 Ω/□ at 0.35 µm width; TOOLCHAIN.md) plus
 factors for dummies, plate margins, guard rings and routing (`hand._area`): MIM
-2325 µm², resistors 197 µm², transistors 4752 µm²; with 1.5× routing,
-**0.0109 mm²** against 0.02 mm². This is an estimate until the layout of issue 6 measures it.
+3625 µm², resistors 1945 µm², transistors 4752 µm²; with 1.5× routing,
+**0.0155 mm²** against 0.02 mm². This is an estimate until the layout of issue 6 measures it.
 
 ## 8. Derived rows: why each limit
 
@@ -277,5 +294,5 @@ Each brief row was checked against this analysis; **none is revised**:
 * 100 mV sensitivity: with a = 0.65 the gates see ≥ 50 mV, the latch amplifies it (issue 3 measures);
 * duty 50 ± 2 %: the DCC loop of section 8.2;
 * 4 mW: 2.12 mW budget (section 5);
-* 3σ offset 15 mV: 10.8 mV estimated (section 6) — the thinnest margin, watched by Monte Carlo;
-* area 0.02 mm²: 0.0109 mm² estimated (section 7).
+* 3σ offset 15 mV: 10.2 mV estimated (section 6) — the thinnest margin, watched by Monte Carlo;
+* area 0.02 mm²: 0.0155 mm² estimated (section 7).

@@ -52,12 +52,27 @@ def _ctle(name: str) -> Callable[[int | None], Iterator[str]]:
     return run
 
 
+def _offset_mc(jobs: int | None) -> Iterator[str]:
+    """The offset row from the fixed-seed mismatch Monte Carlo of the committed sizes (ibris/size.py),
+    CTLE alone: flagged as an estimate until the lane top adds the latch's share (issue 3)."""
+    from . import corners, params, size, spec
+
+    s = params.read_sizes()
+    for point in corners.row_points(spec.load().row("offset").corners):
+        mc = size.offset_mc(s, point=point, tag=f"bench_{point}")
+        worst_cm, worst = max(((cm, v["three_sigma"]) for cm, v in mc.items()), key=lambda x: x[1])
+        write_result("tb_offset_mc", point, {"offset": worst}, estimate=True)
+        yield (f"tb_offset_mc {point}: 3-sigma+|mean| {worst:.1f} mV at CM {worst_cm} V "
+               f"({size.MC_SAMPLES} samples; estimate: CTLE alone)")
+
+
 BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
     "channel": _channel,
     "layout_area": _area_estimate,
     "tb_ac_boost": _ctle("tb_ac_boost"),
     "tb_icmr_sweep": _ctle("tb_icmr_sweep"),
     "tb_power": _ctle("tb_power"),
+    "tb_offset_mc": _offset_mc,
 }
 
 

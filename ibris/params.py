@@ -16,38 +16,37 @@ PARAMS = ROOT / "design" / "params.spice"
 I_REF = 10e-6          # the lane's bias input (a bench source until the constant-gm bias lands)
 
 
-def _start() -> hand.Start:
-    return hand.Start()
+_HAND = hand.Start()   # the hand analysis' starting point: where the search begins
 
 
 @dataclass
 class Sizes:
     """Everything the optimiser may move. Units: A, ohm, F, um."""
     # input dividers (section 3): total leg resistance and ratio; compensation capacitors
-    r_div: float = 2 * _start().r_div
-    a_n: float = _start().a_n
-    a_p: float = _start().a_p
+    r_div: float = 2 * _HAND.r_div
+    a_n: float = _HAND.a_n
+    a_p: float = _HAND.a_p
     c_in_n: float = 900e-15         # over-compensated: a gm-independent HF shelf (fills the crossover dip)
     c_in_p: float = 900e-15
     c_in_sw: float = 450e-15        # the part of the shelf that code 0 switches off
     w_swc: float = 8.0
     # pairs
-    i_side_n: float = _start().i_side_n
-    i_side_p: float = _start().i_side_p
-    w_n: float = _start().w_n
-    l_n: float = _start().l_n
-    w_p: float = _start().w_p
-    l_p: float = _start().l_p
+    i_side_n: float = _HAND.i_side_n
+    i_side_p: float = _HAND.i_side_p
+    w_n: float = _HAND.w_n
+    l_n: float = _HAND.l_n
+    w_p: float = _HAND.w_p
+    l_p: float = _HAND.l_p
     # degeneration: high-boost Rs, and the two shunts that lower it for codes 1 and 0
     rs_hi: float = 3300.0
     rs_mid: float = 1900.0
     rs_lo: float = 200.0            # the divider shelf already gives ~1.5 dB: code 0 needs little Rs
-    cs_n: float = _start().cs
+    cs_n: float = _HAND.cs
     p_scale: float = 1.047          # Rs_p = p_scale * Rs_n, Cs_p = Cs_n / p_scale (same K, same zero)
     w_sw: float = 24.0              # at the shunt's AC ground: size costs no bandwidth, Ron would add to Rs
     # folded cascode and load
-    i_cas: float = _start().i_fold
-    rl: float = _start().rl
+    i_cas: float = _HAND.i_fold
+    rl: float = _HAND.rl
     w_casc_n: float = 8.0
     w_casc_p: float = 16.0
     # bias network

@@ -13,7 +13,6 @@ The study lives in build/size/study.db (sqlite): an interrupted run resumes wher
 from __future__ import annotations
 
 import json
-import math
 import time
 from dataclasses import asdict, dataclass, replace
 
@@ -244,7 +243,7 @@ def run(n_trials: int = N_TRIALS, n_local: int = N_LOCAL, progress=print) -> dic
             return -cache[key].score
 
         r = minimize(f, to_u(x0), method="Nelder-Mead",
-                     options={"maxfev": n_local, "initial_simplex": None, "xatol": 1e-3, "fatol": 1e-4})
+                     options={"maxfev": n_local, "xatol": 1e-3, "fatol": 1e-4})
         local_best = from_u(r.x)
         candidates = [local_best] + [t.params for t in ranked[:N_FINALISTS - 1]]
         finals = []

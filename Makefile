@@ -1,10 +1,13 @@
 # Ibris top Makefile: the designer's flow, each target usable alone.
+#   make            size -> netlist -> simulate (short benches) -> check -> reports
+#   make test       unit tests, then the short benches through the checker (what CI runs: .ci/run)
 include mk/common.mk
+include mk/layout.mk
 
 .DEFAULT_GOAL := all
-.PHONY: all hand channel size sim check datasheet test bench-engine netlist clean
+.PHONY: all hand channel netlist size sim sim-full check report test unit bench-engine loops faults clean
 
-all: hand sim check                ## size -> simulate -> check -> datasheet, as far as exists
+all: size sim check report       ## size -> simulate -> check -> sizing report
 
 HAND_IN := ibris/hand.py ibris/devices.py ibris/mismatch.py ibris/engine.py docs/src/hand_analysis.md.in \
            spec/spec.yaml spec/corners.yaml
@@ -13,26 +16,41 @@ hand: $(BUILD)/hand.json         ## operating points -> hand equations -> docs/h
 $(BUILD)/hand.json: $(HAND_IN) | venv pdk
 	$(IBRIS) hand
 
-size: venv pdk                   ## optuna + scipy + Monte Carlo -> design/params.spice, reports/sizing.md
+netlist: venv pdk                ## xschem schematics -> build/netlist/{sim,lvs}/<cell>.spice, checked
+	$(IBRIS) netlist
+
+size: $(BUILD)/size/result.json  ## optuna + scipy + offset Monte Carlo -> design/params.spice (resumable)
+$(BUILD)/size/result.json: | venv pdk
 	$(IBRIS) size
 
 channel: venv pdk                ## fit the lumped RLGC channel to 4 dB at 400 MHz
 	$(IBRIS) channel fit
 
-sim: $(BUILD)/hand.json | venv pdk  ## benches that exist so far, at typ + extreme corners
+sim: $(BUILD)/hand.json | venv pdk   ## every bench, short form (IBRIS_FORM=full for the full forms)
 	$(IBRIS) sim --jobs $(JOBS)
 
-check: venv                      ## spec checker over build/results
-	$(IBRIS) check
+sim-full: $(BUILD)/hand.json | venv pdk
+	IBRIS_FORM=full $(IBRIS) sim --jobs $(JOBS)
+
+check: venv                      ## spec checker over build/results: every row, every corner, margins
+	$(IBRIS) check --json $(BUILD)/check.json
+
+report: venv                     ## reports/sizing.md from the optimiser's result and the checker's table
+	$(IBRIS) report
+
+loops: venv pdk                  ## CMFB loop gain and phase margin of the CTLE and the latch, per corner
+	$(IBRIS) loops
+
+faults: venv pdk                 ## planted schematic faults: each must make its named row fail
+	$(IBRIS) faults
 
 bench-engine: venv pdk           ## one model load per corner vs one process per sim
 	$(IBRIS) bench-engine
 
-test: venv pdk                   ## unit tests + short benches + checker
+unit: venv pdk                   ## the tests (no bench runs beyond their own)
 	$(PY) -m pytest -q tests
 
-netlist: venv pdk                ## xschem schematic -> build/netlist, netgen LVS vs design/ctle_r2r/ctle_r2r.spice
-	$(IBRIS) netlist ctle_r2r
+test: unit sim check faults      ## what CI runs: tests, every short bench through the checker, the faults
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,6 @@
-"""CTLE benches (issue 3): boost per trim code, ICMR sweep (boost + PRBS7 eye per CM step), power.
+"""CTLE benches (issue 3): boost per trim code, ICMR sweep (boost + PRBS7 eye per CM step).
 
-Decks: sim/ctle_r2r/tb_ac_boost.spice, tb_icmr_sweep.spice, tb_power.spice. Each function runs one
+Decks: sim/ctle_r2r/tb_ac_boost.spice, tb_icmr_sweep.spice. Each function runs one
 ngspice per corner (ibris.engine.run_corners: one model load), every code / CM step as a Job in it,
 writes build/results/<bench>/<corner>.json with the spec rows it measures (ibris.benches.write_result),
 saves the full per-corner detail next to the engine's run folder (build/run/<bench>/<corner>/measured.json)
@@ -90,6 +90,12 @@ def _deck(name: str, nbits: int | None = None) -> str:
     return text
 
 
+def _bias(points: list[str]) -> dict[str, float]:
+    """The bias cell's output current per corner (ibris.bench_lane.bias_currents)."""
+    from .bench_lane import bias_currents
+    return bias_currents(points)
+
+
 def _ac_job(name: str, inp: str, inn: str, params: dict) -> engine.Job:
     return engine.Job(name, [AC_CMD,
                              f"let h = (v(outp) - v(outn)) / (v({inp}) - v({inn}))",
@@ -144,8 +150,10 @@ def ac_boost(points: list[str] | None = None, form: str = "short",
     bench = "tb_ac_boost"
     pts = _points("boost", points)
 
-    def jobs(_p):
-        return [_ac_job(f"code{c}", "inp", "inn", {"vcm": CM_NOM, "b1": b1, "b2": b2})
+    ib = _bias(pts)
+
+    def jobs(p):
+        return [_ac_job(f"code{c}", "inp", "inn", {"vcm": CM_NOM, "b1": b1, "b2": b2, "ibias": ib[p]})
                 for c, (b1, b2) in CODES.items()]
 
     res = engine.run_corners(bench, pts, _deck(bench), jobs, workers=workers,
@@ -179,13 +187,15 @@ def icmr_sweep(points: list[str] | None = None, form: str = "short",
     steps = cm_steps(form)
     b1, b2 = CODES[1]
 
-    def jobs(_p):
+    ib = _bias(pts)
+
+    def jobs(p):
         js = []
         for cm in steps:
             js.append(_ac_job(f"ac_{cm:.3f}", "rxp", "rxn",
-                              {"vcm": cm, "amp": 0.0, "b1": b1, "b2": b2}))
+                              {"vcm": cm, "amp": 0.0, "b1": b1, "b2": b2, "ibias": ib[p]}))
             js.append(_tran_job(f"tran_{cm:.3f}", nbits,
-                                {"vcm": cm, "amp": AMP, "b1": b1, "b2": b2}))
+                                {"vcm": cm, "amp": AMP, "b1": b1, "b2": b2, "ibias": ib[p]}))
         return js
 
     res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers,
@@ -206,44 +216,6 @@ def icmr_sweep(points: list[str] | None = None, form: str = "short",
         detail = {"form": form, "table": table, "values": values, "worst_cm": worst["cm"],
                   "amp_v": AMP, "nbits": nbits}
         write_result(bench, p, values)
-        _save(bench, p, detail)
-        out[p] = detail
-    return out
-
-
-# ------------------------------------------------------------------ power
-
-def power(points: list[str] | None = None, form: str = "short",
-          workers: int | None = None) -> dict[str, dict]:
-    """Mean vdd*I(Vdd) over the last full PRBS7 period, PRBS7 800 Mb/s at CM 0.9 V, code 1, in mW.
-
-    Covers the CTLE (and its 10 uA bias) alone until the lane top exists: the result file is flagged
-    as an estimate. Short: 1 period after the settle bits; full: 2 periods (the last one is averaged).
-    """
-    form = _form(form)
-    bench = "tb_power"
-    pts = _points("power", points)
-    nbits = _nbits(form)
-    b1, b2 = CODES[1]
-
-    def jobs(_p):
-        return [_tran_job("tran", nbits, {"vcm": CM_NOM, "amp": AMP, "b1": b1, "b2": b2}, what="power")]
-
-    res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers,
-                             preamble=_threads_preamble(len(pts), workers))
-    out = {}
-    for p in pts:
-        d = res[p]["tran"].data
-        t, pw = d[:, 0], d[:, 1] * d[:, 3]
-        t1 = (nbits + TAIL) * UI            # any 127 consecutive bits are one full PRBS7 period
-        t0 = t1 - PRBS7_PERIOD * UI
-        grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
-        pi = np.interp(grid, t, pw)
-        mean = float(np.sum(np.diff(grid) * (pi[1:] + pi[:-1]) / 2) / (t1 - t0))
-        values = {"power": 1e3 * mean}
-        detail = {"form": form, "values": values, "covers": "CTLE and its 10 uA bias only",
-                  "window_ns": [1e9 * t0, 1e9 * t1], "i_mean_ma": 1e3 * mean / float(np.mean(d[:, 1]))}
-        write_result(bench, p, values, estimate=True)
         _save(bench, p, detail)
         out[p] = detail
     return out
@@ -271,10 +243,6 @@ def run_bench(name: str, workers: int | None = None):
             yield (f"tb_icmr_sweep {p} ({form}, {len(d['table'])} steps): min boost "
                    f"{d['values']['icmr']:.2f} dB at {d['worst_cm']:g} V, min eye {low:.1f} mV" +
                    (f", errors/closed at CM {bad}" if bad else ", no errors"))
-    elif name == "tb_power":
-        r = power(form=form, workers=workers)
-        for p, d in r.items():
-            yield f"tb_power {p}: {d['values']['power']:.3f} mW (estimate: CTLE alone)"
     else:
         raise IbrisError(f"unknown CTLE bench '{name}'")
     yield f"  ({name}, {form} form: {time.monotonic() - start:.1f} s)"

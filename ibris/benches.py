@@ -1,9 +1,9 @@
 """The bench registry `make sim` walks. Each bench measures spec rows and writes one result file per
 corner, build/results/<bench>/<corner>.json, in the format ibris.check reads.
 
-Milestone 1a has no lane yet: the channel is verified, and the area row carries the hand analysis'
-estimate, flagged `"estimate": true` so the checker prints it as such (replaced by layout, issue 6).
-Lane benches (boost, ICMR, eye, power, offset, ...) register here as issue 3 adds them.
+The area row carries the hand analysis' estimate, flagged `"estimate": true` so the checker prints it as
+such, until the layout measures it (issue 6). `make sim` runs every bench here in its short form
+(IBRIS_FORM=full for the full forms); `python -m ibris sim --only NAME[,NAME]` runs a subset.
 """
 from __future__ import annotations
 
@@ -52,18 +52,19 @@ def _ctle(name: str) -> Callable[[int | None], Iterator[str]]:
     return run
 
 
-def _offset_mc(jobs: int | None) -> Iterator[str]:
-    """The offset row from the fixed-seed mismatch Monte Carlo of the committed sizes (ibris/size.py),
-    CTLE alone: flagged as an estimate until the lane top adds the latch's share (issue 3)."""
-    from . import corners, params, size, spec
+def _lane(name: str) -> Callable[[int | None], Iterator[str]]:
+    """Lane benches (ibris/bench_lane.py); form from IBRIS_FORM=short|full (default short, CI)."""
+    def run(jobs: int | None) -> Iterator[str]:
+        from . import bench_lane
 
-    s = params.read_sizes()
-    for point in corners.row_points(spec.load().row("offset").corners):
-        mc = size.offset_mc(s, point=point, tag=f"bench_{point}")
-        worst_cm, worst = max(((cm, v["three_sigma"]) for cm, v in mc.items()), key=lambda x: x[1])
-        write_result("tb_offset_mc", point, {"offset": worst}, estimate=True)
-        yield (f"tb_offset_mc {point}: 3-sigma+|mean| {worst:.1f} mV at CM {worst_cm} V "
-               f"({size.MC_SAMPLES} samples; estimate: CTLE alone)")
+        yield from bench_lane.run_bench(name, jobs)
+    return run
+
+
+def _bias(jobs: int | None) -> Iterator[str]:
+    from . import bench_bias
+
+    yield from bench_bias.run_bench("tb_bias_cgm", jobs)
 
 
 BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
@@ -71,11 +72,20 @@ BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
     "layout_area": _area_estimate,
     "tb_ac_boost": _ctle("tb_ac_boost"),
     "tb_icmr_sweep": _ctle("tb_icmr_sweep"),
-    "tb_power": _ctle("tb_power"),
-    "tb_offset_mc": _offset_mc,
+    "tb_bias_cgm": _bias,
+    "tb_eye_prbs7": _lane("tb_eye_prbs7"),
+    "tb_sensitivity": _lane("tb_sensitivity"),
+    "tb_offset_mc": _lane("tb_offset_mc"),
+    "tb_kickback": _lane("tb_kickback"),
+    "tb_supply_step": _lane("tb_supply_step"),
+    "tb_dcc_lock": _lane("tb_dcc_lock"),
 }
 
 
-def run_all(jobs: int | None = None) -> Iterator[str]:
+def run_all(jobs: int | None = None, only: list[str] | None = None) -> Iterator[str]:
+    unknown = sorted(set(only or []) - set(BENCHES))
+    if unknown:
+        raise IbrisError(f"unknown bench(es) {', '.join(unknown)} (known: {', '.join(BENCHES)})")
     for name, bench in BENCHES.items():
-        yield from bench(jobs)
+        if not only or name in only:
+            yield from bench(jobs)

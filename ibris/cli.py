@@ -127,40 +127,94 @@ def _size(args: argparse.Namespace) -> int:
     from ibris import size
 
     result = size.run(args.trials or size.N_TRIALS, args.local or size.N_LOCAL)
-    size.write_report(result)
-    print(f"wrote design/params.spice and {size.REPORT.relative_to(size.ROOT)}")
+    print(f"wrote design/params.spice and {size.RESULT} ({result['seconds']:.0f} s)")
     return 0
+
+
+# ------------------------------------------------------------------ report
+
+@command("report", "reports/sizing.md from the optimiser's result, the hand model and the checker's table")
+def _report(args: argparse.Namespace) -> int:
+    from ibris import report
+
+    report.write()
+    print(f"wrote {report.REPORT.relative_to(report.ROOT)}")
+    return 0
+
+
+# ------------------------------------------------------------------ faults
+
+def _configure_faults(p: argparse.ArgumentParser) -> None:
+    p.add_argument("names", nargs="*", help="faults (default: all)")
+
+
+@command("faults", "planted schematic faults: each must make its named row fail", _configure_faults)
+def _faults(args: argparse.Namespace) -> int:
+    from ibris import faults
+
+    bad = 0
+    for r in faults.run(args.names or None):
+        bad += not r["caught"]
+        what = faults.FAULTS[r["fault"]][1]
+        if r["caught"]:
+            print(f"fault {r['fault']} ({what}): caught by row {r['row']}: {r['worst']} = "
+                  f"{r['values'][r['worst']]:.4g} against {r['limit']} (margin {r['margin']:+.4g})")
+        else:
+            print(f"fault {r['fault']} ({what}): NOT caught by row {r['row']}: {r.get('why', r['values'])}")
+    return 1 if bad else 0
+
+
+# ------------------------------------------------------------------ loops
+
+@command("loops", "loop gain and phase margin of the CTLE's and the latch's CMFB, per corner")
+def _loops(args: argparse.Namespace) -> int:
+    from ibris import bench_loops
+
+    bad = 0
+    for which in ("ctle_cmfb", "latch_cmfb"):
+        for p, m in bench_loops.run(which).items():
+            ok = m["pm_deg"] >= bench_loops.PM_MIN
+            bad += not ok
+            print(f"{which} {p}: DC loop gain {m['dc_gain']:.0f}, unity at {m['ugf_hz'] / 1e6:.1f} MHz, "
+                  f"phase margin {m['pm_deg']:.1f} deg{'' if ok else '  < ' + str(bench_loops.PM_MIN)}")
+    return 1 if bad else 0
 
 
 # ------------------------------------------------------------------ sim
 
 def _configure_sim(p: argparse.ArgumentParser) -> None:
     p.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: nproc)")
+    p.add_argument("--only", default=None, help="comma-separated bench names (default: all)")
 
 
-@command("sim", "run the benches that exist, write build/results", _configure_sim)
+@command("sim", "run the benches, write build/results", _configure_sim)
 def _sim(args: argparse.Namespace) -> int:
     from ibris import benches
 
-    for line in benches.run_all(args.jobs):
-        print(line)
+    only = [b.strip() for b in args.only.split(",") if b.strip()] if args.only else None
+    for line in benches.run_all(args.jobs, only):
+        print(line, flush=True)
     return 0
 
 
 # ------------------------------------------------------------------ netlist
 
 def _configure_netlist(p: argparse.ArgumentParser) -> None:
-    p.add_argument("cell", help="cell name: design/<cell>/<cell>.sch, checked against design/<cell>/<cell>.spice")
+    p.add_argument("cells", nargs="*", help="cells (default: every design/<cell>/<cell>.sch)")
 
 
-@command("netlist", "xschem schematic -> build/netlist/<cell>.spice, LVS against the cell's SPICE", _configure_netlist)
+@command("netlist", "xschem schematics -> build/netlist/{sim,lvs}/<cell>.spice, checked", _configure_netlist)
 def _netlist(args: argparse.Namespace) -> int:
     from ibris import netlist
 
-    result = netlist.compare(args.cell)
-    print(f"wrote {result.schematic_netlist}")
-    print(result.summary())
-    return 0 if result.passed else 1
+    bad = 0
+    for cell in args.cells or netlist.cells():
+        for fmt in netlist.FORMATS:
+            netlist.netlist(cell, fmt)
+        errs = netlist.check_cell(cell)
+        bad += bool(errs)
+        print(f"{cell}: " + ("ok" if not errs else "; ".join(errs)))
+    return 1 if bad else 0
 
 
 # ------------------------------------------------------------------ entry

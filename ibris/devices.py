@@ -3,6 +3,9 @@
 The hand analysis takes gm, Vgs, Vdsat and Cgg from the kit's BSIM4 models at the bias it intends, not
 from textbook constants: sky130's Vth moves ~0.3 V between tt/27 C and ss/-40 C (docs/hand_analysis.md).
 Each device is diode-connected and fed a current, so Vds = Vgs (saturated) as in an input pair or mirror.
+Drain and source carry the junction geometry the kit's xschem symbols give every schematic device
+(ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um), single finger), so cdd is junction plus overlap, as
+the benches see it.
 """
 from __future__ import annotations
 
@@ -18,9 +21,9 @@ DECK = """
 .param id_n=100u w_n=10 l_n=0.15 id_p=100u w_p=20 l_p=0.15
 Vdd vdd 0 DC={vdd}
 In vdd dn DC={id_n}
-Xn dn dn 0 0 sky130_fd_pr__nfet_01v8 W={w_n} L={l_n} nf=1
+Xn dn dn 0 0 sky130_fd_pr__nfet_01v8 W={w_n} L={l_n} nf=1 ad={0.29*w_n} as={0.29*w_n} pd={2*(w_n+0.29)} ps={2*(w_n+0.29)}
 Ip dp 0 DC={id_p}
-Xp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W={w_p} L={l_p} nf=1
+Xp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W={w_p} L={l_p} nf=1 ad={0.29*w_p} as={0.29*w_p} pd={2*(w_p+0.29)} ps={2*(w_p+0.29)}
 """
 
 

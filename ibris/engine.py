@@ -27,11 +27,14 @@ from . import corners as cornerlib
 from .errors import IbrisError
 from .paths import BUILD, ROOT, pdk_dir, pdk_lib
 
-# Lines in ngspice output that mean the analysis did not produce trustworthy data.
+# Lines in ngspice output that mean the analysis did not produce trustworthy data. gmin and source stepping
+# failing are not among them: ngspice then finds the operating point by a pseudo-transient from zero
+# ("Transient op"), which for circuits with a start-up (the bias cell) is the state power-up reaches; only
+# its failure is fatal.
 _FATAL = re.compile(
     r"(simulation\(s\) aborted|timestep too small|singular matrix|no such vector|"
-    r"could not find a valid modelname|unknown subckt|error on line|gmin stepping failed|"
-    r"source stepping failed|iteration limit reached|Error: )",
+    r"could not find a valid modelname|unknown subckt|error on line|Transient op failed|"
+    r"operating point could not be found|iteration limit reached|Error: )",
     re.IGNORECASE,
 )
 _MARK = "@@IBRIS_DONE"
@@ -66,6 +69,23 @@ def spiceinit(folder: Path) -> None:
     shutil.copyfile(pdk_dir() / "libs.tech/combined/spinit", folder / ".spiceinit")
 
 
+def expand(deck: str) -> str:
+    """Substitute {ROOT}, {PARAMS} (design/params.spice) and {NETLIST} (build/netlist/sim); every
+    {NETLIST}/<cell>.spice a deck includes is (re)netlisted from its xschem schematic first, if a schematic
+    is newer than it (ibris.netlist.ensure).
+
+    IBRIS_PARAMS and IBRIS_NETLIST point a run at other sizes or at other netlists of the same cells: a
+    planted fault's modified copy (ibris/faults.py) or the layout's extracted netlists (build/pex)."""
+    from . import netlist
+    nl_dir = os.environ.get("IBRIS_NETLIST")
+    if not nl_dir:
+        for cell in dict.fromkeys(re.findall(r"\{NETLIST\}/(\w+)\.spice", deck)):
+            netlist.ensure(cell, "sim")
+        nl_dir = str(netlist.out_dir("sim"))
+    params = os.environ.get("IBRIS_PARAMS", str(ROOT / "design" / "params.spice"))
+    return deck.replace("{ROOT}", str(ROOT)).replace("{NETLIST}", nl_dir).replace("{PARAMS}", params)
+
+
 def corner_header(point: str, mismatch: bool = False) -> str:
     """Model section, temperature and supply for a corner point. `mismatch` selects the kit's _mm section
     (process corner plus local mismatch drawn per instance)."""
@@ -84,7 +104,7 @@ class CornerRun:
         self.bench, self.point, self.folder = bench, point, folder
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
-        text = f"* {bench} at {point}\n" + corner_header(point, mismatch) + deck.replace("{ROOT}", str(ROOT))
+        text = f"* {bench} at {point}\n" + corner_header(point, mismatch) + expand(deck)
         if not text.rstrip().lower().endswith(".end"):
             text += "\n.end\n"
         (folder / "deck.spice").write_text(text)

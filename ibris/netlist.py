@@ -1,12 +1,14 @@
-"""xschem is the topology source: netlist a cell's schematic, and check it against the cell's SPICE.
+"""xschem is the topology source: every cell is design/<cell>/<cell>.sch (with its symbol <cell>.sym).
 
-    netlist(cell) -> build/netlist/<cell>.spice   (xschem batch, LVS-style subcircuit)
-    compare(cell) -> Comparison                    (netgen LVS + parameter-expression check)
+    netlist(cell, fmt)  -> build/netlist/<fmt>/<cell>.spice    (xschem batch; fmt "sim" or "lvs")
+    netlist_all(fmt)    -> every cell
+    check_cell(cell)    -> problems: port order vs the symbol, devices outside the allowed set
+    ideal_elements(path, top) -> every ideal element in top's whole hierarchy (issue 4's rule)
 
-Cells live at design/<cell>/<cell>.sch (schematic) and design/<cell>/<cell>.spice (reference).
-netgen exits 0 whatever the result and cannot evaluate {ctle_...} expressions, so the verdict is
-taken from its JSON (devices, nets, badnets, badelements, pins, properties) and the expressions are
-compared as strings, device by device, from both netlists.
+"sim" is what the benches include: the kit symbols' simulation format, which adds each MOSFET's junction
+areas and perimeters (ad/as/pd/ps from W and nf), so pre-layout simulations see drain and source
+capacitance. "lvs" is the plain device list (W, L, nf, m) for netgen.
+netgen exits 0 whatever the result: `judge_netgen` takes the verdict from its JSON (used by ibris.layout).
 """
 from __future__ import annotations
 
@@ -15,24 +17,34 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+import threading
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import paths
 from .errors import IbrisError
 
 DESIGN = paths.ROOT / "design"
-TIMEOUT = 60  # s; a batch netlist takes ~0.1 s, netgen well under 1 s
+RCFILE = DESIGN / "xschemrc"
+FORMATS = ("sim", "lvs")
+TIMEOUT = 60  # s; a batch netlist takes ~0.1 s
 XSCHEM_OPEN_NETS = 10  # xschem's exit code when the schematic has open / undriven nets
 _UNRESOLVED = "unresolved"
-# parameters that may be absent on one side when they hold their default
-_DEFAULTS = {"m": "1", "mult": "1", "nf": "1"}
-# names for the same thing: the MIM symbol writes MF as m in its LVS format
-_ALIASES = {"mf": "m"}
+# the devices a lane cell may contain (the brief's list); everything else is a bench element
+ALLOWED = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
+           "sky130_fd_pr__res_high_po_", "sky130_fd_pr__pnp_05v5_")
 
 
-def out_dir() -> Path:
-    return paths.BUILD / "netlist"
+def out_dir(fmt: str = "sim") -> Path:
+    if fmt not in FORMATS:
+        raise IbrisError(f"unknown netlist format '{fmt}' (known: {', '.join(FORMATS)})")
+    return paths.BUILD / "netlist" / fmt
+
+
+def cells() -> list[str]:
+    """Every cell with a schematic, leaves first (rx_lane, which instances the others, last)."""
+    found = sorted(p.parent.name for p in DESIGN.glob("*/*.sch") if p.stem == p.parent.name)
+    return sorted(found, key=lambda c: c == "rx_lane")
 
 
 def _tool(name: str) -> str:
@@ -50,30 +62,69 @@ def _run(cmd: list[str], what: str, cwd: Path | None = None) -> subprocess.Compl
         raise IbrisError(f"{what}: cannot run {cmd[0]}: {e}") from None
 
 
-# ------------------------------------------------------------------ netlist
+def sources(cell: str) -> list[Path]:
+    """The files a cell's netlist depends on: its schematic and, for a hierarchy, every child's."""
+    sch = DESIGN / cell / f"{cell}.sch"
+    if not sch.is_file():
+        raise IbrisError(f"{sch}: no schematic for cell '{cell}'")
+    deps = [sch, DESIGN / cell / f"{cell}.sym"]
+    for child in re.findall(r"^C \{(\w+)/\1\.sym\}", sch.read_text(), re.M):
+        if child != cell:
+            deps += sources(child)
+    return list(dict.fromkeys(deps))
 
-def netlist(cell: str, sch: Path | None = None, out: Path | None = None) -> Path:
-    """Netlist design/<cell>/<cell>.sch (or `sch`) into out/<sch stem>.spice; returns the path."""
+
+def netlist(cell: str, fmt: str = "sim", sch: Path | None = None, out: Path | None = None) -> Path:
+    """Netlist design/<cell>/<cell>.sch (or `sch`) into out/<sch stem>.spice; returns the path.
+
+    Atomic: xschem writes into a private folder and the result is moved into place whole."""
     sch = Path(sch) if sch else DESIGN / cell / f"{cell}.sch"
     if not sch.is_file():
         raise IbrisError(f"{sch}: no schematic for cell '{cell}'")
-    out = Path(out) if out else out_dir()
+    out = Path(out) if out else out_dir(fmt)
     out.mkdir(parents=True, exist_ok=True)
-    target = out / f"{sch.stem}.spice"
+    work = out / f".{sch.stem}.{os.getpid()}.{threading.get_ident()}"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir()
     log = out / f"{sch.stem}.xschem.log"
-    target.unlink(missing_ok=True)
-    rc_file = paths.pdk_dir() / "libs.tech/xschem/xschemrc"
-    r = _run([_tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc_file),
-              "--tcl", "set lvs_netlist 1; set top_is_subckt 1",
-              "-o", str(out), "-l", str(log), str(sch)], "xschem", cwd=out)
-    if r.returncode == 124:
-        raise IbrisError(f"{sch}: xschem timed out after {TIMEOUT} s (log: {log})")
-    if r.returncode == XSCHEM_OPEN_NETS:
-        nets = _log_problems(log)
-        raise IbrisError(f"{sch}: xschem found open/undriven nets: {nets} (log: {log})")
-    if r.returncode != 0 or not target.is_file():
-        raise IbrisError(f"{sch}: xschem netlisting failed (exit {r.returncode}, log: {log})")
-    return target
+    env_tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1" if fmt == "lvs" else "")
+    try:
+        r = _run([_tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "--tcl", env_tcl,
+                  "-o", str(work), "-l", str(log), str(sch.resolve())], "xschem", cwd=work)
+        produced = work / f"{sch.stem}.spice"
+        if r.returncode == 124:
+            raise IbrisError(f"{sch}: xschem timed out after {TIMEOUT} s (log: {log})")
+        if r.returncode == XSCHEM_OPEN_NETS:
+            raise IbrisError(f"{sch}: xschem found open/undriven nets: {_log_problems(log)} (log: {log})")
+        if r.returncode != 0 or not produced.is_file():
+            raise IbrisError(f"{sch}: xschem netlisting failed (exit {r.returncode}, log: {log})")
+        dangling = open_nets(produced)
+        if dangling:
+            raise IbrisError(f"{sch}: open nets (a terminal connected to nothing): {', '.join(dangling)}")
+        target = out / f"{sch.stem}.spice"
+        os.replace(produced, target)
+        return target
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def netlist_all(fmt: str = "sim") -> list[Path]:
+    return [netlist(c, fmt) for c in cells()]
+
+
+_ENSURE = threading.Lock()
+
+
+def ensure(cell: str, fmt: str = "sim") -> Path:
+    """The cell's netlist, re-made only when a source schematic or symbol is newer (benches call this;
+    corners run in threads, so one thread netlists while the others wait for its result)."""
+    with _ENSURE:
+        target = out_dir(fmt) / f"{cell}.spice"
+        if target.is_file():
+            t = target.stat().st_mtime
+            if all(p.stat().st_mtime <= t for p in sources(cell) if p.is_file()):
+                return target
+        return netlist(cell, fmt)
 
 
 def _log_problems(log: Path) -> str:
@@ -100,10 +151,10 @@ class Subckt:
     name: str
     ports: tuple[str, ...]
     devices: dict[str, Device]
+    other: tuple[str, ...] = ()      # element lines that are not subcircuit calls (V, R, C, E, ...)
 
 
-def read_subckt(path: Path, cell: str) -> Subckt:
-    """The devices of `.subckt cell` in a flat kit-device netlist (X lines calling sky130_fd_pr__*)."""
+def _logical_lines(path: Path) -> list[str]:
     lines: list[str] = []
     for raw in Path(path).read_text().splitlines():
         s = raw.split("$")[0].rstrip()
@@ -111,77 +162,110 @@ def read_subckt(path: Path, cell: str) -> Subckt:
             lines[-1] += " " + s[1:]
         elif s.strip() and not s.lstrip().startswith("*"):
             lines.append(s.strip())
-    ports: tuple[str, ...] | None = None
-    devices: dict[str, Device] = {}
-    for line in lines:
-        tok = line.split()
+    return lines
+
+
+_TOKEN = re.compile(r"(?:[^\s'{}]+|'[^']*'|\{[^}]*\})+")
+
+
+def tokens(line: str) -> list[str]:
+    """Whitespace-separated words, keeping 'quoted expressions' and {braced ones} whole."""
+    return _TOKEN.findall(line)
+
+
+def read_all(path: Path) -> dict[str, Subckt]:
+    """Every .subckt in a netlist file, with its X calls and its other element lines."""
+    subs: dict[str, Subckt] = {}
+    name, ports, devices, other = None, (), {}, []
+    for line in _logical_lines(path):
+        tok = tokens(line)
         low = tok[0].lower()
-        if low == ".subckt" and len(tok) > 1 and tok[1] == cell:
-            ports = tuple(t for t in tok[2:] if "=" not in t)
-        elif low == ".ends" and ports is not None:
-            return Subckt(cell, ports, devices)
-        elif ports is not None and low.startswith("x"):
+        if low == ".subckt" and len(tok) > 1:
+            name, ports, devices, other = tok[1], tuple(t for t in tok[2:] if "=" not in t), {}, []
+        elif low == ".ends" and name:
+            subs[name] = Subckt(name, ports, devices, tuple(other))
+            name = None
+        elif name and low.startswith("x"):
             pos = [t for t in tok[1:] if "=" not in t]
-            params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
             if not pos:
                 raise IbrisError(f"{path}: {tok[0]}: no model")
+            params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
             devices[tok[0].upper()] = Device(tok[0].upper(), tuple(pos[:-1]), pos[-1],
-                                             {_ALIASES.get(k.lower(), k.lower()): v for k, v in params.items()})
-    raise IbrisError(f"{path}: no complete .subckt {cell}")
+                                             {k.lower(): v for k, v in params.items()})
+        elif name and not low.startswith("."):
+            other.append(line)
+    return subs
 
 
-def parameter_errors(ref: Subckt, sch: Subckt) -> list[str]:
-    """Same device names, models and parameter expression strings (defaults may be implicit)."""
-    errs: list[str] = []
-    for name in sorted(set(ref.devices) - set(sch.devices)):
-        errs.append(f"{name}: missing from the schematic")
-    for name in sorted(set(sch.devices) - set(ref.devices)):
-        errs.append(f"{name}: not in the reference")
-    for name in sorted(set(ref.devices) & set(sch.devices)):
-        a, b = ref.devices[name], sch.devices[name]
-        if a.model != b.model:
-            errs.append(f"{name}: model {a.model} vs {b.model}")
-        for k in sorted(set(a.params) | set(b.params)):
-            va = a.params.get(k, _DEFAULTS.get(k, "(absent)"))
-            vb = b.params.get(k, _DEFAULTS.get(k, "(absent)"))
-            if va != vb:
-                errs.append(f"{name}: {k}={va} vs {k}={vb}")
+def read_subckt(path: Path, cell: str) -> Subckt:
+    subs = read_all(path)
+    if cell not in subs:
+        raise IbrisError(f"{path}: no complete .subckt {cell}")
+    return subs[cell]
+
+
+def open_nets(path: Path) -> list[str]:
+    """Nets that reach one device terminal only and are not ports: in a label-connected schematic, a
+    terminal whose label is missing (xschem names it net<N> and reports nothing)."""
+    bad = []
+    for sub in read_all(path).values():
+        count: dict[str, int] = {}
+        for dev in sub.devices.values():
+            for n in set(dev.nodes):
+                count[n] = count.get(n, 0) + 1
+        for line in sub.other:
+            for n in set(tokens(line)[1:3]):
+                count[n] = count.get(n, 0) + 1
+        bad += [f"{sub.name}/{n}" for n, k in count.items() if k == 1 and n not in sub.ports]
+    return bad
+
+
+def ideal_elements(path: Path, top: str) -> list[str]:
+    """Every element in top's hierarchy that is not an allowed kit device or a call of a project cell:
+    ideal sources (V I B E F G H), ideal R C L, switches (S W), unknown models."""
+    subs = read_all(path)
+    if top not in subs:
+        raise IbrisError(f"{path}: no .subckt {top}")
+    bad: list[str] = []
+    seen: set[str] = set()
+
+    def walk(name: str, where: str) -> None:
+        if name in seen:
+            return
+        seen.add(name)
+        sub = subs[name]
+        bad.extend(f"{where}: {line.split()[0]} ({line[:60]})" for line in sub.other)
+        for dev in sub.devices.values():
+            if dev.model in subs:
+                walk(dev.model, f"{where}/{dev.name}")
+            elif not dev.model.startswith(ALLOWED):
+                bad.append(f"{where}: {dev.name} calls '{dev.model}', not an allowed kit device")
+
+    walk(top, top)
+    return bad
+
+
+def sym_ports(cell: str) -> list[str]:
+    """The symbol's pins in pin-number order: the order the cell is called with."""
+    sym = DESIGN / cell / f"{cell}.sym"
+    if not sym.is_file():
+        raise IbrisError(f"{sym}: no symbol for cell '{cell}'")
+    pins = re.findall(r"^B 5 [^{]*\{name=(\S+) [^}]*pinnumber=(\d+)", sym.read_text(), re.M)
+    return [n for n, _ in sorted(pins, key=lambda t: int(t[1]))]
+
+
+def check_cell(cell: str, fmt: str = "lvs") -> list[str]:
+    """Problems of one cell's netlist: its ports against its symbol, devices outside the allowed set."""
+    path = ensure(cell, fmt)
+    sub = read_subckt(path, cell)
+    errs = []
+    if list(sub.ports) != sym_ports(cell):
+        errs.append(f"{cell}: subckt ports {' '.join(sub.ports)} vs symbol pins {' '.join(sym_ports(cell))}")
+    errs += ideal_elements(path, cell)
     return errs
 
 
-# ------------------------------------------------------------------ compare
-
-@dataclass
-class Comparison:
-    cell: str
-    schematic_netlist: Path
-    reference: Path
-    report: Path
-    instances: tuple[int, int] = (0, 0)  # device lines: schematic netlist, reference
-    devices: tuple[int, int] = (0, 0)    # as netgen counts them, after merging series resistors
-    nets: tuple[int, int] = (0, 0)
-    topology_errors: list[str] = field(default_factory=list)
-    parameter_errors: list[str] = field(default_factory=list)
-
-    @property
-    def topology_ok(self) -> bool:
-        return not self.topology_errors
-
-    @property
-    def passed(self) -> bool:
-        return not self.topology_errors and not self.parameter_errors
-
-    def summary(self) -> str:
-        verdict = "MATCH" if self.passed else "MISMATCH"
-        ref = self.reference.relative_to(paths.ROOT) if self.reference.is_relative_to(paths.ROOT) else self.reference
-        s = (f"{self.cell}: {verdict} -- xschem schematic vs {ref}: "
-             f"instances {self.instances[0]}/{self.instances[1]}, netgen devices {self.devices[0]}/{self.devices[1]}, nets {self.nets[0]}/{self.nets[1]}, "
-             f"topology {'ok' if self.topology_ok else 'FAIL'}, "
-             f"parameters {'ok' if not self.parameter_errors else 'FAIL'} (netgen report {self.report})")
-        lines = [s] + [f"  topology: {e}" for e in self.topology_errors[:20]] \
-            + [f"  parameter: {e}" for e in self.parameter_errors[:20]]
-        return "\n".join(lines)
-
+# ------------------------------------------------------------------ netgen verdict (used by ibris.layout)
 
 def _count(devs: list) -> int:
     return sum(n for _, n in devs)
@@ -226,48 +310,8 @@ def judge_netgen(result: dict, ports: tuple[str, ...]) -> tuple[list[str], tuple
         errs.append(f"pins do not pair up: {p1} vs {p2}")
     elif sorted(p1) != sorted(ports):
         errs.append(f"pins {sorted(p1)} vs ports {sorted(ports)}")
-    # Property entries netgen could decide (no expression involved) are real errors; the expression
-    # ones are checked as strings by parameter_errors().
-    # netgen 1.5.321 also lists devices whose numeric values agree (it does so comparing the
-    # reference with itself): only entries whose two sides differ count.
+    # netgen 1.5.321 also lists devices whose numeric values agree: only entries whose sides differ count.
     for entry in result.get("properties", []):
         if _UNRESOLVED not in json.dumps(entry) and not _same_properties(entry):
             errs.append(f"property mismatch: {json.dumps(entry)}")
     return errs, devices, (int(nets[0]), int(nets[1]))
-
-
-def compare(cell: str, sch: Path | None = None, out: Path | None = None,
-            reference: Path | None = None) -> Comparison:
-    """Netlist the schematic and hold it against the reference SPICE cell (schematic vs schematic)."""
-    reference = Path(reference) if reference else DESIGN / cell / f"{cell}.spice"
-    if not reference.is_file():
-        raise IbrisError(f"{reference}: no reference SPICE for cell '{cell}'")
-    net = netlist(cell, sch, out)
-    setup = paths.pdk_dir() / "libs.tech/netgen" / f"{os.environ.get('PDK', 'sky130A')}_setup.tcl"
-    if not setup.is_file():
-        raise IbrisError(f"{setup}: no netgen setup file in the kit")
-    report = net.with_suffix(".lvs.txt")
-    js = report.with_suffix(".json")
-    js.unlink(missing_ok=True)
-    r = _run([_tool("netgen"), "-batch", "lvs", f"{net} {cell}", f"{reference} {cell}",
-              str(setup), str(report), "-json"], "netgen", cwd=net.parent)
-    if r.returncode == 124:
-        raise IbrisError(f"netgen timed out after {TIMEOUT} s comparing {cell}")
-    if not js.is_file():
-        raise IbrisError(f"netgen wrote no JSON for {cell} (exit {r.returncode}; report {report})")
-    try:
-        entries = json.loads(js.read_text())
-    except json.JSONDecodeError as e:
-        raise IbrisError(f"{js}: unreadable netgen JSON: {e}") from None
-    top = [e for e in entries if isinstance(e, dict) and e.get("name") == [cell, cell]]
-    ref = read_subckt(reference, cell)
-    got = read_subckt(net, cell)
-    c = Comparison(cell, net, reference, report, instances=(len(got.devices), len(ref.devices)))
-    if not top:
-        c.topology_errors.append(f"netgen compared no top cell '{cell}' (see {report})")
-    else:
-        c.topology_errors, c.devices, c.nets = judge_netgen(top[-1], ref.ports)
-    if got.ports != ref.ports:
-        c.topology_errors.append(f"port order {' '.join(got.ports)} vs {' '.join(ref.ports)}")
-    c.parameter_errors = parameter_errors(ref, got)
-    return c

@@ -13,6 +13,7 @@ The study lives in build/size/study.db (sqlite): an interrupted run resumes wher
 from __future__ import annotations
 
 import json
+import os
 import time
 from dataclasses import asdict, dataclass, replace
 
@@ -23,16 +24,16 @@ from .errors import IbrisError
 from .paths import BUILD, ROOT, atomic_write
 
 SEED = 7
-N_TRIALS = 60
-N_LOCAL = 12
-N_FINALISTS = 3
+N_TRIALS = 28
+N_LOCAL = 6
+N_FINALISTS = 2
 MC_SAMPLES = 20                 # the issue's minimum; one mc_source draw per sample
 MC_CMS = (0.3, 0.9, 1.5)        # single-pair regions at both ends and the overlap (section 6)
 LOCAL_KEYS = ("c_in_n", "c_in_p", "sw_frac", "rs_hi", "mid_frac")
-ICMR_PROBE = (0.2, 0.3, 0.4, 0.5, 0.7, 1.1, 1.2, 1.4, 1.6)   # where the crossover dips sit
-CTLE_POWER_BUDGET_MW = 1.6      # the CTLE's share of the 4 mW lane budget (docs/hand_analysis.md, 5)
+ICMR_PROBE = (0.2, 0.3, 0.45, 0.7, 1.2, 1.5, 1.6)   # where the crossover dips sit, and both single-pair ends
+DC_SINGLE_MIN_DB = -4.5         # offset proxy: a 3-sigma budget of ~12 mV needs this DC gain (docs/lane.md)
+CTLE_POWER_BUDGET_MW = 2.4      # CTLE + latch (the bench loads the CTLE with it): their share of the 4 mW lane
 STUDY = BUILD / "size" / "study.db"
-REPORT = ROOT / "reports" / "sizing.md"
 RESULT = BUILD / "size" / "result.json"
 
 # (low, high, log scale) in physical units; ratios keep orderings valid (rs_mid < rs_hi, ...)
@@ -42,14 +43,14 @@ SPACE = {
     "sw_frac": (0.25, 0.65, False),         # c_in_sw = sw_frac * min(c_in_n, c_in_p)
     "rs_hi": (2.2e3, 5.0e3, True),
     "mid_frac": (0.4, 0.8, False),          # rs_mid = mid_frac * rs_hi
-    "rs_lo": (50.0, 400.0, True),
     "cs_n": (0.3e-12, 0.9e-12, True),
-    "rl": (1.5e3, 3.0e3, True),
+    "rl": (1.8e3, 3.5e3, True),
     "i_side_n": (70e-6, 140e-6, True),
     "i_side_p": (70e-6, 140e-6, True),
-    "a_n": (0.62, 0.8, False),
-    "a_p": (0.55, 0.75, False),
+    "a_n": (0.66, 0.8, False),             # below ~0.66 the divider's attenuation multiplies the path's
+    "a_p": (0.66, 0.8, False),             # offset more than its headroom gain is worth (docs/lane.md)
     "i_cas": (50e-6, 120e-6, True),
+    "p_scale": (0.9, 1.4, False),           # Rs_p / Rs_n: the p path's boost where it conducts alone
 }
 
 
@@ -77,14 +78,17 @@ AC_FAST = "ac dec 10 1e3 3e9"    # enough points around 400 MHz for ac_metrics' 
 
 def _jobs(s: params.Sizes, point: str) -> list[engine.Job]:
     """The candidate's sizes go in once (alterparam + reset); the common mode and the code bits then move
-    with `alter` on the bench's sources, which needs no reset (a reset re-reads the netlist)."""
+    with `alter` on the bench's sources, which needs no reset (a reset re-reads the netlist). The bias
+    current is the bias cell's at this corner (bench_lane.bias_currents)."""
+    from .bench_lane import bias_currents
     vdd = corners.parse(point).vdd
+    first_params = {**params.derived(s), "ibias": bias_currents([point])[point]}
 
     def ac(name: str, vcm: float, code: int, first: bool = False) -> engine.Job:
         b1, b2 = bench_ctle.CODES[code]
         cmds = [f"alter vcm dc={vcm}", f"alter vb1 dc={b1 * vdd}", f"alter vb2 dc={b2 * vdd}", AC_FAST,
                 "let hm = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))", "wrdata {out} hm"]
-        return engine.Job(name, cmds, params.derived(s) if first else {}, timeout=60)
+        return engine.Job(name, cmds, first_params if first else {}, timeout=60)
 
     jobs = [ac(f"c{code}", bench_ctle.CM_NOM, code, first=(code == 0)) for code in bench_ctle.CODES]
     jobs += [ac(f"icmr{v}", v, 1) for v in ICMR_PROBE]
@@ -120,12 +124,17 @@ def evaluate(pool: engine.CornerPool, s: params.Sizes) -> Eval:
         m["icmr"] = min(bench_ctle.ac_metrics(r[f"icmr{v}"].data)["boost_db"] for v in ICMR_PROBE)
         m["icmr"] = min(m["icmr"], m["boost"])
         m["power_mw"] = float(r["op"].data[0][1]) * 1e3
+        # DC gain where one pair carries the signal alone: the latch's and the folded currents' mismatch
+        # reach the input divided by it (the offset row); the Monte Carlo is too slow for every trial
+        m["dc_single"] = min(bench_ctle.ac_metrics(r[f"icmr{v}"].data)["dc_gain_db"]
+                             for v in ICMR_PROBE if v in MC_CMS)
         per[p] = m
     lim = _limits()
     margins = {}
     for row, l in lim.items():
         margins[row] = min(l.margin(per[p][row]) / l.scale() for p in per)
     margins["power"] = min((CTLE_POWER_BUDGET_MW - per[p]["power_mw"]) / CTLE_POWER_BUDGET_MW for p in per)
+    margins["dc_single"] = min(per[p]["dc_single"] - DC_SINGLE_MIN_DB for p in per) / 2.0
     worst = min(margins.values())
     mean_power = float(np.mean([per[p]["power_mw"] for p in per]))
     return Eval(per, margins, worst - 0.02 * mean_power)
@@ -133,57 +142,18 @@ def evaluate(pool: engine.CornerPool, s: params.Sizes) -> Eval:
 
 # ----------------------------------------------------------------------------- Monte Carlo
 
-MC_BATCHES = 2                  # parallel ngspice processes (2-core CI); batch b draws from seed SEED*100+b
-
-
-def mc_deck(params_file: str) -> str:
-    return (ROOT / "sim" / "ctle_r2r" / "tb_offset_mc.spice").read_text().replace("{PARAMS}", params_file)
-
-
 def offset_mc(s: params.Sizes, point: str = "ss_1v62_m40", n: int = MC_SAMPLES, seed: int = SEED,
               cms=MC_CMS, tag: str = "cand") -> dict:
-    """3-sigma input offset (mV) per input CM; fixed seeds, so the same sizes give the same numbers.
-
-    Each sample is one `mc_source` (a fresh draw of every instance's mismatch, ~3 s: it re-reads the
-    netlist); the common modes are then visited with `alter` on the source, which needs no re-read."""
-    from concurrent.futures import ThreadPoolExecutor
+    """3-sigma input offset (mV) per input CM of the candidate's signal path (CTLE + latch gain stage +
+    converter: ibris.bench_lane.offset_mc, the offset row's own bench); fixed seeds, so the same sizes
+    give the same numbers."""
+    from . import bench_lane
 
     pfile = BUILD / "size" / f"params_{tag}.spice"
     atomic_write(pfile, params.to_spice(s))
-    deck = mc_deck(str(pfile))
-    batches = [list(range(b, n, MC_BATCHES)) for b in range(MC_BATCHES)]
-
-    def batch(b: int) -> dict:
-        jobs = []
-        for i in batches[b]:
-            for k, v in enumerate(cms):
-                jobs.append(engine.Job(f"s{i}_cm{v}", (["mc_source"] if k == 0 else []) +
-                                       [f"alter vcm dc={v}", "dc vid -0.02 0.02 0.02",
-                                        "wrdata {out} v(outp)-v(outn)"]))
-        return engine.run_corner(f"size_mc_{tag}_{b}", point, deck, jobs, mismatch=True,
-                                 preamble=[f"setseed {seed * 100 + b}"])
-
-    with ThreadPoolExecutor(MC_BATCHES) as ex:
-        res = {}
-        for r in ex.map(batch, range(MC_BATCHES)):
-            res.update(r)
-    out = {}
-    for v in cms:
-        offs = []
-        for i in range(n):
-            # The CTLE is linear over +-20 mV: a line through three DC points gives the zero crossing;
-            # the middle point's residual checks the linearity.
-            d = res[f"s{i}_cm{v}"].data
-            x, y = d[:, 0], d[:, 1]
-            slope, icpt = np.polyfit(x, y, 1)
-            if slope <= 0 or abs(y[1] - (slope * x[1] + icpt)) > 0.05 * abs(slope) * 0.02:
-                raise IbrisError(f"offset MC at {point}, CM {v}: sample {i} is not a linear, positive-gain "
-                                 f"stage over +-20 mV (slope {slope:.3g})")
-            offs.append(float(-icpt / slope))
-        offs = np.array(offs) * 1e3
-        out[v] = {"mean": float(offs.mean()), "sigma": float(offs.std(ddof=1)),
-                  "three_sigma": float(3 * offs.std(ddof=1) + abs(offs.mean())), "samples": offs.tolist()}
-    return out
+    r = bench_lane.offset_mc([point], n=n, seed=seed, params_file=pfile, cms=cms, write=False,
+                             bench=f"size_mc_{tag}")[point]
+    return {float(k): v for k, v in r["per_cm"].items()}
 
 
 # ----------------------------------------------------------------------------- the search
@@ -253,6 +223,7 @@ def run(n_trials: int = N_TRIALS, n_local: int = N_LOCAL, progress=print) -> dic
     # Monte Carlo of the finalists (their own processes: mc_source re-reads the netlist)
     best = None
     off_limit = spec.load().row("offset").limit.max
+    scored = []
     for j, (x, ev) in enumerate(finals):
         mc = offset_mc(sizes_of(x), tag=f"final{j}")
         worst3 = max(v["three_sigma"] for v in mc.values())
@@ -260,51 +231,18 @@ def run(n_trials: int = N_TRIALS, n_local: int = N_LOCAL, progress=print) -> dic
                  f"offset 3-sigma {worst3:.1f} mV")
         ok = worst3 <= off_limit
         key = (ok, ev.score if ok else -worst3)
+        scored.append({"name": "local optimum" if j == 0 else f"TPE rank {j}", "offset3": worst3,
+                       "score": ev.score, "chosen": False})
         if best is None or key > best[0]:
-            best = (key, x, ev, mc)
-    _, x, ev, mc = best
+            best = (key, x, ev, mc, j)
+    _, x, ev, mc, jbest = best
+    scored[jbest]["chosen"] = True
     s = sizes_of(x)
     params.write(s, f"make size: seed {SEED}, {n_trials} TPE trials + {n_local} Nelder-Mead evaluations")
     result = {"x": x, "sizes": asdict(s), "per_corner": ev.per_corner, "margins": ev.margins,
-              "offset_mc": {str(k): v for k, v in mc.items()}, "points": points,
-              "trials": n_trials, "seconds": time.monotonic() - t0}
+              "offset_mc": {str(k): v for k, v in mc.items()}, "points": points, "seed": SEED,
+              "trials": n_trials, "local": n_local, "mc_samples": MC_SAMPLES, "finalists": scored,
+              "icmr_probe": list(ICMR_PROBE), "cores": len(os.sched_getaffinity(0)),
+              "seconds": time.monotonic() - t0}
     atomic_write(RESULT, json.dumps(result, indent=1, default=float))
     return result
-
-
-# ----------------------------------------------------------------------------- report
-
-def write_report(result: dict) -> None:
-    """reports/sizing.md: the chosen sizes and, per corner, every CTLE row the search held."""
-    sp = spec.load()
-    pts = result["points"]
-    lines = ["# Sizing report (generated by `make size`; do not edit)", "",
-             f"Search: optuna TPE (seed {SEED}), {result['trials']} trials, then Nelder-Mead; "
-             f"each candidate simulated at {', '.join(pts)} (one ngspice model load per corner). "
-             f"Wall time {result['seconds']:.0f} s. Raw numbers: build/size/result.json.", "",
-             "## CTLE rows at typ and the extreme corners", "",
-             "| row | brief | limit | " + " | ".join(pts) + " | worst margin |",
-             "|---|---|---|" + "---|" * len(pts) + "---|"]
-    for row in ("boost", "trim_low", "trim_high", "icmr"):
-        r = sp.row(row)
-        vals = [result["per_corner"][p][row] for p in pts]
-        margin = min(r.limit.margin(v) for v in vals)
-        lines.append(f"| {row} | {r.brief or 'derived'} | {r.limit.text(r.unit)} | "
-                     + " | ".join(f"{v:.2f}" for v in vals) + f" | {margin:+.2f} {r.unit} |")
-    pw = [result["per_corner"][p]["power_mw"] for p in pts]
-    lines.append(f"| CTLE power (share of `power`) | at most 4 mW per lane (5 pJ/bit) | <= {CTLE_POWER_BUDGET_MW} mW "
-                 f"(CTLE budget) | " + " | ".join(f"{v:.2f}" for v in pw)
-                 + f" | {CTLE_POWER_BUDGET_MW - max(pw):+.2f} mW |")
-    lines += ["", "The ICMR column is the lowest boost over the probe common modes "
-              f"{', '.join(str(v) for v in ICMR_PROBE)} V (the full 50 mV sweep is `tb_icmr_sweep`).", "",
-              "## Offset: fixed-seed mismatch Monte Carlo (kit _mm sections), ss/1.62 V/-40 C", "",
-              f"{MC_SAMPLES} samples in {MC_BATCHES} seeded batches; 3-sigma + |mean| per input CM "
-              "(CTLE alone; the lane's latch adds its own, issue 3 lane top):", "",
-              "| input CM (V) | mean (mV) | sigma (mV) | 3-sigma + abs(mean) (mV) | limit |", "|---|---|---|---|---|"]
-    lim = sp.row("offset").limit.text("mV")
-    for cm, v in result["offset_mc"].items():
-        lines.append(f"| {cm} | {v['mean']:.2f} | {v['sigma']:.2f} | {v['three_sigma']:.1f} | {lim} |")
-    lines += ["", "## Chosen sizes (physical units; design/params.spice holds the derived .params)", "",
-              "| variable | value |", "|---|---|"]
-    lines += [f"| {k} | {v:.4g} |" for k, v in result["sizes"].items()]
-    atomic_write(REPORT, "\n".join(lines) + "\n")

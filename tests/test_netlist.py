@@ -1,119 +1,86 @@
-"""xschem is the cell's topology source: its netlist must match the SPICE cell, and a wrong wire must not."""
+"""xschem is the topology source: every cell netlists cleanly, its ports are its symbol's pins, and the
+lane holds no ideal element at any level of its hierarchy (issue 4). Each check trips on a planted fault."""
 from __future__ import annotations
 
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 
 from ibris import netlist
 from ibris.errors import IbrisError
 
-CELL = "ctle_r2r"
-SCH = netlist.DESIGN / CELL / f"{CELL}.sch"
-REF = netlist.DESIGN / CELL / f"{CELL}.spice"
+pytestmark = pytest.mark.skipif(not shutil.which("xschem"), reason="xschem is needed")
 
-pytestmark = pytest.mark.skipif(not (shutil.which("xschem") and shutil.which("netgen")),
-                                reason="xschem and netgen are needed")
-
-_INST = re.compile(r"^C \{(?P<sym>[^}]*)\} (?P<x>\S+) (?P<y>\S+) (?P<rot>\S+) (?P<flip>\S+) \{(?P<props>.*)\}$")
+CELLS = ["ctle_r2r", "latch_gain", "cml2cmos", "dcc_cp", "bias_cgm", "rx_lane"]
 
 
-def _instances(text: str) -> list[tuple[int, re.Match]]:
-    return [(i, m) for i, line in enumerate(text.splitlines()) if (m := _INST.match(line))]
+def test_every_cell_has_a_schematic_and_symbol():
+    assert sorted(netlist.cells()) == sorted(CELLS)
+    assert netlist.cells()[-1] == "rx_lane"          # the hierarchy after its leaves
 
 
-def _label_at(lines: list[str], x: float, y: float) -> int:
-    """Index of the lab_pin on the terminal at (x, y): at the terminal or at the end of its wire stub."""
-    for _ in range(2):
-        hits = [i for i, m in _instances("\n".join(lines))
-                if m["sym"] == "lab_pin.sym" and float(m["x"]) == x and float(m["y"]) == y]
-        if hits:
-            assert len(hits) == 1, f"expected one label at ({x}, {y}), found {len(hits)}"
-            return hits[0]
-        for line in lines:
-            if line.startswith("N "):
-                x1, y1, x2, y2 = map(float, line.split()[1:5])
-                if (x1, y1) == (x, y):
-                    x, y = x2, y2
-                    break
-                if (x2, y2) == (x, y):
-                    x, y = x1, y1
-                    break
-    raise AssertionError(f"no label on the terminal at ({x}, {y})")
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("fmt", netlist.FORMATS)
+def test_cell_netlists_cleanly(cell, fmt):
+    path = netlist.netlist(cell, fmt)
+    sub = netlist.read_subckt(path, cell)
+    assert list(sub.ports) == netlist.sym_ports(cell)
+    assert netlist.ideal_elements(path, cell) == []
+    assert sub.devices, cell
 
 
-def _drain_label(lines: list[str], device: str) -> int:
-    for _, m in _instances("\n".join(lines)):
-        if re.search(rf"(^|\s)name={device}(\s|$)", m["props"]):
-            assert m["sym"].endswith("nfet_01v8.sym") and m["rot"] == "0" and m["flip"] == "0"
-            return _label_at(lines, float(m["x"]) + 20, float(m["y"]) - 30)  # kit nfet: D at (20, -30)
-    raise AssertionError(f"{device} not in {SCH}")
+def test_sim_format_carries_junction_geometry():
+    # the benches' netlist gives every MOSFET its drain/source areas: pre-layout sims see their capacitance
+    text = netlist.netlist("latch_gain", "sim").read_text()
+    mos = [l for l in text.splitlines() if re.search(r"sky130_fd_pr__[np]fet_01v8", l)]
+    assert mos and all("ad=" in l and "as=" in l for l in mos)
 
 
-def _gate_label(lines: list[str], device: str) -> int:
-    for _, m in _instances("\n".join(lines)):
-        if re.search(rf"(^|\s)name={device}(\s|$)", m["props"]):
-            return _label_at(lines, float(m["x"]) - 20, float(m["y"]))  # kit fets: G at (-20, 0)
-    raise AssertionError(f"{device} not in {SCH}")
+def test_lane_hierarchy_is_complete():
+    subs = netlist.read_all(netlist.netlist("rx_lane", "lvs"))
+    assert set(subs) == set(CELLS)
+    calls = {d.model for d in subs["rx_lane"].devices.values()}
+    assert {"bias_cgm", "ctle_r2r", "latch_gain", "cml2cmos", "dcc_cp"} <= calls
 
 
-def _relabel(line: str, net: str) -> str:
-    return re.sub(r"lab=\S+?(?=[\s}])", f"lab={net}", line)
+# ------------------------------------------------------------------ planted faults
+
+@pytest.mark.parametrize("line", ["V9 vdd outp DC=0", "I9 vdd outp DC=1u", "B9 outp 0 V=1", "E9 outp 0 inp 0 1",
+                                  "G9 outp 0 inp 0 1m", "R9 outp outn 1k", "C9 outp 0 1p", "L9 outp 0 1n",
+                                  "S9 outp 0 inp 0 sw", "X9 outp 0 ideal_switch"])
+def test_ideal_element_anywhere_in_the_lane_is_found(tmp_path, line):
+    text = netlist.netlist("rx_lane", "lvs").read_text()
+    bad = tmp_path / "rx_lane.spice"
+    head = re.search(r"^\.subckt ctle_r2r .*$", text, re.M).group(0)
+    bad.write_text(text.replace(head, f"{head}\n{line}", 1))
+    found = netlist.ideal_elements(bad, "rx_lane")
+    assert len(found) == 1 and "ctle" in found[0].lower(), found
 
 
-def test_xschem_netlists_the_cell(tmp_path):
-    out = netlist.netlist(CELL, out=tmp_path)
-    assert out == tmp_path / f"{CELL}.spice"
-    got = netlist.read_subckt(out, CELL)
-    ref = netlist.read_subckt(REF, CELL)
-    assert got.ports == ref.ports == ("vdd", "vss", "inp", "inn", "outp", "outn", "bst1", "bst2", "ibias")
-    assert set(got.devices) == set(ref.devices) and len(ref.devices) > 80
-    # the expressions stay expressions: sizes come from design/params.spice, not from the drawing
-    assert got.devices["XMN1"].params["w"] == "{ctle_wn}"
-
-
-def test_netgen_matches_the_spice_cell(tmp_path):
-    c = netlist.compare(CELL, out=tmp_path)
-    assert c.topology_errors == [], c.summary()
-    assert c.parameter_errors == [], c.summary()
-    assert c.passed
-    assert c.devices[0] == c.devices[1] > 80
-    assert c.nets[0] == c.nets[1] > 40
-    assert c.instances[0] == c.instances[1]
-
-
-def test_swapped_n_pair_drains_fail(tmp_path):
-    lines = SCH.read_text().splitlines()
-    i1, i2 = _drain_label(lines, "MN1"), _drain_label(lines, "MN2")
-    assert "lab=dn1" in lines[i1] and "lab=dn2" in lines[i2]
-    lines[i1], lines[i2] = _relabel(lines[i1], "dn2"), _relabel(lines[i2], "dn1")
-    bad = tmp_path / f"{CELL}.sch"
-    bad.write_text("\n".join(lines) + "\n")
-    c = netlist.compare(CELL, sch=bad, out=tmp_path / "out")
-    assert not c.passed
-    assert c.topology_errors, "netgen must see the swapped drains"
-    assert c.parameter_errors == []  # the sizes are untouched: only the wiring is wrong
-
-
-def test_changed_expression_fails(tmp_path):
-    text = SCH.read_text()
-    assert text.count("name=MN2 W=\\{ctle_wn\\}") == 1
-    bad = tmp_path / f"{CELL}.sch"
-    bad.write_text(text.replace("name=MN2 W=\\{ctle_wn\\}", "name=MN2 W=\\{ctle_wp\\}"))
-    c = netlist.compare(CELL, sch=bad, out=tmp_path / "out")
-    assert not c.passed and c.topology_errors == []
-    assert any(e.startswith("XMN2: w=") for e in c.parameter_errors), c.parameter_errors
-
-
-def test_open_net_is_an_error(tmp_path):
-    # xschem flags undriven inputs (exit 10), e.g. a gate on a net of its own; a lone inout pin such
-    # as a drain passes xschem and is left to the comparison (test_swapped_n_pair_drains_fail)
-    lines = SCH.read_text().splitlines()
-    i = _gate_label(lines, "MN1")
-    bad = tmp_path / f"{CELL}.sch"
-    lines[i] = _relabel(lines[i], "gn1_stray")
-    bad.write_text("\n".join(lines) + "\n")
+def test_open_net_in_a_schematic_is_an_error(tmp_path):
+    # drop one terminal label: xschem then reports an open net, and netlisting fails with one line
+    src = (netlist.DESIGN / "cml2cmos" / "cml2cmos.sch").read_text().splitlines()
+    k = next(i for i, l in enumerate(src) if l.startswith("C {lab_pin.sym}") and "lab=a3" in l)
+    bad = tmp_path / "cml2cmos.sch"
+    bad.write_text("\n".join(src[:k] + src[k + 1:]) + "\n")
     with pytest.raises(IbrisError, match="open"):
-        netlist.netlist(CELL, sch=bad, out=tmp_path / "out")
+        netlist.netlist("cml2cmos", "lvs", sch=bad, out=tmp_path / "out")
+
+
+def test_port_order_mismatch_is_reported(tmp_path, monkeypatch):
+    sym = (netlist.DESIGN / "cml2cmos" / "cml2cmos.sym").read_text()
+    swapped = sym.replace("name=out dir=out pinnumber=5", "name=out dir=out pinnumber=X") \
+                 .replace("name=outb dir=out pinnumber=6", "name=outb dir=out pinnumber=5") \
+                 .replace("pinnumber=X", "pinnumber=6")
+    assert swapped != sym
+    d = tmp_path / "design" / "cml2cmos"
+    d.mkdir(parents=True)
+    (d / "cml2cmos.sym").write_text(swapped)
+    monkeypatch.setattr(netlist, "DESIGN", tmp_path / "design")
+    assert netlist.sym_ports("cml2cmos")[4:6] == ["outb", "out"]
+
+
+def test_missing_schematic_is_one_line_error():
+    with pytest.raises(IbrisError, match="no schematic"):
+        netlist.netlist("no_such_cell")

@@ -1,16 +1,19 @@
 * tb_ac_boost: CTLE small-signal differential response, ideal drive (Ibris, issue 3)
 * Measured by ibris/bench_ctle.py (ac_boost): |H| = |v(outp)-v(outn)| / |v(inp)-v(inn)|,
 * boost = 20log10(|H(400 MHz)| / |H(DC)|) per trim code, input CM {vcm}.
-* The engine prepends .lib (corner), .temp and .param vdd=, and substitutes {ROOT}.
-.include {ROOT}/design/params.spice
-.include {ROOT}/design/ctle_r2r/ctle_r2r.spice
+* The engine prepends .lib (corner), .temp and .param vdd=, and substitutes {ROOT} and {NETLIST}.
+.include {PARAMS}
+.include {NETLIST}/ctle_r2r.spice
+.include {NETLIST}/latch_gain.spice
 
 * knobs the jobs change: input common mode, boost code bits (0/1), load per output
-.param vcm=0.9 b1=1 b2=0 cload=60f
+.param vcm=0.9 b1=1 b2=0 ibias=10u
 
 Vdd  vdd 0 DC={vdd}
-* bias: 10 uA sunk into the ibias pin, fed from vdd (ideal, until the constant-gm reference exists)
-Ib   vdd ibias DC=10u
+* bias: into each cell's ibias pin, the current one output of the lane's bias cell delivers at this corner
+* ({ibias}, set by the bench from the bias cell's DC bench: it is PTAT, so its corner value matters)
+Ib   vdd ibias DC={ibias}
+Ibl  vdd ibl DC={ibias}
 Vb1  bst1 0 DC={b1*vdd}
 Vb2  bst2 0 DC={b2*vdd}
 
@@ -20,7 +23,7 @@ Vip  inp cm DC=0 AC 0.5 0
 Vin  inn cm DC=0 AC 0.5 180
 
 X1   vdd 0 inp inn outp outn bst1 bst2 ibias ctle_r2r
-* latch input stand-in, one per output, until the lane top exists
-Clp  outp 0 {cload}
-Cln  outn 0 {cload}
+* the CTLE's real load: the lane's latch gain stage (its duty trim pair held neutral, vdcc = vdref)
+Vdr  vdref 0 DC={0.6*vdd}
+XL   vdd 0 outp outn lp ln ibl vdref vdref latch_gain
 .end

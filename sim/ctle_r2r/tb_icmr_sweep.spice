@@ -6,16 +6,20 @@
 * a +-1 V unit pattern on node `bit`; the per-leg sources scale it by +-amp/2 (EMF). With the 50 ohm
 * source per leg into the matched channel, the differential swing launched at the channel input is
 * +-amp/2, i.e. amp = 100 mV gives the brief's 100 mV differential (+-50 mV).
-* The engine prepends .lib (corner), .temp and .param vdd=, and substitutes {ROOT}.
-.include {ROOT}/design/params.spice
-.include {ROOT}/design/ctle_r2r/ctle_r2r.spice
+* The engine prepends .lib (corner), .temp and .param vdd=, and substitutes {ROOT} and {NETLIST}.
+.include {PARAMS}
+.include {NETLIST}/ctle_r2r.spice
+.include {NETLIST}/latch_gain.spice
 .include {ROOT}/sim/channel/channel_rlgc.spice
 
 * knobs the jobs change: input common mode, differential amplitude, code bits, load per output
-.param vcm=0.9 amp=0.1 b1=1 b2=0 cload=60f
+.param vcm=0.9 amp=0.1 b1=1 b2=0 ibias=10u
 
 Vdd  vdd 0 DC={vdd}
-Ib   vdd ibias DC=10u
+* bias: into each cell's ibias pin, the current one output of the lane's bias cell delivers at this corner
+* ({ibias}, set by the bench from the bias cell's DC bench: it is PTAT, so its corner value matters)
+Ib   vdd ibias DC={ibias}
+Ibl  vdd ibl DC={ibias}
 Vb1  bst1 0 DC={b1*vdd}
 Vb2  bst2 0 DC={b2*vdd}
 
@@ -35,6 +39,7 @@ Rtp  rxp tcm 50
 Rtn  rxn tcm 50
 
 X1   vdd 0 rxp rxn outp outn bst1 bst2 ibias ctle_r2r
-Clp  outp 0 {cload}
-Cln  outn 0 {cload}
+* the CTLE's real load: the lane's latch gain stage (its duty trim pair held neutral, vdcc = vdref)
+Vdr  vdref 0 DC={0.6*vdd}
+XL   vdd 0 outp outn lp ln ibl vdref vdref latch_gain
 .end

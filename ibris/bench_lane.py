@@ -1,0 +1,480 @@
+"""Lane benches: the whole rx_lane (its own bias, CTLE, latch, converter, duty-cycle corrector).
+
+    eye_prbs7   tb_lane_prbs.spice  rows eye_height, eye_width, supply (bit errors), and power (tb_power)
+    sensitivity tb_lane_prbs.spice  row sensitivity: smallest amplitude with no bit error, by bisection
+    dcc_lock    tb_dcc_lock.spice   rows duty, dcc_lock, dcc_ripple: power-up, 1010 until lock, then PRBS7
+    offset_mc   tb_offset_mc.spice  row offset: fixed-seed mismatch Monte Carlo of the input offset
+    kickback    tb_kickback.spice   row kickback: glitch on the input pins around a decision, 50 ohm sources
+    supply_step tb_supply_step.spice row supply_step: recovery after 1.8 -> 1.62 -> 1.98 V supply steps
+
+Each function runs one ngspice per corner (ibris.engine: one model load), writes
+build/results/<bench>/<corner>.json for the checker and the detail beside the engine's run folder
+(build/run/<bench>/<corner>/measured.json). Forms: "short" (CI) and "full" (sign-off).
+Definitions (docs/lane.md, "Benches"):
+  eye height  inner eye of v(lat_outp) - v(lat_outn), best phase, bits after SETTLE, threshold 0;
+  eye width   fraction of the UI in which every sampled bit of v(out) is on the right side of VDD/2;
+  errors      bits of v(out) decided wrongly at the best phase; no BER extrapolation (a finite record).
+"""
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import corners as cornerlib
+from . import engine
+from .bench_ctle import PLACEHOLDER, SETTLE, STEP, TAIL, TMAX, TR, UI, _form, _threads_preamble, form_from_env
+from .benches import write_result
+from .errors import IbrisError
+from .eye import PRBS7_PERIOD, eye, prbs7, pwl
+from .paths import BUILD, ROOT, SIM, atomic_write
+
+DECKS = SIM / "rx_lane"
+AMP = 0.1
+PERIODS = {"short": 1, "full": 2}
+SENS_STEPS = {"short": 2, "full": 5}          # bisection steps below the 100 mV of the eye bench
+EYE_SETS = ("extreme_speed", "supply_ends")    # rows eye_height/eye_width and supply
+POWER_SET = "extreme_power"
+
+
+def _nbits(form: str) -> int:
+    return SETTLE + PERIODS[_form(form)] * PRBS7_PERIOD
+
+
+def _deck(name: str, **subst: str) -> str:
+    text = (DECKS / f"{name}.spice").read_text()
+    for k, v in subst.items():
+        if "{" + k + "}" not in text:
+            raise IbrisError(f"{name}.spice: no {{{k}}} placeholder")
+        text = text.replace("{" + k + "}", v)
+    return text
+
+
+def _save(bench: str, point: str, detail: dict) -> None:
+    atomic_write(BUILD / "run" / bench / point / "measured.json", json.dumps(detail, indent=1, default=float) + "\n")
+
+
+def _union(*sets: str) -> list[str]:
+    pts: list[str] = []
+    for s in sets:
+        pts += cornerlib.row_points(s)
+    return list(dict.fromkeys(pts))
+
+
+def _prbs_job(name: str, nbits: int, amp: float, vcm: float = 0.9) -> engine.Job:
+    return engine.Job(name, [f"tran {STEP:g} {(nbits + TAIL) * UI:g} 0 {TMAX:g}",
+                             "let vlat = v(lat_outp) - v(lat_outn)",
+                             "let vout = v(out)",
+                             "let pw = -v(vdd) * i(vdd)",
+                             "wrdata {out} vlat vout pw"], {"amp": amp, "vcm": vcm}, timeout=900)
+
+
+def _measure(d: np.ndarray, bits: list[int], vdd: float, nbits: int) -> dict:
+    """Eye at the latch output and at the CMOS output, errors, mean power over the last PRBS7 period."""
+    t = d[:, 0]
+    lat = eye(t, d[:, 1], bits, UI, SETTLE, step=STEP)
+    out = eye(t, d[:, 3] - vdd / 2, bits, UI, SETTLE, step=STEP)
+    t1 = (nbits + TAIL) * UI
+    t0 = t1 - PRBS7_PERIOD * UI
+    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+    pw = np.interp(grid, t, d[:, 5])
+    mean = float(np.sum(np.diff(grid) * (pw[1:] + pw[:-1]) / 2) / (t1 - t0))
+    return {"eye_lat_mv": 1e3 * lat.height, "width_lat_ui": lat.width, "errors_lat": lat.errors,
+            "eye_out_v": out.height, "width_out_ui": out.width, "errors": out.errors,
+            "latency_ns": 1e9 * out.latency, "nbits": out.nbits, "power_mw": 1e3 * mean}
+
+
+# ------------------------------------------------------------------ eye, supply, power
+
+def eye_prbs7(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
+    """PRBS7 at 100 mV through the channel, code 1, CM 0.9 V, at typ and every eye/supply/power corner."""
+    form = _form(form)
+    nbits = _nbits(form)
+    pts = points or _union(*EYE_SETS, POWER_SET)
+    bits = prbs7(nbits)
+    deck = _deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0))
+    res = engine.run_corners("tb_eye_prbs7", pts, deck, lambda p: [_prbs_job("prbs", nbits, AMP)],
+                             workers=workers, preamble=_threads_preamble(len(pts), workers))
+    out = {}
+    power_pts = set(cornerlib.row_points(POWER_SET))
+    for p in pts:
+        m = _measure(res[p]["prbs"].data, bits, cornerlib.parse(p).vdd, nbits)
+        write_result("tb_eye_prbs7", p, {"eye_height": m["eye_lat_mv"], "eye_width": m["width_out_ui"],
+                                         "supply": float(m["errors"])})
+        if p in power_pts:
+            write_result("tb_power", p, {"power": m["power_mw"]})
+        detail = {"form": form, "amp_v": AMP, "nbits": nbits, **m}
+        _save("tb_eye_prbs7", p, detail)
+        out[p] = detail
+    return out
+
+
+# ------------------------------------------------------------------ sensitivity
+
+def _passes(m: dict) -> bool:
+    return m["errors"] == 0 and m["width_out_ui"] > 0
+
+
+def sensitivity(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
+    """Smallest differential amplitude (mV) resolved with no bit error, bisected below 100 mV.
+
+    100 mV must pass (else the row reports 100 mV plus the failing margin as a failure: the value is set
+    above the limit); each step halves the bracket [fail, pass]. The reported value is the smallest
+    amplitude that passed, so the row's margin is conservative by at most the final bracket."""
+    form = _form(form)
+    nbits = _nbits("short")
+    pts = points or cornerlib.row_points("extreme_speed")
+    bits = prbs7(nbits)
+    deck = _deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0))
+    steps = SENS_STEPS[form]
+
+    def corner(p: str) -> dict:
+        vdd = cornerlib.parse(p).vdd
+        hist = []
+        with engine.CornerRun("tb_sensitivity", p, engine.expand(deck),
+                              BUILD / "run" / "tb_sensitivity" / p) as cr:
+            cr._exchange(_threads_preamble(len(pts), workers), 60, "preamble")
+
+            def trial(amp: float) -> bool:
+                m = _measure(cr.run(_prbs_job(f"a{amp * 1e3:.2f}", nbits, amp)).data, bits, vdd, nbits)
+                hist.append({"amp_mv": 1e3 * amp, "errors": m["errors"], "width_out_ui": m["width_out_ui"],
+                             "eye_lat_mv": m["eye_lat_mv"]})
+                return _passes(m)
+
+            lo, hi = 0.0, AMP
+            if not trial(AMP):
+                return {"sens_mv": 1e3 * AMP * 1.5, "history": hist, "bracket_mv": [None, None]}
+            for _ in range(steps):
+                mid = (lo + hi) / 2
+                if trial(mid):
+                    hi = mid
+                else:
+                    lo = mid
+        return {"sens_mv": 1e3 * hi, "history": hist, "bracket_mv": [1e3 * lo, 1e3 * hi]}
+
+    workers = workers or len(pts)
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(pts)))) as ex:
+        found = dict(zip(pts, ex.map(corner, pts)))
+    for p, d in found.items():
+        write_result("tb_sensitivity", p, {"sensitivity": d["sens_mv"]})
+        _save("tb_sensitivity", p, {"form": form, **d})
+    return found
+
+
+# ------------------------------------------------------------------ duty-cycle corrector
+
+T_LOCK_RUN = {"short": 3.5e-6, "full": 5.0e-6}     # 1010 section: lock must happen inside it
+DCC_STEP, DCC_TMAX = 20e-12, 50e-12               # microseconds of toggling: a coarser step than the eyes'
+                                                  # (duty is read over 20 periods; edges ~50 ps)
+T_RAMP = 100e-9                                   # supply ramp at power-up
+WINDOW = 40 * UI                                  # duty measured per 20 periods of 1010
+DUTY_LIMIT = (48.0, 52.0)
+
+
+def clock_pwl(t_end: float, duty: float, tr: float = TR) -> list[tuple[float, float]]:
+    """1010 at 800 Mb/s as a +-1 V unit waveform, high for duty * 2 UI of each period (input distortion)."""
+    pts, T, k = [], 2 * UI, 0
+    while k * T < t_end:
+        t0 = k * T
+        th = t0 + duty * T
+        pts += [(t0, -1.0), (t0 + tr, 1.0), (th, 1.0), (th + tr, -1.0)]
+        k += 1
+    return pts
+
+
+def pattern_pwl(t_prbs: float, duty: float, n_prbs: int) -> str:
+    """1010 until t_prbs, then n_prbs bits of PRBS7 (starting on a bit boundary of the 1010)."""
+    pts = clock_pwl(t_prbs, duty)
+    bits = prbs7(n_prbs)
+    lvl = -1.0
+    t = t_prbs
+    for b in bits:
+        new = 1.0 if b else -1.0
+        if new != lvl:
+            pts += [(t, lvl), (t + TR, new)]
+            lvl = new
+        t += UI
+    pts.append((t, lvl))
+    return "PWL(" + " ".join(f"{a:.6g} {v:.3g}" for a, v in pts) + ")"
+
+
+def duty_windows(t: np.ndarray, v: np.ndarray, vth: float, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
+    """Duty (%) of v above vth in consecutive windows of WINDOW from t0 to t1: (window ends, duties)."""
+    n = int((t1 - t0) // WINDOW)
+    ends, duty = [], []
+    for k in range(n):
+        a, b = t0 + k * WINDOW, t0 + (k + 1) * WINDOW
+        g = np.linspace(a, b, 8000, endpoint=False)
+        duty.append(100 * float(np.mean(np.interp(g, t, v) > vth)))
+        ends.append(b)
+    return np.array(ends), np.array(duty)
+
+
+def lock_time(ends: np.ndarray, duty: np.ndarray, lo: float = DUTY_LIMIT[0], hi: float = DUTY_LIMIT[1]) -> float:
+    """First window end after which every window's duty stays inside [lo, hi]; inf if never."""
+    inside = (duty >= lo) & (duty <= hi)
+    for k in range(len(inside)):
+        if inside[k:].all():
+            return float(ends[k - 1]) if k else float(ends[0] - WINDOW)
+    return float("inf")
+
+
+def dcc_lock(points: list[str] | None = None, form: str = "short", workers: int | None = None,
+             duty_in: float = 0.5, bench: str = "tb_dcc_lock", write: bool = True) -> dict:
+    """Power-up with the corrector on: duty in lock, lock time, ripple of vdcc over a PRBS7 period."""
+    form = _form(form)
+    pts = points or cornerlib.row_points("extreme_skew")
+    t_prbs = T_LOCK_RUN[form]
+    n_prbs = 2 * PRBS7_PERIOD
+    t_end = t_prbs + n_prbs * UI
+    deck = _deck("tb_dcc_lock", PATTERN_PWL=pattern_pwl(t_prbs, duty_in, n_prbs),
+                 tramp=f"{T_RAMP:g}")
+    job = engine.Job("lock", [f"tran {DCC_STEP:g} {t_end:g} 0 {DCC_TMAX:g} uic",
+                              "let vout = v(out)", "let vctl = v(vdcc) - v(xl.vdref)",
+                              "wrdata {out} vout vctl"], {}, timeout=3000)
+    res = engine.run_corners(bench, pts, deck, lambda p: [job], workers=workers,
+                             preamble=_threads_preamble(len(pts), workers))
+    out = {}
+    for p in pts:
+        d = res[p]["lock"].data
+        t, vout, vctl = d[:, 0], d[:, 1], d[:, 3]
+        vdd = cornerlib.parse(p).vdd
+        ends, duty = duty_windows(t, vout, vdd / 2, T_RAMP, t_prbs)
+        tl = lock_time(ends, duty)
+        final = float(np.mean(duty[-5:]))
+        # ripple: one full PRBS7 period after the first one (the loop has taken the pattern change)
+        a = t_prbs + PRBS7_PERIOD * UI
+        m = (t >= a) & (t <= t_end)
+        ripple = float(np.ptp(vctl[m])) * 1e3
+        values = {"duty": final, "dcc_lock": tl * 1e6 if np.isfinite(tl) else 1e3, "dcc_ripple": ripple}
+        if write:
+            write_result(bench, p, values)
+        detail = {"form": form, "duty_in": duty_in, "values": values,
+                  "duty_windows": [[float(e) * 1e6, float(x)] for e, x in zip(ends, duty)],
+                  "vctl_end_mv": 1e3 * float(vctl[-1]), "t_prbs_us": t_prbs * 1e6}
+        _save(bench, p, detail)
+        out[p] = detail
+    return out
+
+
+# ------------------------------------------------------------------ kickback
+
+KICK_RAMP = {"short": 200e-9, "full": 400e-9}
+KICK_FIT_NS = 6.0          # half-width of the window around the decision fitted by a smooth line
+
+
+def kickback(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
+    """Peak glitch (mV) on the input pins around the lane's decision, 50 ohm sources, slow ramp."""
+    form = _form(form)
+    pts = points or cornerlib.row_points("extreme_speed")
+    tramp = KICK_RAMP[form]
+    t_end = 20e-9 + tramp + 20e-9
+    job = engine.Job("kick", [f"alterparam tramp={tramp:g}", "reset", f"tran {STEP:g} {t_end:g} 0 {TMAX:g}",
+                              "let vp = v(inp)", "let vn = v(inn)", "let vo = v(out)",
+                              "wrdata {out} vp vn vo"], timeout=900)
+    res = engine.run_corners("tb_kickback", pts, _deck("tb_kickback"), lambda p: [job], workers=workers,
+                             preamble=_threads_preamble(len(pts), workers))
+    out = {}
+    for p in pts:
+        d = res[p]["kick"].data
+        t, vp, vn, vo = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+        vdd = cornerlib.parse(p).vdd
+        cross = np.nonzero(np.diff(np.sign(vo - vdd / 2)))[0]
+        if len(cross) == 0:
+            raise IbrisError(f"tb_kickback at {p}: the lane never decided during the ramp")
+        tc = float(t[cross[0]])
+        w = (t > tc - KICK_FIT_NS * 1e-9) & (t < tc + KICK_FIT_NS * 1e-9)
+        dev = {}
+        for name, v in (("inp", vp), ("inn", vn), ("diff", vp - vn)):
+            coef = np.polyfit(t[w] - tc, v[w], 1)          # the ramp is a straight line at the pin
+            dev[name] = float(np.max(np.abs(v[w] - np.polyval(coef, t[w] - tc)))) * 1e3
+        worst = max(dev.values())
+        write_result("tb_kickback", p, {"kickback": worst})
+        detail = {"form": form, "t_decision_ns": tc * 1e9, "glitch_mv": dev, "ramp_ns": tramp * 1e9}
+        _save("tb_kickback", p, detail)
+        out[p] = detail
+    return out
+
+
+# ------------------------------------------------------------------ supply step
+
+STEP_T = (150e-9, 300e-9)        # 1.8 -> 1.62 V, then 1.62 -> 1.98 V
+STEP_EDGE = 1e-9
+STEP_LEVELS = (1.80, 1.62, 1.98)
+
+
+def vdd_pwl() -> str:
+    (t1, t2), (a, b, c) = STEP_T, STEP_LEVELS
+    return (f"PWL(0 {a} {t1:g} {a} {t1 + STEP_EDGE:g} {b} {t2:g} {b} {t2 + STEP_EDGE:g} {c})")
+
+
+def recovery(bits: list[int], t: np.ndarray, v: np.ndarray, vth: float, latency: float) -> tuple[list, list]:
+    """Wrong bits (index) of v sampled at k*UI + latency against bits; per step, the time from the step to
+    the end of its last wrong bit before the next step (0 if none)."""
+    k = np.arange(len(bits))
+    ts = k * UI + latency
+    keep = ts <= t[-1]
+    s = np.interp(ts[keep], t, v) > vth
+    wrong = [int(i) for i in k[keep][s != (np.array(bits)[keep] == 1)]]
+    rec = []
+    ends = list(STEP_T[1:]) + [t[-1]]
+    for t0, t1 in zip(STEP_T, ends):
+        late = [i for i in wrong if t0 <= i * UI + latency < t1]
+        rec.append(max(0.0, (late[-1] + 1) * UI + latency - t0) if late else 0.0)
+    return wrong, rec
+
+
+def supply_step(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
+    """Recovery time (ns) after the supply steps, PRBS7 at 100 mV running throughout."""
+    form = _form(form)
+    pts = points or cornerlib.row_points("extreme_speed")
+    nbits = int((STEP_T[1] + 200e-9) / UI)
+    bits = prbs7(nbits)
+    deck = _deck("tb_supply_step", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0), VDD_PWL=vdd_pwl())
+    job = engine.Job("step", [f"tran {STEP:g} {(nbits + TAIL) * UI:g} 0 {TMAX:g}",
+                              "let vo = v(out)", "let vv = v(vdd)", "wrdata {out} vo vv"], timeout=900)
+    res = engine.run_corners("tb_supply_step", pts, deck, lambda p: [job], workers=workers,
+                             preamble=_threads_preamble(len(pts), workers))
+    out = {}
+    n_before = int(STEP_T[0] / UI) - 2
+    for p in pts:
+        d = res[p]["step"].data
+        t, vo, vv = d[:, 0], d[:, 1], d[:, 3]
+        # decision phase from the undisturbed run before the first step, threshold half the supply
+        pre = t < STEP_T[0]
+        e = eye(t[pre], vo[pre] - STEP_LEVELS[0] / 2, bits[:n_before], UI, SETTLE, step=STEP)
+        wrong, rec = recovery(bits, t, vo - vv / 2, 0.0, e.latency)
+        wrong = [i for i in wrong if i >= SETTLE]
+        worst = 1e9 * max(rec)
+        write_result("tb_supply_step", p, {"supply_step": worst})
+        detail = {"form": form, "recovery_ns": [1e9 * r for r in rec], "wrong_bits": wrong,
+                  "pre_step_errors": e.errors, "latency_ns": 1e9 * e.latency}
+        _save("tb_supply_step", p, detail)
+        out[p] = detail
+    return out
+
+
+# ------------------------------------------------------------------ offset Monte Carlo
+
+MC_SAMPLES = {"short": 20, "full": 40}
+MC_CMS = (0.3, 0.9, 1.5)         # single-pair regions at both ends and the overlap (hand analysis, 6)
+MC_SEED = 11
+MC_BATCHES = 2                   # parallel ngspice processes; batch b draws from seed MC_SEED*100+b
+
+
+def bias_currents(points: list[str]) -> dict[str, float]:
+    """The current one output of the lane's bias cell delivers at each corner (A), from its DC bench.
+
+    Benches that run a cell alone feed it this current: the constant-gm bias is PTAT (its gm*R is what
+    stays put), so a fixed 10 uA at every corner would misstate each corner's gm. Cached per corner in
+    build/bias/currents.json, keyed by the bias cell's netlist and sizes."""
+    import hashlib
+    from . import bench_bias, netlist
+    key = hashlib.sha256((netlist.ensure("bias_cgm", "sim").read_text() + json.dumps(
+        __import__("ibris.sizes_bias", fromlist=["derived"]).derived(), sort_keys=True)).encode()).hexdigest()
+    cache = BUILD / "bias" / "currents.json"
+    got = json.loads(cache.read_text()) if cache.is_file() else {}
+    if got.get("key") != key:
+        got = {"key": key, "amps": {}}
+    missing = [p for p in points if p not in got["amps"]]
+    if missing:
+        got["amps"].update({p: float(np.mean(d["i_out"])) for p, d in bench_bias.dc(missing).items()})
+        atomic_write(cache, json.dumps(got, indent=1) + "\n")
+    return {p: got["amps"][p] for p in points}
+
+
+def offset_mc(points: list[str] | None = None, form: str = "short", n: int | None = None,
+              seed: int = MC_SEED, params_file=None, cms=MC_CMS, write: bool = True,
+              bench: str = "tb_offset_mc", ibias: dict[str, float] | None = None) -> dict:
+    """3-sigma + |mean| input offset (mV) per input CM and corner; the row takes the worst CM.
+
+    One nested sweep per sample: the input CM walks up in 0.1 V steps from its lowest value, each point
+    starting from the last solution (continuation)."""
+    form = _form(form)
+    n = n or MC_SAMPLES[form]
+    pts = points or cornerlib.row_points("mc_headroom")
+    ibias = ibias or bias_currents(pts)
+    lo, hi = min(cms), max(cms)
+    grid = [round(lo + 0.1 * k, 3) for k in range(int(round((hi - lo) / 0.1)) + 1)]
+    if not set(cms) <= set(grid):
+        raise IbrisError(f"offset MC: common modes {cms} must lie on the 0.1 V grid from {lo}")
+    batches = [list(range(b, n, MC_BATCHES)) for b in range(MC_BATCHES)]
+
+    def run(arg) -> dict:
+        p, b = arg
+        deck = _deck("tb_offset_mc", IBIAS=f"{ibias[p]:.6g}")
+        if params_file:                 # a candidate's sizes (the optimiser); else the engine's {PARAMS}
+            deck = deck.replace("{PARAMS}", str(params_file))
+        jobs = [engine.Job(f"s{i}", ["mc_source", f"dc vid -0.02 0.02 0.02 vcm {lo} {hi} 0.1",
+                                     "wrdata {out} v(lat_outp)-v(lat_outn)"], timeout=300)
+                for i in batches[b]]
+        return engine.run_corner(f"{bench}_b{b}", p, deck, jobs, mismatch=True,
+                                 preamble=["set num_threads=1", f"setseed {seed * 100 + b}"])
+
+    args = [(p, b) for p in pts for b in range(MC_BATCHES)]
+    with ThreadPoolExecutor(max_workers=len(args)) as ex:
+        got = list(ex.map(run, args))
+    out = {}
+    for p in pts:
+        res = {}
+        for (pp, _b), r in zip(args, got):
+            if pp == p:
+                res.update(r)
+        per_cm = {}
+        for v in cms:
+            offs = []
+            for i in range(n):
+                d = res[f"s{i}"].data.reshape(len(grid), 3, -1)[grid.index(v)]
+                x, y = d[:, 0], d[:, 1]
+                slope, icpt = np.polyfit(x, y, 1)
+                if slope <= 0.1:
+                    raise IbrisError(f"offset MC at {p}, CM {v}: sample {i} has no gain (slope {slope:.3g} V/V)")
+                offs.append(float(-icpt / slope))
+            a = np.array(offs) * 1e3
+            per_cm[v] = {"mean": float(a.mean()), "sigma": float(a.std(ddof=1)),
+                         "three_sigma": float(3 * a.std(ddof=1) + abs(a.mean())), "samples": a.tolist()}
+        worst_cm = max(per_cm, key=lambda v: per_cm[v]["three_sigma"])
+        if write:
+            write_result(bench, p, {"offset": per_cm[worst_cm]["three_sigma"]})
+        detail = {"form": form, "n": n, "seed": seed, "worst_cm": worst_cm, "ibias_ua": 1e6 * ibias[p],
+                  "per_cm": {str(k): v for k, v in per_cm.items()}}
+        _save(bench, p, detail)
+        out[p] = detail
+    return out
+
+
+# ------------------------------------------------------------------ registry helpers (ibris.benches)
+
+def run_bench(name: str, workers: int | None = None):
+    form = form_from_env()
+    start = time.monotonic()
+    if name == "tb_eye_prbs7":
+        for p, d in eye_prbs7(form=form, workers=workers).items():
+            yield (f"tb_eye_prbs7 {p}: latch eye {d['eye_lat_mv']:.0f} mV, out width {d['width_out_ui']:.2f} UI, "
+                   f"{d['errors']} errors / {d['nbits']} bits, power {d['power_mw']:.2f} mW")
+    elif name == "tb_sensitivity":
+        for p, d in sensitivity(form=form, workers=workers).items():
+            yield f"tb_sensitivity {p}: {d['sens_mv']:.1f} mV (bracket {d['bracket_mv']})"
+    elif name == "tb_dcc_lock":
+        for p, d in dcc_lock(form=form, workers=workers).items():
+            v = d["values"]
+            yield (f"tb_dcc_lock {p}: duty {v['duty']:.2f} %, lock {v['dcc_lock']:.2f} us, "
+                   f"ripple {v['dcc_ripple']:.2f} mV")
+    elif name == "tb_kickback":
+        for p, d in kickback(form=form, workers=workers).items():
+            g = d["glitch_mv"]
+            yield f"tb_kickback {p}: inp {g['inp']:.2f} mV, inn {g['inn']:.2f} mV, diff {g['diff']:.2f} mV"
+    elif name == "tb_supply_step":
+        for p, d in supply_step(form=form, workers=workers).items():
+            yield (f"tb_supply_step {p}: recovery {', '.join(f'{r:.1f}' for r in d['recovery_ns'])} ns, "
+                   f"{len(d['wrong_bits'])} wrong bits")
+    elif name == "tb_offset_mc":
+        for p, d in offset_mc(form=form).items():
+            w = d["per_cm"][str(d["worst_cm"])]
+            yield (f"tb_offset_mc {p}: 3-sigma+|mean| {w['three_sigma']:.1f} mV at CM {d['worst_cm']} V "
+                   f"({d['n']} samples, seed {d['seed']})")
+    else:
+        raise IbrisError(f"unknown lane bench '{name}'")
+    yield f"  ({name}, {form} form: {time.monotonic() - start:.1f} s)"

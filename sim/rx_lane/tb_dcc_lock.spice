@@ -1,0 +1,31 @@
+* tb_dcc_lock: the whole lane from power-up with the duty-cycle corrector on (dcc_en=1).
+* Measured by ibris/bench_lane.py (dcc_lock): VDD ramps from 0 in {tramp}; a 1010 pattern at 800 Mb/s
+* ({PATTERN_PWL}: a +-1 V unit pattern whose high time is duty_in x 2 UI, input duty distortion) runs until
+* {t_prbs}, then PRBS7. Rows: duty of `out` over the last 1010 windows, lock time (power-up to duty within
+* 50 +-2 % for good), peak-to-peak ripple of vdcc over one PRBS7 period in lock.
+* The engine prepends .lib (corner), .temp and .param vdd=, and substitutes {ROOT} and {NETLIST}.
+.include {PARAMS}
+.include {NETLIST}/rx_lane.spice
+.include {ROOT}/sim/channel/channel_rlgc.spice
+.param vcm=0.9 amp=0.1 cout=20f
+
+Vdd  vdd 0 DC={vdd} PWL(0 0 {tramp} {vdd})
+Vb1  bst1 0 DC={vdd} PWL(0 0 {tramp} {vdd})
+Vb2  bst2 0 DC=0
+Vpd  pd 0 DC=0
+Ven  dcc_en 0 DC={vdd} PWL(0 0 {tramp} {vdd})
+
+Vbit bit 0 {PATTERN_PWL}
+Vcm  cm 0 DC={vcm}
+Etp  sp cm bit 0 {amp/2}
+Etn  sn cm bit 0 {-amp/2}
+Rsp  sp chp 50
+Rsn  sn chn 50
+XCH  chp chn rxp rxn channel_rlgc
+Rtp  rxp cm 50
+Rtn  rxn cm 50
+
+XL   vdd 0 rxp rxn bst1 bst2 pd dcc_en out outb ctle_outp ctle_outn lat_outp lat_outn vdcc rx_lane
+Co   out 0 {cout}
+Cob  outb 0 {cout}
+.end

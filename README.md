@@ -2,27 +2,26 @@
 
 An open SKY130 receiver tile for one lane of a parallel NAND-flash bus (800 Mb/s per pin, Nyquist
 400 MHz): a rail-to-rail CTLE (complementary n/p input pairs summed in a folded cascode, source
-degeneration Rs‖Cs with three boost trim codes) → latch gain stage → inverter CML-to-CMOS → charge-pump
-duty-cycle corrector, biased by a constant-gm reference on pnp_05v5. Built with batch ngspice 45,
-xschem 3.4, Magic 8.3 and netgen on the sky130A kit, with Python around them.
+degeneration Rs‖Cs with three boost trim codes) → continuous-time latch gain stage → inverter CML-to-CMOS
+converter → charge-pump duty-cycle corrector, biased by a constant-gm reference on pnp_05v5. Built with
+batch ngspice 45, xschem 3.4, Magic 8.3 and netgen on the sky130A kit, with Python around them.
 
 ## Two commands
 
 ```sh
-make          # main job: hand analysis -> simulate -> spec check (-> size, datasheet as they land)
-make test     # the tests: unit tests, short benches, spec checker (what CI runs: .ci/run)
+make          # main job: size -> netlist -> simulate (short benches) -> check -> reports/sizing.md
+make test     # the tests, then every short bench through the checker (what CI runs: .ci/run)
 ```
 
 Each installs its pinned Python packages (`requirements.txt`) into `.venv` on first use. The EDA tools
 and the kit are used where they are installed: set `PDK_ROOT` (default here `/opt/pdk`) and
-`PDK=sky130A`; a missing kit gives a one-line error.
+`PDK=sky130A`; a missing kit gives a one-line error. `make size` is resumable (its optuna study lives in
+`build/size/study.db`) and, once done, is not rerun by `make` until `make clean`.
 
-**Status:** milestone 1a (skeleton, hand analysis, specification table, channel, engine, checker) is done.
-Issue 3 is in progress: the rail-to-rail CTLE cell (`design/ctle_r2r/`, SPICE subcircuit) with its benches
-(boost per code, ICMR sweep with a PRBS7 eye at every step, power) and the sizing optimiser (`make size`)
-exist; the latch, converter, lane top and their xschem views are not yet in. `make` therefore ends in the
-checker's table with the lane-level rows `FAIL (missing)` and a non-zero exit — by design: a missing
-measurement is a failure.
+**Status:** the lane is complete at schematic level (issues 3 and 4): every cell is an xschem schematic,
+the whole lane `rx_lane` holds no ideal element (a test parses its hierarchy), and `make test` runs every
+short bench through the checker. Layout (issue 6) is in progress: the area row still carries the hand
+analysis' estimate, marked as such.
 
 ## Where things live
 
@@ -30,15 +29,24 @@ measurement is a failure.
 |---|---|
 | specification table (the one source of every limit, brief figure beside each) | `spec/spec.yaml` |
 | corners (process × VDD × T, named sets `typ`, `extreme_*`, `full`) | `spec/corners.yaml` |
+| schematics (topology source) and symbols, one folder per cell | `design/<cell>/<cell>.{sch,sym}`; `design/xschemrc` |
+| cells | `ctle_r2r`, `latch_gain`, `cml2cmos`, `dcc_cp`, `bias_cgm`, and the lane top `rx_lane` |
+| netlists (generated from the schematics, build products) | `build/netlist/sim/` (benches), `build/netlist/lvs/` (LVS) |
+| lane sizes (one generated parameter file) | `design/params.spice`, written by `ibris/params.py` (+ `ibris/sizes_bias.py`) |
+| design notes: why each block is built the way it is | `docs/lane.md`, `docs/bias_cgm.md` |
 | hand analysis (generated, with every number measured by `make hand`) | `docs/hand_analysis.md` from `docs/src/hand_analysis.md.in` and `ibris/hand.py` |
 | bench channel (lumped RLGC, 4.0 dB at 400 MHz) | `sim/channel/`, `ibris/channel.py`, `docs/channel.md` |
-| CTLE cell (topology) | `design/ctle_r2r/ctle_r2r.spice` |
-| lane sizes (one generated parameter file) | `design/params.spice`, written by `ibris/params.py` from `make size` |
-| CTLE benches (AC boost, ICMR sweep + eye, power, offset MC) | `sim/ctle_r2r/`, `ibris/bench_ctle.py`, `ibris/eye.py` |
-| sizing optimiser and its report | `ibris/size.py`, `reports/sizing.md` |
+| CTLE benches (AC boost per code, ICMR sweep + eye) | `sim/ctle_r2r/`, `ibris/bench_ctle.py`, `ibris/eye.py` |
+| lane benches (eye, sensitivity, power, offset MC, kickback, supply step, DCC lock) | `sim/rx_lane/`, `ibris/bench_lane.py` |
+| bias benches (gm·R drift, start-up, PSRR) | `sim/bias_cgm/`, `ibris/bench_bias.py` |
+| CMFB loop stability (both loops, per corner) | `ibris/bench_loops.py` |
+| sizing optimiser and its report | `ibris/size.py`, `ibris/report.py` → `reports/sizing.md` |
+| hand model beside the simulation | `ibris/handsim.py` |
 | batch ngspice engine (one model load per corner) | `ibris/engine.py` |
 | device operating points, Pelgrom coefficients from the kit | `ibris/devices.py`, `ibris/mismatch.py` |
 | spec checker | `ibris/check.py`, `ibris/spec.py` |
+| layout toolkit and flows (issue 6) | `ibris/layout/`, `layout/`, `mk/layout.mk`, `docs/layout.md` |
+| bootstrap tool: a label-connected schematic from a SPICE draft | `tools/spice2sch.py` |
 | tests and their inputs | `tests/`, `tests/cases/` (written here), `tests/fixtures/` (taken from elsewhere: the brief) |
 | build products (never committed) | `build/` |
 
@@ -47,12 +55,18 @@ measurement is a failure.
 | target | does |
 |---|---|
 | `make hand` | operating points and mismatch from ngspice → `docs/hand_analysis.md`, `build/hand.json` |
-| `make channel` | refit the RLGC channel and rewrite `sim/channel/channel_rlgc.spice` |
-| `make size` | optuna TPE (fixed seed, resumable study in `build/size/`) + Nelder-Mead + offset Monte Carlo → `design/params.spice`, `reports/sizing.md` |
-| `make sim` | run the benches that exist, results in `build/results/<bench>/<corner>.json` (`IBRIS_FORM=full` for the full forms) |
+| `make netlist` | xschem → `build/netlist/{sim,lvs}/<cell>.spice`, each checked (ports vs symbol, allowed devices, no open net) |
+| `make size` | optuna TPE (fixed seed, resumable study in `build/size/`) + Nelder-Mead + offset Monte Carlo of the finalists → `design/params.spice` |
+| `make sim` | every bench, short form; results in `build/results/<bench>/<corner>.json` (`make sim-full` for the full forms) |
 | `make check` | the spec table: brief figure, limit, value per corner, worst corner, margin, PASS/FAIL |
+| `make report` | `reports/sizing.md`: the optimiser's pick, hand vs simulation, the checker's table |
+| `make loops` | loop gain, unity-gain frequency and phase margin of both CMFB loops per corner |
+| `make channel` | refit the RLGC channel and rewrite `sim/channel/channel_rlgc.spice` |
+| `make layout drc lvs pex layout-check` | the layout flows (`mk/layout.mk`, `docs/layout.md`) |
 | `make bench-engine` | sims/s of one model load per corner vs one ngspice process per sim |
-| `make test` | all tests |
+| `make test` | all tests, then `make sim check` |
+
+`python -m ibris sim --only tb_eye_prbs7,tb_dcc_lock` runs a subset of the benches.
 
 Python packages: numpy, scipy, optuna, matplotlib, PyYAML, pytest — all served by the registry under
 their own names.

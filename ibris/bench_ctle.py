@@ -27,7 +27,8 @@ from .paths import BUILD, SIM, atomic_write
 UI = 1.25e-9                   # 800 Mb/s
 TR = 40e-12                    # transmitter edges
 STEP = 5e-12                   # tran print step = eye phase resolution
-TMAX = 10e-12                  # tran max internal step
+TMAX = 25e-12                  # tran max internal step: 50 per UI; the truncation-error control still refines
+                               # every edge, and 10 ps moved the eye by less than STEP's resolution at twice the time
 SETTLE = 20                    # bits discarded before the eye
 AMP = 0.1                      # differential amplitude launched at the channel input (+-50 mV)
 CM_NOM = 0.9
@@ -53,10 +54,16 @@ def _form(form: str) -> str:
 
 
 def cm_steps(form: str) -> list[float]:
-    """Full: 0.2..1.6 V in 50 mV steps (29). Short: 0.2..1.6 V in 200 mV steps plus 0.9 V (9)."""
+    """The row's input-CM grid, 0.2..1.6 V in 50 mV steps (29), in both forms: the AC boost is cheap."""
+    _form(form)
+    return [round(0.2 + 0.05 * k, 3) for k in range(29)]
+
+
+def eye_steps(form: str) -> list[float]:
+    """Where the sweep also runs a PRBS7 eye: full, every step; short (CI), both ends and the nominal CM."""
     if _form(form) == "full":
-        return [round(0.2 + 0.05 * k, 3) for k in range(29)]
-    return sorted({round(0.2 + 0.2 * k, 3) for k in range(8)} | {CM_NOM})
+        return cm_steps(form)
+    return [0.2, CM_NOM, 1.6]
 
 
 def _points(row_id: str, points: list[str] | None) -> list[str]:
@@ -174,17 +181,18 @@ def ac_boost(points: list[str] | None = None, form: str = "short",
 
 def icmr_sweep(points: list[str] | None = None, form: str = "short",
                workers: int | None = None) -> dict[str, dict]:
-    """Per input-CM step: AC boost at code 1 and a PRBS7 eye (100 mV differential through the channel).
+    """Per input-CM step: AC boost at code 1; at the eye steps also a PRBS7 eye (100 mV differential
+    through the channel).
 
     Row icmr = the lowest boost over the sweep. Returns {corner: {"table": [...], "values": {...},
-    "worst_cm": v, "form": form}}; each table row: cm, boost_db, dc_gain_db, peak_hz, eye_mv,
-    width_ui, errors, latency_ns.
+    "worst_cm": v, "form": form}}; each table row: cm, boost_db, dc_gain_db, peak_hz and, at an eye
+    step, eye_mv, width_ui, errors, latency_ns (None elsewhere).
     """
     form = _form(form)
     bench = "tb_icmr_sweep"
     pts = _points("icmr", points)
     nbits = _nbits(form)
-    steps = cm_steps(form)
+    steps, eyes = cm_steps(form), eye_steps(form)
     b1, b2 = CODES[1]
 
     ib = _bias(pts)
@@ -194,8 +202,9 @@ def icmr_sweep(points: list[str] | None = None, form: str = "short",
         for cm in steps:
             js.append(_ac_job(f"ac_{cm:.3f}", "rxp", "rxn",
                               {"vcm": cm, "amp": 0.0, "b1": b1, "b2": b2, "ibias": ib[p]}))
-            js.append(_tran_job(f"tran_{cm:.3f}", nbits,
-                                {"vcm": cm, "amp": AMP, "b1": b1, "b2": b2, "ibias": ib[p]}))
+            if cm in eyes:
+                js.append(_tran_job(f"tran_{cm:.3f}", nbits,
+                                    {"vcm": cm, "amp": AMP, "b1": b1, "b2": b2, "ibias": ib[p]}))
         return js
 
     res = engine.run_corners(bench, pts, _deck(bench, nbits), jobs, workers=workers,
@@ -206,15 +215,19 @@ def icmr_sweep(points: list[str] | None = None, form: str = "short",
         table = []
         for cm in steps:
             ac = ac_metrics(res[p][f"ac_{cm:.3f}"].data)
-            d = res[p][f"tran_{cm:.3f}"].data
-            e = eye(d[:, 0], d[:, 1], bits, UI, SETTLE, step=STEP)
-            table.append({"cm": cm, "boost_db": ac["boost_db"], "dc_gain_db": ac["dc_gain_db"],
-                          "peak_hz": ac["peak_hz"], "eye_mv": 1e3 * e.height, "width_ui": e.width,
-                          "errors": e.errors, "nbits": e.nbits, "latency_ns": 1e9 * e.latency})
+            row = {"cm": cm, "boost_db": ac["boost_db"], "dc_gain_db": ac["dc_gain_db"],
+                   "peak_hz": ac["peak_hz"], "eye_mv": None, "width_ui": None, "errors": None,
+                   "nbits": None, "latency_ns": None}
+            if cm in eyes:
+                d = res[p][f"tran_{cm:.3f}"].data
+                e = eye(d[:, 0], d[:, 1], bits, UI, SETTLE, step=STEP)
+                row.update(eye_mv=1e3 * e.height, width_ui=e.width, errors=e.errors, nbits=e.nbits,
+                           latency_ns=1e9 * e.latency)
+            table.append(row)
         worst = min(table, key=lambda r: r["boost_db"])
         values = {"icmr": worst["boost_db"]}
         detail = {"form": form, "table": table, "values": values, "worst_cm": worst["cm"],
-                  "amp_v": AMP, "nbits": nbits}
+                  "amp_v": AMP, "nbits": nbits, "eye_steps": eyes}
         write_result(bench, p, values)
         _save(bench, p, detail)
         out[p] = detail
@@ -238,9 +251,10 @@ def run_bench(name: str, workers: int | None = None):
     elif name == "tb_icmr_sweep":
         r = icmr_sweep(form=form, workers=workers)
         for p, d in r.items():
-            bad = [row["cm"] for row in d["table"] if row["errors"] or row["eye_mv"] <= 0]
-            low = min(row["eye_mv"] for row in d["table"])
-            yield (f"tb_icmr_sweep {p} ({form}, {len(d['table'])} steps): min boost "
+            eyes = [row for row in d["table"] if row["eye_mv"] is not None]
+            bad = [row["cm"] for row in eyes if row["errors"] or row["eye_mv"] <= 0]
+            low = min(row["eye_mv"] for row in eyes)
+            yield (f"tb_icmr_sweep {p} ({form}, {len(d['table'])} steps, eyes at {len(eyes)}): min boost "
                    f"{d['values']['icmr']:.2f} dB at {d['worst_cm']:g} V, min eye {low:.1f} mV" +
                    (f", errors/closed at CM {bad}" if bad else ", no errors"))
     else:

@@ -385,31 +385,94 @@ def bias_currents(points: list[str]) -> dict[str, float]:
     return {p: got["amps"][p] for p in points}
 
 
+OS_BITS = 5                      # the latch's offset-trim DAC (design/latch_gain): os4 sign, os0..os3 weight
+OS_MID = 1 << (OS_BITS - 1)      # calibration code 16: sign high, magnitude 0, no trim
+RESID_STEP = 0.004               # the residual sweep: +-4 mV around zero input, a few LSB at the input
+RAW_SPAN = 0.02                  # the untrimmed sweep: +-20 mV, inside the latch's linear range at its gain
+
+
+def code_bits(code: int) -> list[int]:
+    """Pins os0..os4 of calibration code 0..31. The code is monotone in the trim (more code, more current
+    from outp, lower output): 16..31 sink code-16 units from outp (os4 high), 0..15 sink 15-code units from
+    outn (os4 low), so 15 and 16 both mean no trim."""
+    sign = code >> (OS_BITS - 1)
+    mag = code - OS_MID if sign else OS_MID - 1 - code
+    return [(mag >> k) & 1 for k in range(OS_BITS - 1)] + [sign]
+
+
+def _code_sources(code: str, vdd: float) -> list[str]:
+    """ngspice commands setting the five pin sources from the vector `code` (code_bits in ngspice)."""
+    cmds = [f"let ossg = floor({code} / {OS_MID})",
+            f"let osmg = ossg * ({code} - {OS_MID}) + (1 - ossg) * ({OS_MID - 1} - {code})",
+            f"let osb = {vdd:g} * ossg", f"alter vos{OS_BITS - 1} dc = $&osb"]
+    for k in range(OS_BITS - 1):
+        cmds.append(f"let osb = {vdd:g} * (floor(osmg / {1 << k}) - 2 * floor(osmg / {2 << k}))")
+        cmds.append(f"alter vos{k} dc = $&osb")
+    return cmds
+
+
+def calibration(cm: float, vdd: float) -> list[str]:
+    """The controller's power-up calibration as ngspice commands: inputs at zero differential at the
+    operating common mode `cm`, successive approximation MSB first on the sign of the latch output (what
+    the controller reads on `out`), keeping a bit while the output stays positive (more code sinks more
+    from outp). Then a residual sweep of +-RESID_STEP at the final code; the code rides as a column."""
+    cmds = [f"alter vcm dc = {cm:g}", "alter vid dc = 0", "set oscode = 0"]
+    sar = []
+    for k in reversed(range(OS_BITS)):
+        # vectors live in the plot of the last analysis: carry the trial code across `op` as a variable
+        sar += [f"let tr = $oscode + {1 << k}", "set trial = \"$&tr\""] + _code_sources("tr", vdd) + [
+            "op", "let dd = v(lat_outp) - v(lat_outn)", "if dd > 0", "set oscode = $trial", "end"]
+    return cmds + sar + [f"let fin = $oscode"] + _code_sources("fin", vdd) + [
+        f"dc vid {-RESID_STEP:g} {RESID_STEP:g} {RESID_STEP:g}",
+        "let codev = 0 * v(lat_outp) + $oscode",
+        "wrdata {out} v(lat_outp)-v(lat_outn) codev"]
+
+
+def _fit_offset(x, y, where: str) -> float:
+    slope, icpt = np.polyfit(x, y, 1)
+    if slope <= 0.1:
+        raise IbrisError(f"offset MC {where}: no gain (slope {slope:.3g} V/V)")
+    return float(-icpt / slope)
+
+
+def _stats(a_mv) -> dict:
+    a = np.asarray(a_mv, float)
+    return {"mean": float(a.mean()), "sigma": float(a.std(ddof=1)),
+            "three_sigma": float(3 * a.std(ddof=1) + abs(a.mean())), "samples": a.tolist()}
+
+
 def offset_mc(points: list[str] | None = None, form: str = "short", n: int | None = None,
               seed: int = MC_SEED, params_file=None, cms=MC_CMS, write: bool = True,
-              bench: str = "tb_offset_mc", ibias: dict[str, float] | None = None) -> dict:
+              bench: str = "tb_offset_mc", ibias: dict[str, float] | None = None, calibrate: bool = True) -> dict:
     """3-sigma + |mean| input offset (mV) per input CM and corner; the row takes the worst CM.
 
-    One nested sweep per sample: the input CM walks up in 0.1 V steps from its lowest value, each point
-    starting from the last solution (continuation)."""
+    Per sample and CM: the untrimmed offset (a sweep of +-RAW_SPAN at mid-scale code), then, with
+    `calibrate`, the trim code found by the calibration (`calibration`) and the residual offset at that
+    code. The row is the residual; the untrimmed offset, the codes and whether any sample ran out of DAC
+    range are in the detail."""
     form = _form(form)
     n = n or MC_SAMPLES[form]
     pts = points or cornerlib.row_points("mc_headroom")
     ibias = ibias or bias_currents(pts)
-    lo, hi = min(cms), max(cms)
-    grid = [round(lo + 0.1 * k, 3) for k in range(int(round((hi - lo) / 0.1)) + 1)]
-    if not set(cms) <= set(grid):
-        raise IbrisError(f"offset MC: common modes {cms} must lie on the 0.1 V grid from {lo}")
     batches = [list(range(b, n, MC_BATCHES)) for b in range(MC_BATCHES)]
 
     def run(arg) -> dict:
         p, b = arg
+        vdd = cornerlib.parse(p).vdd
         deck = _deck("tb_offset_mc", IBIAS=f"{ibias[p]:.6g}")
         if params_file:                 # a candidate's sizes (the optimiser); else the engine's {PARAMS}
             deck = deck.replace("{PARAMS}", str(params_file))
-        jobs = [engine.Job(f"s{i}", ["mc_source", f"dc vid -0.02 0.02 0.02 vcm {lo} {hi} 0.1",
-                                     "wrdata {out} v(lat_outp)-v(lat_outn)"], timeout=300)
-                for i in batches[b]]
+        jobs = []
+        for i in batches[b]:
+            # a sample's jobs follow its draw in the same process: mc_source redraws only in the next
+            # sample's first job
+            for j, v in enumerate(cms):
+                jobs.append(engine.Job(f"r{i}_{v}", (["mc_source"] if j == 0 else []) + [
+                    f"alter vcm dc = {v:g}", *_code_cmds(OS_MID, vdd),
+                    f"dc vid {-RAW_SPAN:g} {RAW_SPAN:g} {RAW_SPAN:g}",
+                    "wrdata {out} v(lat_outp)-v(lat_outn)"], timeout=300))
+                if calibrate:
+                    jobs.append(engine.Job(f"c{i}_{v}", calibration(v, vdd), timeout=300))
         return engine.run_corner(f"{bench}_b{b}", p, deck, jobs, mismatch=True,
                                  preamble=["set num_threads=1", f"setseed {seed * 100 + b}"])
 
@@ -422,27 +485,36 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
         for (pp, _b), r in zip(args, got):
             if pp == p:
                 res.update(r)
-        per_cm = {}
+        raw, resid, codes = {}, {}, {}
         for v in cms:
-            offs = []
+            offs, rs, cs = [], [], []
             for i in range(n):
-                d = res[f"s{i}"].data.reshape(len(grid), 3, -1)[grid.index(v)]
-                x, y = d[:, 0], d[:, 1]
-                slope, icpt = np.polyfit(x, y, 1)
-                if slope <= 0.1:
-                    raise IbrisError(f"offset MC at {p}, CM {v}: sample {i} has no gain (slope {slope:.3g} V/V)")
-                offs.append(float(-icpt / slope))
-            a = np.array(offs) * 1e3
-            per_cm[v] = {"mean": float(a.mean()), "sigma": float(a.std(ddof=1)),
-                         "three_sigma": float(3 * a.std(ddof=1) + abs(a.mean())), "samples": a.tolist()}
+                d = res[f"r{i}_{v}"].data
+                offs.append(_fit_offset(d[:, 0], d[:, 1], f"at {p}, CM {v}, sample {i}") * 1e3)
+                if calibrate:
+                    c = res[f"c{i}_{v}"].data
+                    rs.append(_fit_offset(c[:, 0], c[:, 1], f"after calibration at {p}, CM {v}, sample {i}") * 1e3)
+                    cs.append(int(round(c[0, 3])))
+            raw[v] = _stats(offs)
+            if calibrate:
+                resid[v], codes[v] = _stats(rs), cs
+        per_cm = resid if calibrate else raw
         worst_cm = max(per_cm, key=lambda v: per_cm[v]["three_sigma"])
         if write:
             write_result(bench, p, {"offset": per_cm[worst_cm]["three_sigma"]})
         detail = {"form": form, "n": n, "seed": seed, "worst_cm": worst_cm, "ibias_ua": 1e6 * ibias[p],
-                  "per_cm": {str(k): v for k, v in per_cm.items()}}
+                  "calibrated": calibrate, "per_cm": {str(k): v for k, v in per_cm.items()},
+                  "raw_per_cm": {str(k): v for k, v in raw.items()},
+                  "codes": {str(k): v for k, v in codes.items()},
+                  # a code at either end means the DAC ran out of range for that sample
+                  "codes_at_end": sum(c in (0, (1 << OS_BITS) - 1) for v in codes.values() for c in v)}
         _save(bench, p, detail)
         out[p] = detail
     return out
+
+
+def _code_cmds(code: int, vdd: float) -> list[str]:
+    return [f"alter vos{k} dc = {vdd * b:g}" for k, b in enumerate(code_bits(code))]
 
 
 # ------------------------------------------------------------------ registry helpers (ibris.benches)

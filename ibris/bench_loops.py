@@ -56,7 +56,8 @@ Vcm inp 0 DC=0.9
 Vsh inn inp DC=0
 Vdr vdref 0 DC={{0.6*vdd}}
 X1 vdd 0 inp inn outp outn bst1 bst2 ib vx gx ctle_r2r_open
-XL vdd 0 outp outn lp ln ibl vdref vdref latch_gain
+XL vdd 0 outp outn lp ln ibl vdref vdref os0 os1 os2 os3 os4 latch_gain
+.include {{ROOT}}/sim/rx_lane/offset_code.spice
 Lb vx gx 1e6
 Cb gx inj 1
 Vinj inj 0 DC=0 AC 1
@@ -69,7 +70,8 @@ Ibl vdd ibl DC={IBIAS}
 Vdr vdref 0 DC={{0.6*vdd}}
 Vcm inp 0 DC={{0.58*vdd}}
 Vsh inn inp DC=0
-X2 vdd 0 inp inn lp ln ibl vdref vdref vx gx latch_gain_open
+X2 vdd 0 inp inn lp ln ibl vdref vdref os0 os1 os2 os3 os4 vx gx latch_gain_open
+.include {{ROOT}}/sim/rx_lane/offset_code.spice
 XC vdd 0 lp ln o ob cml2cmos
 Co o 0 20f
 Cob ob 0 20f

@@ -12,7 +12,7 @@ from pathlib import Path
 from typing import Callable, Iterator
 
 from .errors import IbrisError
-from .paths import BUILD, atomic_write
+from .paths import BUILD, ROOT, atomic_write
 
 RESULTS = BUILD / "results"
 
@@ -41,6 +41,13 @@ def _area_estimate(jobs: int | None) -> Iterator[str]:
     area = json.loads(hand.RESULT.read_text())["area"]["total_mm2"]
     write_result("layout_area", "layout", {"area": area}, estimate=True)
     yield f"layout_area: {area:.4f} mm2 (estimate from the hand analysis, until issue 6)"
+    # the draft layout, where one was built: said beside the estimate, so the estimate cannot hide it
+    lay = BUILD / "layout" / "rx_lane" / "layout.json"
+    if lay.exists():
+        got = json.loads(lay.read_text()).get("area_mm2")
+        if got is not None:
+            yield (f"layout_area: the draft layout (issue 6, not yet signed off) measures {got:.4f} mm2 "
+                   f"({lay.relative_to(ROOT)}, `make layout`)")
 
 
 def _ctle(name: str) -> Callable[[int | None], Iterator[str]]:

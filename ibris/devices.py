@@ -15,7 +15,9 @@ from . import engine
 
 _N = "@m.xn.msky130_fd_pr__nfet_01v8"
 _P = "@m.xp.msky130_fd_pr__pfet_01v8"
-_QUANT = ("gm", "vdsat", "vth", "cgg", "gds", "cdd")
+# BSIM4's cdd and cgd are the intrinsic parts only (near zero in saturation): the drain junction (capbd)
+# and the gate-drain overlap (cgdo) are separate instance quantities, added back in `measure`
+_QUANT = ("gm", "vdsat", "vth", "cgg", "gds", "cdd", "cgd", "capbd", "cgdo")
 
 DECK = """
 .param id_n=100u w_n=10 l_n=0.15 id_p=100u w_p=20 l_p=0.15
@@ -40,6 +42,7 @@ class OpPoint:
     cgg: float       # F
     gds: float       # S
     cdd: float       # F, drain capacitance (junction + overlap)
+    cgd: float       # F, gate-drain (overlap in saturation): the Miller part of a gain stage's input
 
     @property
     def gm_id(self) -> float:
@@ -52,6 +55,12 @@ def _commands() -> list[str]:
         lets += [f"let {tag}{q}={inst}[{q}]" for q in _QUANT]
     vecs = ["v(dn)", "v(vdd)-v(dp)"] + [f"{t}{q}" for t in "np" for q in _QUANT]
     return ["op", *lets, "wrdata {out} " + " ".join(vecs)]
+
+
+def _op(kind: str, i: float, w: float, l: float, vgs: float, q) -> OpPoint:
+    m = dict(zip(_QUANT, (abs(x) for x in q)))
+    return OpPoint(kind, i, w, l, vgs, m["gm"], m["vdsat"], m["vth"], m["cgg"], m["gds"],
+                   cdd=m["cdd"] + m["capbd"] + m["cgdo"], cgd=m["cgd"] + m["cgdo"])
 
 
 def measure(points: list[str], biases: list[tuple[float, float, float, float, float, float]]
@@ -72,8 +81,8 @@ def measure(points: list[str], biases: list[tuple[float, float, float, float, fl
             v = d[1::2]
             vgs_n, vsg_p, q = v[0], v[1], v[2:]
             k = len(_QUANT)
-            n = OpPoint("n", b[0], b[1], b[2], vgs_n, *(abs(x) for x in q[:k]))
-            p = OpPoint("p", b[3], b[4], b[5], vsg_p, *(abs(x) for x in q[k:]))
+            n = _op("n", b[0], b[1], b[2], vgs_n, q[:k])
+            p = _op("p", b[3], b[4], b[5], vsg_p, q[k:])
             rows.append((n, p))
         out[point] = rows
     return out

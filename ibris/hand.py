@@ -222,17 +222,18 @@ class Start:
     a_p: float = 0.65               # divider ratio toward ground in front of the p pair
     i_side_n: float = 100e-6        # per-side tail current of the n pair
     i_side_p: float = 100e-6        # p pair: same current; its Rs is scaled for the same K (section 2)
-    w_n: float = 90.0               # area for matching: the pair is the largest single offset term (section 6)
+    w_n: float = 60.0               # the pair is the largest single offset term (section 6), its capacitance
+                                    # costs boost at ss: sized for the boost, its offset trimmed
     l_n: float = 0.5
-    w_p: float = 270.0              # short L: pfet |Vth| rises ~0.2 V from L=0.15 to 0.5 (section 3)
+    w_p: float = 180.0              # short L: pfet |Vth| rises ~0.2 V from L=0.15 to 0.5 (section 3)
     l_p: float = 0.15
     w_tail_n: float = 60.0          # tails and folding sources: long (their current mismatch is offset,
     l_tail_n: float = 3.0           # section 6), wide enough for Vdsat ~0.15 V (section 3)
     w_tail_p: float = 120.0
     l_tail_p: float = 3.0
     w_rdiv: float = 1.41            # divider legs: matching needs area whatever R is (section 6)
-    w_latch: float = 30.0           # latch input pair (nfet), sets the latch's offset (section 6)
-    l_latch: float = 0.75
+    w_latch: float = 16.0           # latch input pair (nfet), sets the latch's offset (section 6) and loads
+    l_latch: float = 0.5            # the CTLE's output (section 2)
     i_fold: float = 60e-6           # cascode current above the pair current in each folded branch
     rl: float = 2000.0
     cl: float = 60e-15              # latch input + cascode drains + wiring (section 2)

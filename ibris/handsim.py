@@ -54,9 +54,11 @@ def model(f: np.ndarray, code: int = 1, point: str = POINT) -> np.ndarray:
              rs=s.p_scale * rs, cs=s.cs_n / s.p_scale,
              f_fold=hand.fold_pole_hz(nc.gm, p.cdd + nb.cdd + byp.cdd + nc.cgg)),
     ]
-    # output node: the latch's input pair (its gate seen from one side of a differential pair: Cgg) and
-    # both cascodes' drains
-    return np.abs(hand.ctle_sum_response(f, paths, s.rl, lat.cgg + pc.cdd + nc.cdd))
+    # output node: the latch's input pair and both cascodes' drains. The latch gate, seen from one side of
+    # a differential pair, is Cgg plus its gate-drain part again times the latch's gain (Miller: the drain
+    # swings the other way), the gain taken as gm x RL (its weak positive feedback left out)
+    c_lat = lat.cgg + lat.cgd * lat.gm * la.r_l
+    return np.abs(hand.ctle_sum_response(f, paths, s.rl, c_lat + pc.cdd + nc.cdd))
 
 
 def figures(f: np.ndarray, h: np.ndarray) -> dict[str, float]:

@@ -34,9 +34,11 @@ class Sizes:
     # pairs
     i_side_n: float = 76.7e-6
     i_side_p: float = 73.7e-6
-    w_n: float = _HAND.w_n
+    # pair widths: above the hand start (less 1/f and Vth mismatch), below where the gate and junction
+    # capacitance at the input and folding nodes cost boost at ss; their offset is trimmed (latch_gain)
+    w_n: float = 60.0
     l_n: float = _HAND.l_n
-    w_p: float = _HAND.w_p
+    w_p: float = 180.0
     l_p: float = _HAND.l_p
     # degeneration: high-boost Rs, and the shunt that lowers it for code 1; code 0 shunts with a switch
     rs_hi: float = 3746.0
@@ -58,14 +60,14 @@ class Sizes:
     w_cbp: float = 2.0              # weak pfet diode: vbpc = VDD - Vsg(casc) - Vdsat(top) - margin
     l_cbp: float = 0.7
     top_wide: float = 1.5           # top sources wider than their mirror ratio: less Vdsat
-    l_top: float = 2.0              # fixed top sources and their diode: shorter than the tails (folding-node
+    l_top: float = 1.0              # fixed top sources and their diode: shorter than the tails (folding-node
                                     # pole), long enough that their mismatch stays small against Gm_DC
     top_fixed: float = 0.76         # share of (n pair + cascode) current the static top sources carry
     # bypass current switches (docs/lane.md): gates a tail saturation voltage inside each pair's limit
-    w_byn: float = 120.0            # large: when its pair is off, its Vth mismatch is offset (docs/lane.md)
-    l_byn: float = 0.7
-    w_byp: float = 200.0
-    l_byp: float = 0.7
+    w_byn: float = 80.0             # when its pair is off its Vth mismatch is offset, trimmed with the rest;
+    l_byn: float = 0.5              # short: its drain and gate load the folding node (the boost at ss)
+    w_byp: float = 120.0
+    l_byp: float = 0.5
     r_by: float = 20e3
     # CMFB: pair -> diode -> fast top part; ocm's capacitance is the loop's dominant pole
     cm_ratio: float = 0.58          # output common mode / VDD: the latch's nfet pair needs it at ss/1.62 V
@@ -86,28 +88,37 @@ class LatchSizes:
     """latch_gain (docs/lane.md, section 'latch'). Units: A, ohm, F, um."""
     w_bias: float = 2.0             # the ibias diode (10 uA), L = l_bias for every mirror
     l_bias: float = 1.0
-    w_in: float = 32.0              # its offset, divided by the CTLE's DC gain (< 1), counts at the input
-    l_in: float = 1.0
+    w_in: float = 16.0              # its offset, divided by the CTLE's DC gain (< 1), counts at the input
+    l_in: float = 0.5
     i_tail: float = 90e-6
     w_x: float = 1.0                # cross-coupled pair: weak positive feedback
     l_x: float = 0.5
     i_x: float = 2.1e-6
-    w_c: float = 32.0               # duty trim pair: large, its Vth mismatch is offset at the latch output
-    l_c: float = 1.0
+    w_c: float = 16.0               # duty trim pair: large, its Vth mismatch is offset at the latch output
+    l_c: float = 0.5
     i_c: float = 30e-6             # trim range and loop gain K = dD/dV: lock time ~ C/(2 Icp K)
     r_l: float = 7.6e3              # res_high_po_0p69: swing +-i_tail*r_l/2 per side around the trip point
     w_feed_diode: float = 20.0      # pfet diodes of the feed mirrors (10 uA)
     l_feed: float = 1.0
-    i_feed_fixed: float = 75e-6     # fixed share of cm's current
+    i_feed_fixed: float = 100e-6    # fixed share of cm's current: MPF carries the rest (~1/4), so the CMFB
+                                    # inverter sits near its trip point, where its gain is (loop gain, make loops)
     k_ctrl: float = 3.0             # controlled share: MPF mirrors the transconductor's diode x k_ctrl
     r_sense: float = 100e3
     r_in: float = 150e3             # PI network of the CMFB inverter
     r_z: float = 150e3
-    c_f: float = 0.3e-12
-    w_xm: float = 1.0               # transconductor nfet and its degeneration
+    c_f: float = 0.1e-12            # PI zero near the unity gain: a short settling tail after a supply
+                                    # step (tb_supply_step), phase margin kept (make loops)
+    w_xm: float = 4.0               # transconductor nfet and its degeneration: wide enough that its Vgs
+                                    # leaves the CMFB inverter mid-rail at snfp/1.62 V/125 C (make loops)
     l_xm: float = 1.0
     r_x: float = 10e3
     c_cm: float = 0.52e-12
+    # offset trim DAC (sign-magnitude): one LSB sinks i_os_lsb from one output, i_os_lsb/gm of the latch
+    # pair at its input, that over the CTLE's DC gain at the lane input (largest where one pair works
+    # alone, tb_offset_mc's detail). +-15 LSB must cover the raw offset's +-4 sigma and the residual after
+    # calibration stays below one LSB (docs/lane.md, offset trim)
+    i_os_lsb: float = 1.0e-6
+    l_os: float = 2.1               # long units: a static trim, area is cheap next to matching
 
 
 @dataclass
@@ -215,7 +226,9 @@ def derived_lane(ls: LaneSizes) -> dict[str, float]:
         "lat_wfx": la.w_feed_diode * la.i_feed_fixed / I_REF, "lat_wf": la.k_ctrl * la.w_feed_diode,
         "lat_l_rs": r35.length(la.r_sense), "lat_l_rin": r35.length(la.r_in), "lat_l_rz": r35.length(la.r_z),
         "lat_w_cf": mim.side(la.c_f), "lat_wxm": la.w_xm, "lat_lxm": la.l_xm, "lat_l_rx": r35.length(la.r_x),
-        "lat_w_cm": mim.side(la.c_cm),
+        "lat_w_cm": mim.side(la.c_cm / 2),   # half to each rail (design/latch_gain)
+       
+        "lat_wos": la.w_bias * la.i_os_lsb / I_REF * la.l_os / la.l_bias, "lat_los": la.l_os,
         "dcc_wb": d.w_bias, "dcc_lb": d.l_bias, "dcc_wdn": d.w_bias * d.i_pump / I_REF, "dcc_wup": d.w_up,
         "dcc_wsw": d.w_sw, "dcc_wswp": d.w_swp, "dcc_w_cl": mim.side(d.c_loop),
         "dcc_l_r1": r35.length(d.r1), "dcc_l_r2": r35.length(d.r2), "dcc_w_cr": mim.side(d.c_ref),

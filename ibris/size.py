@@ -24,14 +24,17 @@ from .errors import IbrisError
 from .paths import BUILD, ROOT, atomic_write
 
 SEED = 7
-N_TRIALS = 28
-N_LOCAL = 6
+N_TRIALS = 16                   # with N_LOCAL and the finalists' Monte Carlo: make size <= 15 min on 2 cores
+N_LOCAL = 4
 N_FINALISTS = 2
 MC_SAMPLES = 20                 # the issue's minimum; one mc_source draw per sample
 MC_CMS = (0.3, 0.9, 1.5)        # single-pair regions at both ends and the overlap (section 6)
 LOCAL_KEYS = ("c_in_n", "c_in_p", "sw_frac", "rs_hi", "mid_frac")
 ICMR_PROBE = (0.2, 0.3, 0.45, 0.7, 1.2, 1.5, 1.6)   # where the crossover dips sit, and both single-pair ends
-DC_SINGLE_MIN_DB = -4.5         # offset proxy: a 3-sigma budget of ~12 mV needs this DC gain (docs/lane.md)
+# DC gain where one pair works alone: the offset trim's LSB reaches the input divided by it, so this floor
+# keeps the LSB there below ~3 mV (the residual after calibration) and the DAC's +-16 LSB above the raw
+# offset's +-4 sigma (docs/lane.md, offset trim)
+DC_SINGLE_MIN_DB = -10.0
 CTLE_POWER_BUDGET_MW = 2.4      # CTLE + latch (the bench loads the CTLE with it): their share of the 4 mW lane
 STUDY = BUILD / "size" / "study.db"
 RESULT = BUILD / "size" / "result.json"
@@ -178,7 +181,7 @@ def run(n_trials: int = N_TRIALS, n_local: int = N_LOCAL, progress=print) -> dic
             trial.set_user_attr("power", {p: m["power_mw"] for p, m in ev.per_corner.items()})
             return ev.score
 
-        sampler = optuna.samplers.TPESampler(seed=SEED, n_startup_trials=20)
+        sampler = optuna.samplers.TPESampler(seed=SEED, n_startup_trials=10)
         study = optuna.create_study(study_name="ctle", storage=f"sqlite:///{STUDY}", sampler=sampler,
                                     direction="maximize", load_if_exists=True)
         if not study.trials:
@@ -215,7 +218,10 @@ def run(n_trials: int = N_TRIALS, n_local: int = N_LOCAL, progress=print) -> dic
         r = minimize(f, to_u(x0), method="Nelder-Mead",
                      options={"maxfev": n_local, "xatol": 1e-3, "fatol": 1e-4})
         local_best = from_u(r.x)
-        candidates = [local_best] + [t.params for t in ranked[:N_FINALISTS - 1]]
+        # the runners-up: the best trials that are not the local optimum itself (Nelder-Mead returns its
+        # start when it finds nothing better; a finalist twice would be one Monte Carlo wasted)
+        same = lambda a, b: all(np.isclose(a[k], b[k], rtol=1e-6) for k in a)  # noqa: E731
+        candidates = [local_best] + [t.params for t in ranked if not same(t.params, local_best)][:N_FINALISTS - 1]
         finals = []
         for j, x in enumerate(candidates):
             ev = evaluate(pool, sizes_of(x))

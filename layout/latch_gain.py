@@ -4,6 +4,10 @@ build/netlist/lvs/latch_gain.spice; sizes lat_*/c2c_* from design/params.spice).
 Blocks: the input pair XM1/XM2 as a 2-D common centroid with dummies, the cross pair and the duty-trim
 pair as common centroids, every ibias tail (XMT, XMTX, XMTC, XMN9, XMB) in one matched mirror row set
 with dummies, the pfet loads in an n-well ring, res_high_po arrays with dummies, MIMs over the blocks.
+The offset-trim DAC (sign-magnitude): its weights XOD0..XOD3 (the same L and unit finger width) in one
+row set of their own with dummies, each row symmetric, with the sign's steering switches (XOSP/XOSN) in
+the same ring; the bit switches (inverter, transmission gate, pull-down per bit) and the sign's inverter
+in small n and p blocks beside it, one row per bit.
 The inputs enter at the left edge in a shielded m3 run (grounded m3 rows either side, m4 above): the
 lane abuts it to the CTLE's output run.
 """
@@ -21,6 +25,9 @@ RUN_ORDER = ["inn", "inp"]       # the input run's signal rows, bottom to top (m
 # pins: the lane mirrors the latch top to bottom, so "t" here faces down there (towards the DCC/bias)
 PINS = {"outp": [("r", 0.6)], "outn": [("r", 0.4)], "ibias": [("t", 0.3)], "vdcc": [("t", 0.6)],
         "vdref": [("t", 0.8)], "vdd": [("b", 0.5), ("r", 0.9)], "vss": [("t", 0.1), ("r", 0.1)]}
+# the trim code on the bottom edge: the lane's top, where it takes them straight to its own boundary
+OS = [f"os{k}" for k in range(5)]
+PINS.update({n: [("b", 0.15 + 0.06 * k)] for k, n in enumerate(OS)})
 
 
 def build(params: dict) -> Cell:
@@ -57,6 +64,52 @@ def _build(params: dict, gap: float) -> Cell:
                 B.RowSpec(unit(nl, "XPE"), L("XPE"))]
         return B.mos_block(c, "pl", "p", x, y, rows, "vdd")
 
+    # the offset-trim DAC (sign-magnitude): weights XOD<k> of 2^k unit fingers, steered by the sign into
+    # outp (XOSP<k>) or outn (XOSN<k>); the bits are read from the schematic
+    bits = sorted(int(n[3:]) for n in nl.dev if n.startswith("XOD") and n[3:].isdigit())
+    sgn, sgnb = nl.mos("XOIS")[1], nl.mos("XOIS")[0]
+
+    def ndac(c, x, y):      # the weights and their steering switches in one ring
+        # unit fingers (W = lat_wos, L = lat_los), one gate net per weight, so two weights a row: the
+        # largest with the smallest, each row symmetric about its centre; dummies at the row ends
+        wf = nl.mos(f"XOD{bits[0]}")[4]
+        u = lambda k, n=1: unit(nl, f"XOD{k}", wf, units=n)  # noqa: E731
+        rows = []
+        for lo, hi in zip(bits[:len(bits) // 2], bits[::-1]):
+            a, b_ = u(hi, 2), u(lo, 2) if nl.mos(f"XOD{lo}")[4] >= 2 * wf - 1e-9 else u(lo)
+            rows.append(B.RowSpec([a[0]] + b_ + [a[1]], L(f"XOD{hi}")))
+        if len(bits) % 2:
+            rows.append(B.RowSpec(u(bits[len(bits) // 2], 2), L(f"XOD{bits[len(bits) // 2]}")))
+        # steering: the sign above, its complement below; outp's track below, outn's above the diffusion
+        outp, outn = nl.mos(f"XOSP{bits[0]}")[0], nl.mos(f"XOSN{bits[0]}")[0]
+        half = (len(bits) + 1) // 2
+        for grp, extra in ((bits[:half], unit(nl, "XOIS")), (bits[half:], [])):
+            # the sign's inverter (its nfet) with the first half of the switches it drives
+            us = [v for k in grp for v in unit(nl, f"XOSP{k}") + unit(nl, f"XOSN{k}")] + extra
+            rows.append(B.RowSpec(us, L(f"XOSP{grp[0]}"), top_gate=sgn,
+                                  sides={sgn: "t", sgnb: "b", outp: "b", outn: "t"}))
+        return B.mos_block(c, "ndac", "n", x, y, rows, "vss")
+
+    # the bit switches, one row per bit (two gate nets a row: os_k above, osb_k below): the inverter
+    # making osb_k, the transmission gate passing ibias to og_k, the pull-down of og_k
+    def nsw(c, x, y):
+        rows = []
+        for k in bits:
+            os_, osb, og = nl.mos(f"XOI{k}")[1], nl.mos(f"XOI{k}")[0], nl.mos(f"XOOF{k}")[0]
+            rows.append(B.RowSpec(unit(nl, f"XOTN{k}") + unit(nl, f"XOOF{k}") + unit(nl, f"XOI{k}"),
+                                  L(f"XOI{k}"), top_gate=os_,
+                                  sides={os_: "t", og: "t", osb: "b", nl.mos(f"XOTN{k}")[0]: "b"}))
+        return B.mos_block(c, "nsw", "n", x, y, rows, "vss")
+
+    def psw(c, x, y):       # the same per bit (inverter, pfet of the transmission gate), the sign's inverter
+        rows = []
+        for k in bits:
+            os_, osb, og = nl.mos(f"XOP{k}")[1], nl.mos(f"XOP{k}")[0], nl.mos(f"XOTP{k}")[2]
+            rows.append(B.RowSpec(unit(nl, f"XOTP{k}") + unit(nl, f"XOP{k}"), L(f"XOP{k}"), top_gate=os_,
+                                  sides={os_: "t", og: "t", osb: "b", nl.mos(f"XOTP{k}")[0]: "b"}))
+        rows.append(B.RowSpec(unit(nl, "XOPS"), L("XOPS")))
+        return B.mos_block(c, "psw", "p", x, y, rows, "vdd")
+
     ch = lambda n, t: gen.chain(nl, n, t)  # noqa: E731
 
     def r0p35(c, x, y):
@@ -67,7 +120,11 @@ def _build(params: dict, gap: float) -> Cell:
     def r0p69(c, x, y):
         return B.res_block(c, "r0p69", x, y, "0p69", [[ch("XRL1", 8.0), ch("XRL2", 8.0)]], "vss")
 
-    placed = gen.pack_with_caps(cell, nl, [nin, ntail, pl, r0p35, r0p69], gap=gap)
+    # the trim cluster: the switch blocks beside the DAC legs (the og_k hook-ups stay short)
+    trim = gen.row([nsw, psw, ndac], gap=gap)
+    trim.__name__ = "trim"
+    # the input pair first (bottom left): the shielded input run from the left edge stays short
+    placed = gen.pack_with_caps(cell, nl, [ntail, pl, r0p35, r0p69, trim], gap=gap, first=[nin])
     nl.missing()
     # the input run reaches over the input pair: the hook-ups to its gate tracks stay short
     # between the pair's two rows: inn (the run's lower signal) drops to the lower row's top gate

@@ -11,7 +11,8 @@ lane's ports are read from the schematic). Floorplan:
               each in a lane-level p-tap ring (the separation between the bias/DCC and the CTLE, vss)
 The CTLE sits at the lane's left edge: its left output run ends there as the ports ctle_outp/ctle_outn,
 its inp/inn/bst1/bst2/vdd/vss pins there are the lane's ports as well; the other ports are routed to
-pins on the right and bottom edges.
+pins on the right and bottom edges, the latch's offset-trim code os0..os4 straight up to the top edge
+(the latch's bottom edge, where it has those pins, faces up here: the latch is mirrored).
 The layout is flat (one cell); LVS compares it with the hierarchical schematic (netgen flattens it).
 """
 from __future__ import annotations
@@ -273,6 +274,12 @@ def build(params: dict) -> Cell:
     routed_ports = [p for p in ports if p not in promoted]
     edges = {"out": ("r", 0.3), "outb": ("r", 0.25), "lat_outp": ("r", 0.8), "lat_outn": ("r", 0.75),
              "vdcc": ("r", 0.5), "pd": ("b", 0.5), "dcc_en": ("b", 0.6), "vdd": ("r", 0.9), "vss": ("r", 0.1)}
+    # the trim code: each lane pin on the top edge right above the latch's own pin of that net
+    gx0 = B.gdown(min(b.box.x0 for b in placed))
+    gx1 = B.gup(max(b.box.x1 for b in placed) + 2 * G)
+    for name, _, x, _, edge, _ in lat.pins():
+        if lat.net(name) in routed_ports and name.startswith("os") and edge == "t":
+            edges[lat.net(name)] = ("t", (x - gx0) / (gx1 - gx0))
     pins = {p: [edges.get(p, ("r", 0.5))] for p in routed_ports}
     gen.assemble(lane, nl, placed, pins=pins, margin=(0, 0, 2, 2), skip_ports=tuple(promoted),
                  extra_obstacles=bus_obst)

@@ -89,14 +89,14 @@ rows:
     corners: extreme_power
     reason: brief figure; 4 mW / 0.8 Gb/s = 5 pJ/bit, the same fact; the budget is section 5.
   - id: offset
-    what: 3-sigma input-referred offset, local mismatch Monte Carlo, worst input common mode
+    what: 3-sigma + |mean| input-referred offset after the power-up trim calibration (latch_gain's 5-bit DAC, found by successive approximation at the operating input common mode), local mismatch Monte Carlo, worst input common mode; the untrimmed offset is in the bench's detail
     origin: brief
     brief: "3-sigma input offset at most 15 mV"
     limit: {max: 15.0}
     unit: mV
     bench: tb_offset_mc
     corners: mc_headroom
-    reason: brief figure; Pelgrom estimate in docs/hand_analysis.md section 6.
+    reason: brief figure; Pelgrom estimate in docs/hand_analysis.md section 6; the untrimmed offset (tb_offset_mc detail raw_per_cm) exceeds the limit at the single-pair ends, hence the trim that issue 3 allows.
   - id: area
     what: lane area
     origin: brief

@@ -61,9 +61,14 @@ def test_icmr_results(measured):
     assert set(doc["values"]) == {"icmr"}
     table = icmr["table"]
     assert [r["cm"] for r in table] == bench_ctle.cm_steps("short")
-    assert len(table) == 9 and 0.9 in [r["cm"] for r in table]
+    assert len(table) == 29 and 0.9 in [r["cm"] for r in table]
     for r in table:
-        for k in ("boost_db", "dc_gain_db", "peak_hz", "eye_mv", "width_ui", "latency_ns"):
+        keys = ("boost_db", "dc_gain_db", "peak_hz")
+        if r["cm"] in bench_ctle.eye_steps("short"):
+            keys += ("eye_mv", "width_ui", "latency_ns")
+        else:
+            assert r["eye_mv"] is None
+        for k in keys:
             assert math.isfinite(r[k]), (r["cm"], k)
     assert doc["values"]["icmr"] == pytest.approx(min(r["boost_db"] for r in table))
 
@@ -80,8 +85,11 @@ def test_eye_open_at_nominal_cm(measured):
 
 
 def test_forms():
-    assert len(bench_ctle.cm_steps("full")) == 29
-    assert bench_ctle.cm_steps("full")[0] == 0.2 and bench_ctle.cm_steps("full")[-1] == 1.6
-    assert bench_ctle.cm_steps("short") == [0.2, 0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6]
+    for form in ("short", "full"):            # the row's grid in both forms: 0.2..1.6 V in 50 mV steps
+        steps = bench_ctle.cm_steps(form)
+        assert len(steps) == 29 and steps[0] == 0.2 and steps[-1] == 1.6
+        assert set(bench_ctle.eye_steps(form)) <= set(steps)
+    assert bench_ctle.eye_steps("full") == bench_ctle.cm_steps("full")
+    assert bench_ctle.eye_steps("short") == [0.2, 0.9, 1.6]
     with pytest.raises(Exception):
         bench_ctle.cm_steps("medium")

@@ -3,6 +3,8 @@ time, supply-step recovery, stimulus construction. Each is checked against a cas
 and against one built to fool it."""
 from __future__ import annotations
 
+import re
+
 import numpy as np
 import pytest
 
@@ -83,3 +85,33 @@ def test_vdd_steps_are_the_briefs():
     vals = [float(x) for x in text[4:-1].split()]
     levels = sorted(set(vals[1::2]))
     assert levels == [1.62, 1.8, 1.98]
+
+
+# ------------------------------------------------------------------ offset-trim calibration
+
+def test_trim_code_is_monotone_sign_magnitude():
+    """Each code step moves one LSB of current from outn's side to outp's (15 and 16 both mean none)."""
+    def signed(c):
+        b = bl.code_bits(c)
+        mag = sum(bit << k for k, bit in enumerate(b[:4]))
+        return mag if b[4] else -mag
+    vals = [signed(c) for c in range(32)]
+    assert vals[0] == -15 and vals[31] == 15 and vals[15] == vals[16] == 0
+    assert all(b - a == 1 for a, b in zip(vals, vals[1:]) if (a, b) != (0, 0))
+    assert bl.code_bits(bl.OS_MID) == [0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("code", [0, 5, 15, 16, 22, 31])
+def test_calibration_sets_the_pins_code_bits_says(tmp_path, code):
+    """The ngspice expressions of the calibration set the same pins as code_bits (run in ngspice)."""
+    import shutil
+    import subprocess
+    if not shutil.which("ngspice"):
+        pytest.skip("ngspice is needed")
+    deck = tmp_path / "t.spice"
+    deck.write_text("codes\n" + "".join(f"Vos{k} os{k} 0 DC=0\nR{k} os{k} 0 1k\n" for k in range(5)) + ".end\n")
+    cmds = [f"let c = {code}"] + bl._code_sources("c", 1.5) + ["op", "print " + " ".join(f"v(os{k})" for k in range(5)), "quit"]
+    out = subprocess.run(["ngspice", "-p", str(deck)], input="\n".join(cmds) + "\n", capture_output=True,
+                         text=True, timeout=60, cwd=tmp_path).stdout
+    got = [round(float(re.search(rf"v\(os{k}\) = (\S+)", out).group(1)) / 1.5) for k in range(5)]
+    assert got == bl.code_bits(code)

@@ -89,7 +89,12 @@ def test_only_kit_devices():
                                      "EX pg 0 na 0 1", "CX pg vss 1p", "XQX vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40 m=2",
                                      "XMX a b c d ideal_switch"])
 def test_hygiene_check_catches_ideal_elements(planted):
-    text = CELL.read_text().replace(".ends bias_cgm", f"{planted}\n.ends bias_cgm")
+    # xschem closes the subcircuit with a bare ".ends": plant before the last one, and prove it landed
+    text = CELL.read_text()
+    cut = text.rstrip().rfind("\n.ends") + 1
+    assert cut > 0, "no .ends in the netlist"
+    text = text[:cut] + planted + "\n" + text[cut:]
+    assert planted in text
     assert device_problems(text), planted
 
 

@@ -278,6 +278,11 @@ class Chain:
 RES_STEP = {"0p35": 0.7, "0p69": 1.4, "1p41": 2.1}
 
 
+def _reserved(t: RT.Terminal) -> RT.Terminal:
+    t.reserve = True        # a resistor end: its few candidate nodes stay its own
+    return t
+
+
 def res_block(cell: Cell, name: str, x0: float, y0: float, wkey: str, groups: list[list[Chain]], bulk: str,
               clear: float = 0.8) -> Block:
     """res_high_po segments on grid columns, groups side by side; a group of two chains is
@@ -385,7 +390,7 @@ def res_block(cell: Cell, name: str, x0: float, y0: float, wkey: str, groups: li
             pts = [(xx, yy) for yy in rows_
                    if not any(abs(yy - jy) < 0.5 and j0 - 0.5 <= xx <= j1 + 0.5 for jy, j0, j1 in jumps)]
             blk.terms.setdefault(net, []).append(
-                lambda g, n=net, pts=pts, d=dev: RT.m1_multi_terminal(g, n, pts, name=f"{name}:{d}"))
+                lambda g, n=net, pts=pts, d=dev: _reserved(RT.m1_multi_terminal(g, n, pts, name=f"{name}:{d}")))
         blk.devices[dev] = [s.top for _, s in segs]
     blk.terms.setdefault(bulk, []).append(
         lambda g, pts=_ring_nodes(rx0, ry0, rx1, ry1, avoid_y=[h.cy for d in dummy_segs for h in (d.bot, d.top)]),

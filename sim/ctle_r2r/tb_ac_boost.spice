@@ -25,5 +25,7 @@ Vin  inn cm DC=0 AC 0.5 180
 X1   vdd 0 inp inn outp outn bst1 bst2 ibias ctle_r2r
 * the CTLE's real load: the lane's latch gain stage (its duty trim pair held neutral, vdcc = vdref)
 Vdr  vdref 0 DC={0.6*vdd}
-XL   vdd 0 outp outn lp ln ibl vdref vdref latch_gain
+* the offset-trim code (mid scale unless the bench sets os_code)
+.include {ROOT}/sim/rx_lane/offset_code.spice
+XL   vdd 0 outp outn lp ln ibl vdref vdref os0 os1 os2 os3 os4 latch_gain
 .end

@@ -31,7 +31,9 @@ XCH  chp chn rxp rxn channel_rlgc
 Rtp  rxp cm 50
 Rtn  rxn cm 50
 
-XL   vdd 0 rxp rxn bst1 bst2 pd dcc_en out outb ctle_outp ctle_outn lat_outp lat_outn vdcc rx_lane
+* the offset-trim code (mid scale unless the bench sets os_code)
+.include {ROOT}/sim/rx_lane/offset_code.spice
+XL   vdd 0 rxp rxn bst1 bst2 os0 os1 os2 os3 os4 pd dcc_en out outb ctle_outp ctle_outn lat_outp lat_outn vdcc rx_lane
 * the lane's CMOS outputs drive a flop and its wire in the tile
 Co   out 0 {cout}
 Cob  outb 0 {cout}

@@ -24,7 +24,9 @@ Vcm  cm 0 DC=0.3
 Vid  inp cm DC=0
 Vin  inn cm DC=0
 XCTLE vdd 0 inp inn ctle_outp ctle_outn bst1 bst2 ib_ctle ctle_r2r
-XLAT vdd 0 ctle_outp ctle_outn lat_outp lat_outn ib_lat vdref vdref latch_gain
+* the offset-trim code (mid scale unless the bench sets os_code)
+.include {ROOT}/sim/rx_lane/offset_code.spice
+XLAT vdd 0 ctle_outp ctle_outn lat_outp lat_outn ib_lat vdref vdref os0 os1 os2 os3 os4 latch_gain
 XC2C vdd 0 lat_outp lat_outn out outb cml2cmos
 Cout out 0 20f
 Coutb outb 0 20f

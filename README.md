@@ -23,6 +23,18 @@ the whole lane `rx_lane` holds no ideal element (a test parses its hierarchy), a
 short bench through the checker. Layout (issue 6) is in progress: the area row still carries the hand
 analysis' estimate, marked as such.
 
+## Using the lane: pins and the offset trim
+
+`rx_lane` pins: `vdd vss` (1.62–1.98 V), `inp inn` (0.2–1.6 V common mode), `bst1 bst2` (CTLE boost
+code: low, nominal, high), `os0..os4` (offset trim), `pd` (power down), `dcc_en` (duty-cycle corrector on),
+`out outb` (CMOS outputs), and observation nodes `ctle_outp/n`, `lat_outp/n`, `vdcc`.
+
+The offset trim is part of the lane (`docs/lane.md`, section 3): after power-up, with the inputs held at
+zero differential at the operating common mode, the controller finds the code by successive
+approximation on `out`, MSB first, over the monotone code 0..31 (`ibris/bench_lane.py: code_bits` maps a
+code to the pins: `os4` is the sign, `os0..os3` the magnitude; 16 = no trim). The offset row of the
+specification is the residual after that calibration; `tb_offset_mc` simulates it per Monte Carlo sample.
+
 ## Where things live
 
 | what | where |

@@ -54,14 +54,14 @@ smaller than K because ωp1 and ωp2 are near 400 MHz. The trim codes are theref
 `hand.rs_for_boost` finds the Rs that gives each code's target at 400 MHz at typ, with
 Cs = 0.50 pF, RL = 2000 Ω and CL = 60 fF (latch input, cascode
 drains and wiring; issue 3 replaces it by the extracted value). The p pair's Rs is scaled by
-gm,n/gm,p = 1.139 (typ) so both pairs have the same K, and its Cs by the inverse so both have the
-same zero: Cs,p = 0.439 pF.
+gm,n/gm,p = 1.151 (typ) so both pairs have the same K, and its Cs by the inverse so both have the
+same zero: Cs,p = 0.434 pF.
 
 | code | target at typ | Rs,n | Rs,p | zero |
 |---|---|---|---|---|
-| 0 (low) | 1.5 dB | 837 Ω | 954 Ω | 380 MHz |
-| 1 (nominal) | 5.6 dB | 1987 Ω | 2263 Ω | 160 MHz |
-| 2 (high) | 8.0 dB | 2881 Ω | 3283 Ω | 110 MHz |
+| 0 (low) | 1.5 dB | 837 Ω | 964 Ω | 380 MHz |
+| 1 (nominal) | 5.6 dB | 1987 Ω | 2287 Ω | 160 MHz |
+| 2 (high) | 8.0 dB | 2881 Ω | 3317 Ω | 110 MHz |
 
 The targets sit above the rows (≤ 2, ≥ 4, ≥ 6 dB) by the crossover dip of section 4 and the bias
 drift of section 8.5. Roll-off pole: RL·CL gives 1326 MHz, above Nyquist so the
@@ -72,12 +72,12 @@ Boost at 400 MHz, per pair, **at a fixed current** (no constant-gm bias), per co
 | | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 |
 |---|---|---|---|
 | gm,n (mS) at 100 µA | 1.759 | 2.025 | 1.451 |
-| gm,p (mS) at 100 µA | 1.544 | 1.978 | 1.158 |
+| gm,p (mS) at 100 µA | 1.528 | 1.945 | 1.148 |
 | code 0, n / p (dB) | 1.50 / 1.50 | 1.64 / 1.74 | 1.31 / 1.22 |
-| code 1, n / p (dB) | 5.60 / 5.60 | 5.94 / 6.19 | 5.11 / 4.86 |
-| code 2, n / p (dB) | 8.00 / 8.00 | 8.44 / 8.74 | 7.36 / 7.04 |
+| code 1, n / p (dB) | 5.60 / 5.60 | 5.94 / 6.17 | 5.11 / 4.86 |
+| code 2, n / p (dB) | 8.00 / 8.00 | 8.44 / 8.73 | 7.36 / 7.04 |
 | K code 1, n | 2.75 | 3.01 | 2.44 |
-| DC gain code 1, n / p | 0.896 / 0.731 | 0.941 / 0.794 | 0.832 / 0.652 |
+| DC gain code 1, n / p | 0.896 / 0.723 | 0.941 / 0.784 | 0.832 / 0.645 |
 
 At a fixed current gm,n falls from 1.76 mS (typ) to 1.45 mS (ff/125 °C) and the
 boost with it; this spread is what the constant-gm bias removes (section 8.5). The DC gain is below one:
@@ -92,25 +92,25 @@ Both conduct at one common mode only if
   VDD ≥ Vgs,n + |Vgs,p| + Vdsat,tn + Vdsat,tp  (`hand.vdd_min_both`).
 
 Operating points at the design currents (100 µA per side; n pair W/L =
-60/0.50, p pair 270/0.15, tails 60/3.00 and
+60/0.50, p pair 180/0.15, tails 60/3.00 and
 120/3.00):
 
 | | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 |
 |---|---|---|---|
 | Vgs,n (V) | 0.672 | 0.728 | 0.608 |
-| \|Vgs,p\| (V) | 0.671 | 0.889 | 0.368 |
+| \|Vgs,p\| (V) | 0.695 | 0.908 | 0.398 |
 | Vdsat tail n / p (V) | 0.181 / 0.237 | 0.143 / 0.207 | 0.233 / 0.273 |
-| **VDD needed for both pairs** (V) | 1.762 | **1.967** | 1.482 |
+| **VDD needed for both pairs** (V) | 1.785 | **1.986** | 1.511 |
 | VDD available (V) | 1.80 | **1.62** | 1.98 |
-| p pair works for gate CM ≤ (V) | 0.892 | 0.524 | 1.339 |
+| p pair works for gate CM ≤ (V) | 0.868 | 0.505 | 1.309 |
 | n pair works for gate CM ≥ (V) | 0.854 | 0.871 | 0.841 |
 
-**At ss/1.62 V/−40 °C a plain complementary pair needs 1.97 V and has 1.62 V**:
-between 0.52 V and 0.87 V of input common mode
-**neither pair conducts** — a dead zone of 347 mV in the middle of the 0.2–1.6 V range,
+**At ss/1.62 V/−40 °C a plain complementary pair needs 1.99 V and has 1.62 V**:
+between 0.51 V and 0.87 V of input common mode
+**neither pair conducts** — a dead zone of 366 mV in the middle of the 0.2–1.6 V range,
 where the eye would close. The cause is sky130's thresholds at the cold slow corner (Vth,n =
-0.700 V, |Vth,p| = 0.924 V at these lengths; at L = 0.5 µm and the same current
-density the pfet's |Vth| is 1.123 V and |Vgs| 1.216 V, which is why the p pair
+0.700 V, |Vth,p| = 0.923 V at these lengths; at L = 0.5 µm and the same current
+density the pfet's |Vth| is 1.123 V and |Vgs| 1.246 V, which is why the p pair
 uses minimum length). No device of the allowed set (nfet_01v8,
 pfet_01v8) has a lower threshold.
 
@@ -126,12 +126,12 @@ capacitor is switched out at trim code 0, whose boost must stay below 2 dB. The 
 | | tt/1.80/27 | ss/1.62/−40 | ff/1.98/125 |
 |---|---|---|---|
 | n pair amplifies for Vin ≥ (V) | 0.448 | **0.550** | 0.352 |
-| p pair amplifies for Vin ≤ (V) | 1.372 | **0.807** | 2.059 |
-| overlap (both pairs) (V) | 0.924 | **0.257** | 1.707 |
+| p pair amplifies for Vin ≤ (V) | 1.336 | **0.778** | 2.014 |
+| overlap (both pairs) (V) | 0.888 | **0.227** | 1.662 |
 
-At the headroom corner the p pair covers 0.2 V up to 0.81 V and the n pair
+At the headroom corner the p pair covers 0.2 V up to 0.78 V and the n pair
 0.55 V up to 1.6 V: the whole 0.2–1.6 V range is covered with an overlap of
-257 mV, so at every input common mode at least one pair with its full current,
+227 mV, so at every input common mode at least one pair with its full current,
 its full gm and so its full boost carries the signal. Boost ≥ 4 dB at the nominal code holds with a
 single pair at every corner of the table of section 2, and in the overlap with the dip of section 4.
 The upper ends are safe too: the n pair's gate never exceeds VDD, which keeps it saturated against its
@@ -194,7 +194,7 @@ from the sizes above.
 ## 6. Offset (Pelgrom)
 
 A_VT measured from the kit's `_mm` sections at the headroom corner (60 instances per geometry, one
-operating point; `ibris/mismatch.py`): nfet 5.09 mV·µm, pfet 7.38 mV·µm (pair,
+operating point; `ibris/mismatch.py`): nfet 5.28 mV·µm, pfet 7.28 mV·µm (pair,
 i.e. √2 × single device). The kit writes Vth mismatch as sw_mm_vth0 × k_bin / √(W·L) with a bin factor
 k_bin (`continuous/models_fet.spice`), plus oxide and mobility terms, hence a measurement rather than one
 constant from the files.
@@ -213,26 +213,28 @@ dominating when the legs were 0.35 µm wide.
 
 | term (at the gate) | n path | p path |
 |---|---|---|
-| input pair, A_VT/√(WL) | 0.93 mV | 1.16 mV |
-| folding current sources, top and bottom (both feed the outputs in every region), ÷ gm_in | 0.34 mV | 0.35 mV |
-| latch (30/0.75 nfet pair × 1.3 for its loads: 1.39 mV) / A_ctle | 1.04 mV | 1.14 mV |
+| input pair, A_VT/√(WL) | 0.96 mV | 1.40 mV |
+| folding current sources, top and bottom (both feed the outputs in every region), ÷ gm_in | 0.35 mV | 0.36 mV |
+| latch (16/0.50 nfet pair × 1.3 for its loads: 2.43 mV) / A_ctle | 1.80 mV | 2.01 mV |
 | divider ratio error, res_high_po 1.41 µm legs (0.0206 relative·µm, kit) | 1.22 mV | 1.43 mV |
-| **σ at the input** (÷ a) | **2.48 mV** | **3.10 mV** |
+| **σ at the input** (÷ a) | **2.91 mV** | **3.72 mV** |
 
-Worst path: **3σ = 9.3 mV** against the brief's 15 mV. The estimate is for the
+Worst path: **3σ = 11.2 mV** against the brief's 15 mV. The estimate is for the
 single-pair regions; in the overlap the two independent paths average and the offset is lower. The
 margin is thin: the divider multiplies the p path's offset by 1.54 and the CTLE's DC gain is below one, so the
 latch's offset counts almost fully; the tails and folding sources are long (3 µm) so their current
-mismatch stays small. Issue 3's optimiser scores every finalist with a mismatch Monte
-Carlo at this corner; if it cannot meet the row with the input capacitance the channel allows, the
-lane gets an offset trim (a small current DAC on the CTLE outputs), not a revised limit.
+mismatch stays small. Pairs and a latch large enough for the row untrimmed load the CTLE's folding and
+output nodes and cost the boost at ss (issue 3's optimiser measured both), so the lane has an offset
+trim: a sign-magnitude current DAC on the latch outputs, set by a power-up calibration (`docs/lane.md`,
+section 3). The offset row is the residual after calibration, which the Monte Carlo (`tb_offset_mc`)
+measures per sample beside the untrimmed offset; the limit is not revised.
 
 ## 7. Area estimate
 
 From the kit densities (MIM ≈ 2 fF/µm², res_high_po ≈ 320 Ω/□ at 0.35 µm width; TOOLCHAIN.md) plus
 factors for dummies, plate margins, guard rings and routing (`hand._area`): MIM
-3600 µm², resistors 1945 µm², transistors 5128 µm²; with 1.5× routing,
-**0.0160 mm²** against 0.02 mm². This is an estimate until the layout of issue 6 measures it.
+3597 µm², resistors 1945 µm², transistors 4912 µm²; with 1.5× routing,
+**0.0157 mm²** against 0.02 mm². This is an estimate until the layout of issue 6 measures it.
 
 ## 8. Derived rows: why each limit
 
@@ -294,5 +296,5 @@ Each brief row was checked against this analysis; **none is revised**:
 * 100 mV sensitivity: with a = 0.65 the gates see ≥ 50 mV, the latch amplifies it (issue 3 measures);
 * duty 50 ± 2 %: the DCC loop of section 8.2;
 * 4 mW: 2.12 mW budget (section 5);
-* 3σ offset 15 mV: 9.3 mV estimated (section 6) — the thinnest margin, watched by Monte Carlo;
-* area 0.02 mm²: 0.0160 mm² estimated (section 7).
+* 3σ offset 15 mV: 11.2 mV estimated untrimmed (section 6); met by the offset trim, whose residual the Monte Carlo measures;
+* area 0.02 mm²: 0.0157 mm² estimated (section 7).

@@ -89,8 +89,23 @@ arises, so the corrector absorbs offset as well as distortion.
 
 **Offset.** The latch's offset reaches the lane's input divided by the CTLE's DC gain, which is below one
 (the CTLE equalises, it does not amplify at DC). Its input pair (`lat_win` × `lat_lin`) is sized against
-the CTLE's output pole: the pair's gate capacitance loads that node. The offset row (`tb_offset_mc`)
-measures the whole signal path.
+the CTLE's output pole: the pair's gate capacitance loads that node, and a pair large enough for the
+offset row untrimmed cost the boost at ss (`make size` measures both). So the lane trims its offset.
+
+**Offset trim.** A sign-magnitude current DAC on the latch outputs, set once by the controller:
+* pins `os0..os3` weigh 1, 2, 4, 8 units of `i_os_lsb` (long nfets mirroring the latch's bias, each weight
+  switched at its gate by a transmission gate); `os4` steers them into `outp` (high) or `outn` (low)
+  through series switches. Magnitude 0 is no trim and draws nothing: a fixed half-scale leg against the
+  other output would drop its current in both loads and take headroom from the pfet feed at
+  1.62 V, where the latch's CMFB then lost its loop gain (`make loops`).
+* one LSB at the lane input is `i_os_lsb / gm_latch / A_dc,CTLE`: largest at the single-pair ends of the
+  input CM, where the CTLE's DC gain is lowest; ±15 LSB must cover the untrimmed offset's spread there.
+* calibration (what the controller does at power-up, and what `tb_offset_mc` simulates per Monte Carlo
+  sample, `ibris/bench_lane.py: calibration`): inputs at zero differential at the operating CM, a
+  successive approximation MSB first on the sign of `out` over the monotone code 0..31 (`code_bits`:
+  16..31 sink code−16 units from `outp`, 0..15 sink 15−code from `outn`). The residual is within one LSB,
+  of one sign; the offset row is the residual's 3σ + |mean|, the untrimmed offset and the codes are in the
+  bench's detail (`codes_at_end` counts samples the DAC could not reach).
 
 ## 4. Converter (`cml2cmos`)
 
@@ -138,7 +153,7 @@ figure (the CTLE's boost depends on gm·Rs) is the `bias_drift` row. Details: `d
 | `tb_icmr_sweep` | boost and a PRBS7 eye per input CM step | CTLE through the channel |
 | `tb_eye_prbs7` | eye height at the latch output, eye width at `out`, bit errors; lane power | whole lane, PRBS7 at 100 mV through the channel, corrector held neutral |
 | `tb_sensitivity` | smallest amplitude with no bit error | bisection below 100 mV |
-| `tb_offset_mc` | 3σ + \|mean\| input offset, worst input CM | signal path (CTLE, latch, converter) at the bias cell's current for the corner, mismatch Monte Carlo, fixed seeds |
+| `tb_offset_mc` | 3σ + \|mean\| input offset after the trim calibration, worst input CM | signal path (CTLE, latch, converter) at the bias cell's current for the corner, mismatch Monte Carlo, fixed seeds; per sample the untrimmed sweep, then the calibration and a residual sweep at each CM |
 | `tb_kickback` | glitch on the input pins around a decision | 50 Ω sources, slow ramp through zero |
 | `tb_supply_step` | recovery after 1.8 → 1.62 → 1.98 V steps with 1 ns edges | PRBS7 running |
 | `tb_dcc_lock` | duty in lock, lock time from power-up, vdcc ripple | whole lane, corrector on, 1010 then PRBS7 |

@@ -5,7 +5,7 @@ include mk/common.mk
 include mk/layout.mk
 
 .DEFAULT_GOAL := all
-.PHONY: all hand channel netlist size sim sim-full check report test unit bench-engine loops faults clean
+.PHONY: all hand channel netlist size sim sim-full check check-full report test unit bench-engine loops faults clean
 
 all: size sim check report       ## size -> simulate -> check -> sizing report
 
@@ -34,6 +34,9 @@ sim-full: $(BUILD)/hand.json | venv pdk
 
 check: venv                      ## spec checker over build/results: every row, every corner, margins
 	$(IBRIS) check --json $(BUILD)/check.json
+
+check-full: venv                 ## the checker at every corner of each set (after `make sim-full`)
+	IBRIS_FORM=full $(IBRIS) check --json $(BUILD)/check_full.json
 
 report: venv                     ## reports/sizing.md from the optimiser's result and the checker's table
 	$(IBRIS) report

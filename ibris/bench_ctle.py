@@ -66,11 +66,11 @@ def eye_steps(form: str) -> list[float]:
     return [0.2, CM_NOM, 1.6]
 
 
-def _points(row_id: str, points: list[str] | None) -> list[str]:
+def _points(row_id: str, points: list[str] | None, form: str) -> list[str]:
     if points:
         return list(points)
     from . import spec as speclib
-    return cornerlib.row_points(speclib.load().row(row_id).corners)
+    return cornerlib.row_points(speclib.load().row(row_id).corners, form)
 
 
 def _nbits(form: str) -> int:
@@ -155,7 +155,7 @@ def ac_boost(points: list[str] | None = None, form: str = "short",
     """
     _form(form)
     bench = "tb_ac_boost"
-    pts = _points("boost", points)
+    pts = _points("boost", points, form)
 
     ib = _bias(pts)
 
@@ -190,7 +190,7 @@ def icmr_sweep(points: list[str] | None = None, form: str = "short",
     """
     form = _form(form)
     bench = "tb_icmr_sweep"
-    pts = _points("icmr", points)
+    pts = _points("icmr", points, form)
     nbits = _nbits(form)
     steps, eyes = cm_steps(form), eye_steps(form)
     b1, b2 = CODES[1]

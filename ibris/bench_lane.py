@@ -56,10 +56,10 @@ def _save(bench: str, point: str, detail: dict) -> None:
     atomic_write(BUILD / "run" / bench / point / "measured.json", json.dumps(detail, indent=1, default=float) + "\n")
 
 
-def _union(*sets: str) -> list[str]:
+def _union(*sets: str, form: str) -> list[str]:
     pts: list[str] = []
     for s in sets:
-        pts += cornerlib.row_points(s)
+        pts += cornerlib.row_points(s, form)
     return list(dict.fromkeys(pts))
 
 
@@ -92,13 +92,13 @@ def eye_prbs7(points: list[str] | None = None, form: str = "short", workers: int
     """PRBS7 at 100 mV through the channel, code 1, CM 0.9 V, at typ and every eye/supply/power corner."""
     form = _form(form)
     nbits = _nbits(form)
-    pts = points or _union(*EYE_SETS, POWER_SET)
+    pts = points or _union(*EYE_SETS, POWER_SET, form=form)
     bits = prbs7(nbits)
     deck = _deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0))
     res = engine.run_corners("tb_eye_prbs7", pts, deck, lambda p: [_prbs_job("prbs", nbits, AMP)],
                              workers=workers, preamble=_threads_preamble(len(pts), workers))
     out = {}
-    power_pts = set(cornerlib.row_points(POWER_SET))
+    power_pts = set(cornerlib.row_points(POWER_SET, form))
     for p in pts:
         m = _measure(res[p]["prbs"].data, bits, cornerlib.parse(p).vdd, nbits)
         write_result("tb_eye_prbs7", p, {"eye_height": m["eye_lat_mv"], "eye_width": m["width_out_ui"],
@@ -125,7 +125,7 @@ def sensitivity(points: list[str] | None = None, form: str = "short", workers: i
     amplitude that passed, so the row's margin is conservative by at most the final bracket."""
     form = _form(form)
     nbits = _nbits("short")
-    pts = points or cornerlib.row_points("extreme_speed")
+    pts = points or cornerlib.row_points("extreme_speed", form)
     bits = prbs7(nbits)
     deck = _deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0))
     steps = SENS_STEPS[form]
@@ -167,6 +167,9 @@ def sensitivity(points: list[str] | None = None, form: str = "short", workers: i
 
 T_LOCK_RUN = {"short": 3.5e-6, "full": 5.0e-6}     # 1010 section: lock must happen inside it
 DCC_STEP, DCC_TMAX = 20e-12, 50e-12               # microseconds of toggling: a coarser step than the eyes'
+# the short (CI) form at reltol 3e-3: microseconds of a whole lane are the longest CI run; against the
+# default 1e-3 the duty windows moved by a small fraction of the +-2 % window at two-thirds of the time
+DCC_OPTIONS = {"short": ["option reltol=3e-3"], "full": []}
                                                   # (duty is read over 20 periods; edges ~50 ps)
 T_RAMP = 100e-9                                   # supply ramp at power-up
 WINDOW = 40 * UI                                  # duty measured per 20 periods of 1010
@@ -225,13 +228,13 @@ def dcc_lock(points: list[str] | None = None, form: str = "short", workers: int 
              duty_in: float = 0.5, bench: str = "tb_dcc_lock", write: bool = True) -> dict:
     """Power-up with the corrector on: duty in lock, lock time, ripple of vdcc over a PRBS7 period."""
     form = _form(form)
-    pts = points or cornerlib.row_points("extreme_skew")
+    pts = points or cornerlib.row_points("extreme_skew", form)
     t_prbs = T_LOCK_RUN[form]
     n_prbs = 2 * PRBS7_PERIOD
     t_end = t_prbs + n_prbs * UI
     deck = _deck("tb_dcc_lock", PATTERN_PWL=pattern_pwl(t_prbs, duty_in, n_prbs),
                  tramp=f"{T_RAMP:g}")
-    job = engine.Job("lock", [f"tran {DCC_STEP:g} {t_end:g} 0 {DCC_TMAX:g} uic",
+    job = engine.Job("lock", DCC_OPTIONS[form] + [f"tran {DCC_STEP:g} {t_end:g} 0 {DCC_TMAX:g} uic",
                               "let vout = v(out)", "let vctl = v(vdcc) - v(xl.vdref)",
                               "wrdata {out} vout vctl"], {}, timeout=3000)
     res = engine.run_corners(bench, pts, deck, lambda p: [job], workers=workers,
@@ -268,7 +271,7 @@ KICK_FIT_NS = 6.0          # half-width of the window around the decision fitted
 def kickback(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
     """Peak glitch (mV) on the input pins around the lane's decision, 50 ohm sources, slow ramp."""
     form = _form(form)
-    pts = points or cornerlib.row_points("extreme_speed")
+    pts = points or cornerlib.row_points("extreme_speed", form)
     tramp = KICK_RAMP[form]
     t_end = 20e-9 + tramp + 20e-9
     job = engine.Job("kick", [f"alterparam tramp={tramp:g}", "reset", f"tran {STEP:g} {t_end:g} 0 {TMAX:g}",
@@ -329,7 +332,7 @@ def recovery(bits: list[int], t: np.ndarray, v: np.ndarray, vth: float, latency:
 def supply_step(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
     """Recovery time (ns) after the supply steps, PRBS7 at 100 mV running throughout."""
     form = _form(form)
-    pts = points or cornerlib.row_points("extreme_speed")
+    pts = points or cornerlib.row_points("extreme_speed", form)
     nbits = int((STEP_T[1] + 200e-9) / UI)
     bits = prbs7(nbits)
     deck = _deck("tb_supply_step", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0), VDD_PWL=vdd_pwl())
@@ -452,7 +455,7 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
     range are in the detail."""
     form = _form(form)
     n = n or MC_SAMPLES[form]
-    pts = points or cornerlib.row_points("mc_headroom")
+    pts = points or cornerlib.row_points("mc_headroom", form)
     ibias = ibias or bias_currents(pts)
     batches = [list(range(b, n, MC_BATCHES)) for b in range(MC_BATCHES)]
 

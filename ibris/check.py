@@ -184,6 +184,10 @@ def format_table(report: Report) -> str:
                           _margin_text(r), status)))
         out.append(indent + "  ".join(_cell(c, m) for c, m in r.values.items()))
     n_fail = sum(r.status == "FAIL" for r in report.rows)
+    from .corners import form_from_env
+    if form_from_env() == "short":
+        out.append("corners: the short (CI) form, typ + each set's `short` points (spec/corners.yaml); "
+                   "IBRIS_FORM=full (`make sim-full check-full`) checks every point")
     out.append(f"{len(report.rows)} rows: {len(report.rows) - n_fail} PASS, {n_fail} FAIL")
     return "\n".join(out)
 

@@ -18,6 +18,16 @@ from ibris.paths import SPEC
 DEFAULT_PATH = SPEC / "corners.yaml"
 TYP = "typ"
 FULL = "full"
+FORMS = ("short", "full")
+
+
+def form_from_env() -> str:
+    """The benches' form (IBRIS_FORM): "short" (CI) or "full" (sign-off)."""
+    import os
+    form = os.environ.get("IBRIS_FORM", "short")
+    if form not in FORMS:
+        raise IbrisError(f"IBRIS_FORM={form!r}: must be one of {', '.join(FORMS)}")
+    return form
 
 
 @dataclass(frozen=True)
@@ -52,6 +62,12 @@ class CornerTable:
                 name: list(body["points"] if isinstance(body, dict) else body)
                 for name, body in doc["sets"].items()
             }
+            # a set's `short` subset: the points its rows are simulated and checked at in the short
+            # (CI) form; the full form takes every point
+            self.short: dict[str, list[str]] = {
+                name: list(body["short"]) for name, body in doc["sets"].items()
+                if isinstance(body, dict) and "short" in body
+            }
         except OSError as e:
             raise IbrisError(f"{self.path}: cannot read: {e.strerror}") from None
         except (yaml.YAMLError, KeyError, TypeError, ValueError, AttributeError) as e:
@@ -60,6 +76,9 @@ class CornerTable:
         for set_name, pts in self.sets.items():
             for p in pts:
                 self.parse(p, where=f"set '{set_name}'")
+        for set_name, sub in self.short.items():
+            if not set(sub) <= set(self.sets[set_name]) or len(sub) < 2:
+                raise IbrisError(f"{self.path}: set '{set_name}': `short` must be at least two of its points")
 
     def set_names(self) -> list[str]:
         return [*self.sets, FULL] if FULL not in self.sets else list(self.sets)
@@ -71,9 +90,15 @@ class CornerTable:
             raise IbrisError(f"unknown corner set '{set_name}' (known: {', '.join(self.set_names())})")
         return list(self.sets[set_name])
 
-    def row_points(self, set_name: str) -> list[str]:
-        """Points checked for a row: typ first, then the row's set, without repeats."""
-        return list(dict.fromkeys(self.points(TYP) + self.points(set_name)))
+    def row_points(self, set_name: str, form: str | None = None) -> list[str]:
+        """Points checked for a row: typ first, then the row's set, without repeats. In the short form
+        (default: IBRIS_FORM) a set with a `short` subset gives that subset: the brief's CI check is typ
+        plus at least two extreme corners."""
+        form = form or form_from_env()
+        pts = self.points(set_name)
+        if form == "short" and set_name in self.short:
+            pts = self.short[set_name]
+        return list(dict.fromkeys(self.points(TYP) + pts))
 
     def name(self, process: str, vdd: float, temp: float) -> str:
         if process not in self.libs:
@@ -101,8 +126,8 @@ def points(set_name: str) -> list[str]:
     return default().points(set_name)
 
 
-def row_points(set_name: str) -> list[str]:
-    return default().row_points(set_name)
+def row_points(set_name: str, form: str | None = None) -> list[str]:
+    return default().row_points(set_name, form)
 
 
 def parse(point: str) -> Corner:

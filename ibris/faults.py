@@ -2,9 +2,9 @@
 
     cs_tenth      the CTLE's Cs cut to a tenth (both pairs)      -> row boost        (tb_ac_boost)
     up_doubled    the corrector's UP pump source twice as wide   -> row duty         (tb_dcc_lock, typ)
-    trim_sign_stuck the offset DAC's outp steering switches off   -> row offset       (tb_offset_mc, ss)
-                  (half the samples' offset cannot be trimmed; a systematic pair imbalance, by contrast,
-                  is what the calibration removes, so it is not a fault of the calibrated row)
+    pair_resized  one device of the CTLE's n input pair 2x wide  -> row offset       (tb_offset_mc, ss)
+                  (the calibrated row: the imbalance drives the trim code to its end where the n pair
+                  works, and the residual beyond the trim's reach is offset)
 
 A fault runs in its own process with IBRIS_BUILD=build/faults/<name> (its results never mix with the
 real ones) and IBRIS_PARAMS / IBRIS_NETLIST pointing at the modified copies (ibris.engine.expand); the
@@ -29,7 +29,7 @@ from .paths import BUILD, ROOT, atomic_write
 FAULTS = {
     "cs_tenth": ("boost", "the CTLE's Cs (ctle_w_cs_n/p) cut to a tenth"),
     "up_doubled": ("duty", "the duty-cycle corrector's UP source XMUP twice as wide"),
-    "trim_sign_stuck": ("offset", "the offset DAC's switches to outp (XOSP0..3) with their gates on vss"),
+    "pair_resized": ("offset", "XMN1 of the CTLE's n input pair twice as wide as XMN2"),
 }
 
 
@@ -53,15 +53,6 @@ def _edit(path: Path, device: str, key: str, new: str) -> None:
     path.write_text(pat.sub(lambda m: m.group(1) + new, text, count=1))
 
 
-def _regate(path: Path, device: str, net: str) -> None:
-    """Move a transistor's gate (its second terminal) to `net`."""
-    text = path.read_text()
-    pat = re.compile(rf"^({device} \S+ )\S+", re.M)
-    if not pat.search(text):
-        raise IbrisError(f"{path}: no {device} to plant the fault")
-    path.write_text(pat.sub(lambda m: m.group(1) + net, text))
-
-
 def prepare(name: str) -> dict[str, str]:
     """Make the fault's copies; returns the environment of its run."""
     if name not in FAULTS:
@@ -83,10 +74,9 @@ def prepare(name: str) -> dict[str, str]:
         _edit(nl / "dcc_cp.spice", "XMUP", "W", "{2*dcc_wup}")
         # rx_lane's netlist holds its own copy of every child: edit it there too
         _edit(nl / "rx_lane.spice", "XMUP", "W", "{2*dcc_wup}")
-    if name == "trim_sign_stuck":
-        for cell in ("latch_gain", "rx_lane"):
-            for k in range(4):
-                _regate(nl / f"{cell}.spice", f"XOSP{k}", "vss")
+    if name == "pair_resized":
+        for cell in ("ctle_r2r", "rx_lane"):
+            _edit(nl / f"{cell}.spice", "XMN1", "W", "{2*ctle_wn}")
     return env
 
 
@@ -97,7 +87,7 @@ def child(name: str) -> None:
         bench_ctle.ac_boost()
     elif name == "up_doubled":
         bench_lane.dcc_lock(["tt_1v80_27"])
-    elif name == "trim_sign_stuck":
+    elif name == "pair_resized":
         bench_lane.offset_mc(["ss_1v62_m40"])
 
 

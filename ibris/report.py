@@ -38,8 +38,9 @@ def write() -> str:
              f"**Search** (`make size`, ibris/size.py): optuna TPE seed {result['seed']}, {result['trials']} trials, "
              f"then {result['local']} Nelder-Mead evaluations of the variables that set the codes and the shelf; "
              f"each candidate simulated at {', '.join(pts)} (one ngspice model load per corner for the whole "
-             f"search). The three best candidates were scored by the offset row's own Monte Carlo "
-             f"(`tb_offset_mc`, {result['mc_samples']} samples, ss/1.62 V/-40 C). Wall time "
+             f"search). The finalists were scored by the offset row's own Monte Carlo "
+             f"(`tb_offset_mc`, {result['mc_samples']} samples, ss/1.62 V/-40 C, the offset trim calibrated per "
+             f"sample). Wall time "
              f"{result['seconds']:.0f} s on {result['cores']} cores.", "",
              "## The CTLE rows the search held, per corner", "",
              "| row | brief | limit | " + " | ".join(pts) + " | worst margin |",
@@ -74,10 +75,14 @@ def write() -> str:
               "to 1.5 dB and a factor 1.5 on the rise, with the reasons for those tolerances.", ""]
 
     lines += ["## Offset of the finalists (`tb_offset_mc`, ss/1.62 V/-40 C)", "",
-              "| candidate | worst 3-sigma + abs(mean) (mV) | limit | chosen |", "|---|---|---|---|"]
+              "The row is the offset after the power-up trim calibration (docs/lane.md, section 3); the "
+              "untrimmed offset is why the lane has the trim.", "",
+              "| candidate | worst 3-sigma + abs(mean), trimmed (mV) | untrimmed (mV) | limit | chosen |",
+              "|---|---|---|---|---|"]
     lim = sp.row("offset").limit.text("mV")
     for f in result["finalists"]:
-        lines.append(f"| {f['name']} | {f['offset3']:.1f} | {lim} | {'yes' if f['chosen'] else ''} |")
+        raw = f"{f['offset3_untrimmed']:.1f}" if "offset3_untrimmed" in f else "-"
+        lines.append(f"| {f['name']} | {f['offset3']:.1f} | {raw} | {lim} | {'yes' if f['chosen'] else ''} |")
     lines += ["", "## Every row of the table at typ and the extreme corners (`make check`)", "",
               "Values from build/check.json (the checker over the short benches' results). `est.` marks an "
               "estimate and the issue that replaces it.", "",

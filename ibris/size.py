@@ -156,7 +156,10 @@ def offset_mc(s: params.Sizes, point: str = "ss_1v62_m40", n: int = MC_SAMPLES, 
     atomic_write(pfile, params.to_spice(s))
     r = bench_lane.offset_mc([point], n=n, seed=seed, params_file=pfile, cms=cms, write=False,
                              bench=f"size_mc_{tag}")[point]
-    return {float(k): v for k, v in r["per_cm"].items()}
+    out = {float(k): v for k, v in r["per_cm"].items()}
+    for k, v in r["raw_per_cm"].items():        # the untrimmed offset beside the calibrated one
+        out[float(k)]["untrimmed_three_sigma"] = v["three_sigma"]
+    return out
 
 
 # ----------------------------------------------------------------------------- the search
@@ -238,6 +241,7 @@ def run(n_trials: int = N_TRIALS, n_local: int = N_LOCAL, progress=print) -> dic
         ok = worst3 <= off_limit
         key = (ok, ev.score if ok else -worst3)
         scored.append({"name": "local optimum" if j == 0 else f"TPE rank {j}", "offset3": worst3,
+                       "offset3_untrimmed": max(v["untrimmed_three_sigma"] for v in mc.values()),
                        "score": ev.score, "chosen": False})
         if best is None or key > best[0]:
             best = (key, x, ev, mc, j)

@@ -9,7 +9,6 @@ switches; res_high_po with dummies; MIMs over the blocks.
 """
 from __future__ import annotations
 
-from ibris import netlist as NL
 from ibris.layout import blocks as B
 from ibris.layout import gen
 from ibris.layout.gen import unit
@@ -25,10 +24,7 @@ def build(params: dict) -> Cell:
 
 
 def _build(params: dict, gap: float) -> Cell:
-    nl = gen.Netlist(NL.ensure(CELL, "lvs"), CELL, params)
-    nl.check_buildable()
-    cell = Cell(CELL)
-    L = lambda n: nl.mos(n)[5]  # noqa: E731
+    nl, cell, L = gen.open_cell(CELL, params)
     pnps = nl.of_model("pnp_05v5")
     # the one unit whose emitter differs from the others goes in the middle
     emit = {n: nl.pnp(n)[2] for n in pnps}

@@ -6,7 +6,6 @@ the same surroundings: the nfets in a p-tap ring, the pfets in an n-well ring, o
 """
 from __future__ import annotations
 
-from ibris import netlist as NL
 from ibris.layout import blocks as B
 from ibris.layout import gen
 from ibris.layout.gen import unit
@@ -23,9 +22,7 @@ def build(params: dict) -> Cell:
 
 
 def _build(params: dict, gap: float) -> Cell:
-    nl = gen.Netlist(NL.ensure(CELL, "lvs"), CELL, params)
-    nl.check_buildable()
-    cell = Cell(CELL)
+    nl, cell, _ = gen.open_cell(CELL, params)
 
     def half(kind: str, bulk: str):
         def mk(c, x, y):

@@ -11,7 +11,6 @@ a second shielded run (the lane's ctle_outp/ctle_outn ports).
 """
 from __future__ import annotations
 
-from ibris import netlist as NL
 from ibris.layout import blocks as B
 from ibris.layout import gen
 from ibris.layout.gen import unit
@@ -29,10 +28,7 @@ def build(params: dict) -> Cell:
 
 
 def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
-    nl = gen.Netlist(NL.ensure(CELL, "lvs"), CELL, params)
-    nl.check_buildable()
-    cell = Cell(CELL)
-    L = lambda n: nl.mos(n)[5]  # noqa: E731
+    nl, cell, L = gen.open_cell(CELL, params)
 
     # ---------------------------------------------------------------- NMOS
     def nin(c, x, y):       # n input pair + bypass switches (same drains/sources): 2-D common centroid

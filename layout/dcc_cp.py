@@ -9,7 +9,6 @@ block of its own).
 """
 from __future__ import annotations
 
-from ibris import netlist as NL
 from ibris.layout import blocks as B
 from ibris.layout import gen
 from ibris.layout.gen import unit
@@ -26,10 +25,7 @@ def build(params: dict) -> Cell:
 
 
 def _build(params: dict, gap: float) -> Cell:
-    nl = gen.Netlist(NL.ensure(CELL, "lvs"), CELL, params)
-    nl.check_buildable()
-    cell = Cell(CELL)
-    L = lambda n: nl.mos(n)[5]  # noqa: E731
+    nl, cell, L = gen.open_cell(CELL, params)
 
     def nlong(c, x, y):     # the pump's DN sources (common centroid) and the other long nfets
         rows = [B.RowSpec(r, L("XMDN")) for r in gen.cc_rows(nl, "XMDN", "XMN1", 4.0)]

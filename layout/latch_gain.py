@@ -13,7 +13,6 @@ lane abuts it to the CTLE's output run.
 """
 from __future__ import annotations
 
-from ibris import netlist as NL
 from ibris.layout import blocks as B
 from ibris.layout import gen
 from ibris.layout.gen import unit
@@ -35,10 +34,7 @@ def build(params: dict) -> Cell:
 
 
 def _build(params: dict, gap: float) -> Cell:
-    nl = gen.Netlist(NL.ensure(CELL, "lvs"), CELL, params)
-    nl.check_buildable()
-    cell = Cell(CELL)
-    L = lambda n: nl.mos(n)[5]  # noqa: E731
+    nl, cell, L = gen.open_cell(CELL, params)
 
     def nin(c, x, y):       # input pair (2-D common centroid), cross pair and duty-trim pair
         # inn's gate bar on top of each pair row, inp's below (see the input run below)

@@ -12,6 +12,8 @@ vdd: [1.62, 1.80, 1.98]        # brief: supply 1.62 to 1.98 V
 temp: [-40, 27, 125]           # industrial-plus junction range of a NAND controller
 
 # Named sets. `full` is every combination (5 x 3 x 3 = 45 points) and is generated, not listed.
+# `short` (optional): the set's points in the short (CI) form, at least two (the brief's CI check is typ
+# plus at least two extreme corners); the full form (`make sim-full check-full`) takes every point.
 # Every `extreme_*` set contains ss_1v62_m40: the corner where the complementary input has the least
 # headroom (docs/hand_analysis.md, section 3), so no row can escape it.
 sets:
@@ -30,6 +32,7 @@ sets:
     why: duty cycle distortion of the inverter chain is largest when nfet and pfet strengths differ,
          so the two skew corners at their worst supply/temperature plus the headroom corner.
     points: [ss_1v62_m40, fnsp_1v98_m40, snfp_1v62_125]
+    short: [ss_1v62_m40, snfp_1v62_125]     # CI: the headroom corner and the slow-n/fast-p skew
   extreme_bias:          # constant-gm reference drift
     why: the reference drifts with temperature and with the resistor; both temperature ends at the
          supply ends bound it.
@@ -38,6 +41,7 @@ sets:
     why: function at 1.62 V is limited by headroom (slow, cold) and at 1.98 V by speed-independent
          stress and power (fast); each end at both temperatures.
     points: [ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125]
+    short: [ss_1v62_m40, ff_1v98_125]       # CI: one point at each supply end
   mc_headroom:           # mismatch Monte Carlo (kit _mm sections on the process corner)
     why: offset is largest where the input pair has the least overdrive (ss/1.62/-40); ff/1.98/125
          has the smallest gm/Id spread of the other end.

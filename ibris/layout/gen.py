@@ -422,6 +422,15 @@ class RouteFailed(IbrisError):
 GAPS = (1.4, 2.1, 2.8, 3.5)      # block spacings tried in turn (routing channels widen)
 
 
+def open_cell(name: str, params: dict):
+    """A generator's start: the cell's LVS netlist with its sizes (checked buildable), an empty cell, and
+    L(device), the device's channel length."""
+    from .. import netlist as NL
+    nl = Netlist(NL.ensure(name, "lvs"), name, params)
+    nl.check_buildable()
+    return nl, Cell(name), (lambda n: nl.mos(n)[5])
+
+
 def with_retries(name: str, make, tries=GAPS):
     """make(t) -> Cell for each t of `tries` in turn (a block gap, or whatever the generator varies: wider
     channels, another floorplan shape) until one routes. One line if none does."""

@@ -70,7 +70,8 @@ specification is the residual after that calibration; `tb_offset_mc` simulates i
 | `make netlist` | xschem → `build/netlist/{sim,lvs}/<cell>.spice`, each checked (ports vs symbol, allowed devices, no open net) |
 | `make size` | optuna TPE (fixed seed, resumable study in `build/size/`) + Nelder-Mead + offset Monte Carlo of the finalists → `design/params.spice` |
 | `make sim` | every bench, short form; results in `build/results/<bench>/<corner>.json` (`make sim-full` for the full forms) |
-| `make check` | the spec table: brief figure, limit, value per corner, worst corner, margin, PASS/FAIL |
+| `make check` | the spec table: brief figure, limit, value per corner, worst corner, margin, PASS/FAIL; short form: typ and each corner set's `short` points (the brief's CI check: typ and at least two extreme corners) |
+| `make sim-full check-full` | every bench's full form at every point of each corner set, and the checker over them (sign-off; not run by CI) |
 | `make report` | `reports/sizing.md`: the optimiser's pick, hand vs simulation, the checker's table |
 | `make loops` | loop gain, unity-gain frequency and phase margin of both CMFB loops per corner |
 | `make channel` | refit the RLGC channel and rewrite `sim/channel/channel_rlgc.spice` |

@@ -80,8 +80,15 @@ exactly the converter's first inverter's sizes (`XNE/XPE`, parameters `c2c_wn1/w
 threshold is the reference, and it works at ss/1.62 V/−40 °C where no pair can. A PI network (Rin, Rz +
 Cf) around it integrates the error; the transconductor `XMX` (degenerated) turns its output into a current
 that `XMPF` mirrors into cm, on top of a fixed feed `XMPX` from the bias (most of the current, so the loop
-only trims). cm is the differential signal's AC ground: `XCM` on it is the loop's dominant pole at no cost
-in bandwidth. `make loops` measures this loop too.
+only trims). cm is the differential signal's AC ground: its capacitance is the loop's dominant pole at no
+cost in bandwidth. `make loops` measures this loop too.
+
+**Supply steps.** The converter's trip point moves with VDD (about half of a step), so the latch's output
+common mode must follow a 10 % step within a few bits (`tb_supply_step`, 20 ns). Two choices do it: cm's
+capacitance is split half to each rail (`XCM` to vss, `XCMD` to vdd), so cm moves by half the step at once
+and the loop only trims the rest; and the PI zero (Rz·Cf) sits near the loop's unity gain, so the
+integrator leaves no slow tail. With all of it to vss and a zero a decade lower, the outputs sagged below
+the trip point after the 1.8 → 1.62 V step for many bits at ss/−40 °C.
 
 **Duty trim input.** `XM5/XM6` steer a small tail between the outputs under the duty-cycle corrector's
 control (vdcc against vdref): a differential offset injected after the place where the lane's own offset

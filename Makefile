@@ -50,10 +50,18 @@ faults: venv pdk                 ## planted schematic faults: each must make its
 bench-engine: venv pdk           ## one model load per corner vs one process per sim
 	$(IBRIS) bench-engine
 
-unit: venv pdk                   ## the tests (no bench runs beyond their own)
-	$(PY) -m pytest -q tests
+# The tests keep their own build folder: they run benches of their own (at typ, planted copies), which
+# must never land in, or race with, the results `make sim` hands the checker.
+unit: venv pdk                   ## the tests (no bench runs beyond their own), in build/unit
+	IBRIS_BUILD=$(abspath $(BUILD))/unit $(PY) -m pytest -q tests
 
-test: unit sim check faults      ## what CI runs: tests, every short bench through the checker, the faults
+# What CI runs. The netlists and the hand analysis first (the others read them); then the tests, the
+# short benches and the planted faults side by side (each is mostly one ngspice at a time, so two of them
+# keep two cores busy); the checker last, over the benches' results.
+test: venv pdk                   ## what CI runs: tests, every short bench through the checker, the faults
+	$(MAKE) --no-print-directory netlist $(BUILD)/hand.json
+	$(MAKE) --no-print-directory -j2 unit sim faults
+	$(MAKE) --no-print-directory check
 
 clean:
 	rm -rf $(BUILD)

@@ -20,13 +20,14 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import time
 from pathlib import Path
 
 import numpy as np
 
 from . import corners as cornerlib
+from .corners import form_from_env
+from .corners import check_form as _form
 from . import engine, sizes_bias
 from .benches import write_result
 from .errors import IbrisError
@@ -35,7 +36,6 @@ from .paths import BUILD, ROOT, SIM, atomic_write
 BENCH = "tb_bias_cgm"
 ROW = "bias_drift"
 TYP = "tt_1v80_27"
-FORMS = ("short", "full")
 DECKS = SIM / "bias_cgm"
 CELL_INCLUDE = "{NETLIST}/bias_cgm.spice"
 OUTS = ("ib0", "ib1", "ib2", "ib3")
@@ -48,16 +48,6 @@ PD_MAX_OUT = 100e-9         # "off": each output below 1 % of its 10 uA
 PD_MAX_IDD = 1e-6           # "off": supply current below 1 uA (leakage only)
 PSRR_F = (1e6, 400e6)
 K_MIRROR = 7.67             # the CTLE's n-pair side current / ibias
-
-
-def _form(form: str) -> str:
-    if form not in FORMS:
-        raise IbrisError(f"unknown bench form '{form}' (known: {', '.join(FORMS)})")
-    return form
-
-
-def form_from_env() -> str:
-    return _form(os.environ.get("IBRIS_FORM", "short"))
 
 
 def points_for(form: str) -> list[str]:

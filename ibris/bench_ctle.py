@@ -18,6 +18,8 @@ import time
 import numpy as np
 
 from . import corners as cornerlib
+from .corners import form_from_env
+from .corners import check_form as _form
 from . import engine
 from .benches import write_result
 from .errors import IbrisError
@@ -35,22 +37,11 @@ CM_NOM = 0.9
 F_BOOST = 400e6
 CODES = {0: (0, 0), 1: (1, 0), 2: (1, 1)}      # code -> (bst1, bst2)
 ROW_OF_CODE = {0: "trim_low", 1: "boost", 2: "trim_high"}
-FORMS = ("short", "full")
 PERIODS = {"short": 1, "full": 2}             # PRBS7 periods after the settle bits
 TAIL = 2                       # extra bits simulated so the last measured bit's sample falls in the record
 AC_CMD = "ac dec 20 4 40e9"            # 4 Hz * 10^(160/20) = 400 MHz falls on the grid; 4 Hz is "DC"
 PLACEHOLDER = "{PRBS7_PWL}"
 DECKS = SIM / "ctle_r2r"
-
-
-def form_from_env() -> str:
-    return _form(os.environ.get("IBRIS_FORM", "short"))
-
-
-def _form(form: str) -> str:
-    if form not in FORMS:
-        raise IbrisError(f"unknown bench form '{form}' (known: {', '.join(FORMS)})")
-    return form
 
 
 def cm_steps(form: str) -> list[float]:

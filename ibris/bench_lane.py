@@ -25,7 +25,9 @@ import numpy as np
 
 from . import corners as cornerlib
 from . import engine
-from .bench_ctle import PLACEHOLDER, SETTLE, STEP, TAIL, TMAX, TR, UI, _form, _threads_preamble, form_from_env
+from .bench_ctle import PLACEHOLDER, SETTLE, STEP, TAIL, TMAX, TR, UI, _threads_preamble
+from .corners import check_form as _form
+from .corners import form_from_env
 from .benches import write_result
 from .errors import IbrisError
 from .eye import PRBS7_PERIOD, eye, prbs7, pwl
@@ -446,12 +448,11 @@ def _stats(a_mv) -> dict:
 
 def offset_mc(points: list[str] | None = None, form: str = "short", n: int | None = None,
               seed: int = MC_SEED, params_file=None, cms=MC_CMS, write: bool = True,
-              bench: str = "tb_offset_mc", ibias: dict[str, float] | None = None, calibrate: bool = True) -> dict:
+              bench: str = "tb_offset_mc", ibias: dict[str, float] | None = None) -> dict:
     """3-sigma + |mean| input offset (mV) per input CM and corner; the row takes the worst CM.
 
-    Per sample and CM: the untrimmed offset (a sweep of +-RAW_SPAN at mid-scale code), then, with
-    `calibrate`, the trim code found by the calibration (`calibration`) and the residual offset at that
-    code. The row is the residual; the untrimmed offset, the codes and whether any sample ran out of DAC
+    Per sample and CM: the untrimmed offset (a sweep of +-RAW_SPAN at mid-scale code), then the trim
+    code found by the calibration (`calibration`) and the residual offset at that code. The row is the residual; the untrimmed offset, the codes and whether any sample ran out of DAC
     range are in the detail."""
     form = _form(form)
     n = n or MC_SAMPLES[form]
@@ -471,11 +472,10 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
             # sample's first job
             for j, v in enumerate(cms):
                 jobs.append(engine.Job(f"r{i}_{v}", (["mc_source"] if j == 0 else []) + [
-                    f"alter vcm dc = {v:g}", *_code_cmds(OS_MID, vdd),
+                    f"alter vcm dc = {v:g}", f"let osc = {OS_MID}", *_code_sources("osc", vdd),
                     f"dc vid {-RAW_SPAN:g} {RAW_SPAN:g} {RAW_SPAN:g}",
                     "wrdata {out} v(lat_outp)-v(lat_outn)"], timeout=300))
-                if calibrate:
-                    jobs.append(engine.Job(f"c{i}_{v}", calibration(v, vdd), timeout=300))
+                jobs.append(engine.Job(f"c{i}_{v}", calibration(v, vdd), timeout=300))
         return engine.run_corner(f"{bench}_b{b}", p, deck, jobs, mismatch=True,
                                  preamble=["set num_threads=1", f"setseed {seed * 100 + b}"])
 
@@ -488,25 +488,21 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
         for (pp, _b), r in zip(args, got):
             if pp == p:
                 res.update(r)
-        raw, resid, codes = {}, {}, {}
+        raw, per_cm, codes = {}, {}, {}
         for v in cms:
             offs, rs, cs = [], [], []
             for i in range(n):
                 d = res[f"r{i}_{v}"].data
                 offs.append(_fit_offset(d[:, 0], d[:, 1], f"at {p}, CM {v}, sample {i}") * 1e3)
-                if calibrate:
-                    c = res[f"c{i}_{v}"].data
-                    rs.append(_fit_offset(c[:, 0], c[:, 1], f"after calibration at {p}, CM {v}, sample {i}") * 1e3)
-                    cs.append(int(round(c[0, 3])))
-            raw[v] = _stats(offs)
-            if calibrate:
-                resid[v], codes[v] = _stats(rs), cs
-        per_cm = resid if calibrate else raw
+                c = res[f"c{i}_{v}"].data
+                rs.append(_fit_offset(c[:, 0], c[:, 1], f"after calibration at {p}, CM {v}, sample {i}") * 1e3)
+                cs.append(int(round(c[0, 3])))
+            raw[v], per_cm[v], codes[v] = _stats(offs), _stats(rs), cs
         worst_cm = max(per_cm, key=lambda v: per_cm[v]["three_sigma"])
         if write:
             write_result(bench, p, {"offset": per_cm[worst_cm]["three_sigma"]})
         detail = {"form": form, "n": n, "seed": seed, "worst_cm": worst_cm, "ibias_ua": 1e6 * ibias[p],
-                  "calibrated": calibrate, "per_cm": {str(k): v for k, v in per_cm.items()},
+                  "per_cm": {str(k): v for k, v in per_cm.items()},
                   "raw_per_cm": {str(k): v for k, v in raw.items()},
                   "codes": {str(k): v for k, v in codes.items()},
                   # a code at either end means the DAC ran out of range for that sample
@@ -514,10 +510,6 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
         _save(bench, p, detail)
         out[p] = detail
     return out
-
-
-def _code_cmds(code: int, vdd: float) -> list[str]:
-    return [f"alter vos{k} dc = {vdd * b:g}" for k, b in enumerate(code_bits(code))]
 
 
 # ------------------------------------------------------------------ registry helpers (ibris.benches)

@@ -17,6 +17,7 @@ from typing import Any
 
 from ibris.errors import IbrisError
 from ibris.paths import BUILD
+from ibris.corners import form_from_env
 from ibris.spec import Row, Spec
 
 DEFAULT_RESULTS = BUILD / "results"
@@ -184,7 +185,6 @@ def format_table(report: Report) -> str:
                           _margin_text(r), status)))
         out.append(indent + "  ".join(_cell(c, m) for c, m in r.values.items()))
     n_fail = sum(r.status == "FAIL" for r in report.rows)
-    from .corners import form_from_env
     if form_from_env() == "short":
         out.append("corners: the short (CI) form, typ + each set's `short` points (spec/corners.yaml); "
                    "IBRIS_FORM=full (`make sim-full check-full`) checks every point")

@@ -5,6 +5,7 @@ only key benches and result files share, so parsing and naming live here only.
 """
 from __future__ import annotations
 
+import os
 from dataclasses import dataclass
 from functools import lru_cache
 from itertools import product
@@ -18,16 +19,18 @@ from ibris.paths import SPEC
 DEFAULT_PATH = SPEC / "corners.yaml"
 TYP = "typ"
 FULL = "full"
-FORMS = ("short", "full")
+FORMS = ("short", "full")       # benches' forms: short (CI: typ + each set's `short` points), full (sign-off)
+
+
+def check_form(form: str) -> str:
+    if form not in FORMS:
+        raise IbrisError(f"unknown bench form '{form}' (known: {', '.join(FORMS)})")
+    return form
 
 
 def form_from_env() -> str:
-    """The benches' form (IBRIS_FORM): "short" (CI) or "full" (sign-off)."""
-    import os
-    form = os.environ.get("IBRIS_FORM", "short")
-    if form not in FORMS:
-        raise IbrisError(f"IBRIS_FORM={form!r}: must be one of {', '.join(FORMS)}")
-    return form
+    """The benches' form from IBRIS_FORM (default short)."""
+    return check_form(os.environ.get("IBRIS_FORM", "short"))
 
 
 @dataclass(frozen=True)

@@ -227,7 +227,6 @@ def derived_lane(ls: LaneSizes) -> dict[str, float]:
         "lat_l_rs": r35.length(la.r_sense), "lat_l_rin": r35.length(la.r_in), "lat_l_rz": r35.length(la.r_z),
         "lat_w_cf": mim.side(la.c_f), "lat_wxm": la.w_xm, "lat_lxm": la.l_xm, "lat_l_rx": r35.length(la.r_x),
         "lat_w_cm": mim.side(la.c_cm / 2),   # half to each rail (design/latch_gain)
-       
         "lat_wos": la.w_bias * la.i_os_lsb / I_REF * la.l_os / la.l_bias, "lat_los": la.l_os,
         "dcc_wb": d.w_bias, "dcc_lb": d.l_bias, "dcc_wdn": d.w_bias * d.i_pump / I_REF, "dcc_wup": d.w_up,
         "dcc_wsw": d.w_sw, "dcc_wswp": d.w_swp, "dcc_w_cl": mim.side(d.c_loop),

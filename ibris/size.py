@@ -32,7 +32,7 @@ MC_CMS = (0.3, 0.9, 1.5)        # single-pair regions at both ends and the overl
 LOCAL_KEYS = ("c_in_n", "c_in_p", "sw_frac", "rs_hi", "mid_frac")
 ICMR_PROBE = (0.2, 0.3, 0.45, 0.7, 1.2, 1.5, 1.6)   # where the crossover dips sit, and both single-pair ends
 # DC gain where one pair works alone: the offset trim's LSB reaches the input divided by it, so this floor
-# keeps the LSB there below ~3 mV (the residual after calibration) and the DAC's +-16 LSB above the raw
+# keeps the LSB there below ~3 mV (the residual after calibration) and the DAC's +-15 LSB above the raw
 # offset's +-4 sigma (docs/lane.md, offset trim)
 DC_SINGLE_MIN_DB = -10.0
 CTLE_POWER_BUDGET_MW = 2.4      # CTLE + latch (the bench loads the CTLE with it): their share of the 4 mW lane

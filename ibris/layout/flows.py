@@ -219,11 +219,17 @@ def _klayout_drc(cell: str, gds: Path, d: Path) -> tuple[int, list[str], float]:
     return n, cats, dt
 
 
+def _built(d: Path, cell: str, ext: str, step: str) -> Path:
+    """The cell's generated layout file that a flow step reads; a one-line error when it is missing."""
+    f = d / f"{cell}.{ext}"
+    if not f.is_file():
+        raise IbrisError(f"{step} {cell}: no layout {f} (run: python -m ibris.layout layout {cell})")
+    return f
+
+
 def drc(cell: str, force: bool = False, tag: str = "", klayout: bool = True) -> dict:
     d = out_dir(cell + tag)
-    gds = d / f"{cell}.gds"
-    if not gds.is_file():
-        raise IbrisError(f"drc {cell}: no layout {gds} (run: python -m ibris.layout layout {cell})")
+    gds = _built(d, cell, "gds", "drc")
     verdict = d / "drc.json"
     if not force and _fresh(verdict, [gds, d / f"{cell}.mag"]):
         v = _verdict(verdict)
@@ -296,9 +302,7 @@ def netgen(lay: Path, sch: Path, cell: str, d: Path) -> tuple[dict, Path, float]
 def lvs(cell: str, force: bool = False, tag: str = "") -> dict:
     src = cells.find(cell)
     d = out_dir(cell + tag)
-    gds = d / f"{cell}.mag"
-    if not gds.is_file():
-        raise IbrisError(f"lvs {cell}: no layout {gds} (run: python -m ibris.layout layout {cell})")
+    gds = _built(d, cell, "mag", "lvs")
     verdict = d / "lvs.json"
     if not force and _fresh(verdict, [gds, src.schematic, *src.params]):
         v = _verdict(verdict)
@@ -337,9 +341,7 @@ def layout_check(cell: str, force: bool = False, tag: str = "") -> dict:
     from . import check as ck
     src = cells.find(cell)
     d = out_dir(cell + tag)
-    mag = d / f"{cell}.mag"
-    if not mag.is_file():
-        raise IbrisError(f"check {cell}: no layout {mag} (run: python -m ibris.layout layout {cell})")
+    mag = _built(d, cell, "mag", "check")
     verdict = d / "check.json"
     if not force and _fresh(verdict, [mag, d / "layout.json", Path(ck.__file__)]):
         v = _verdict(verdict)
@@ -382,9 +384,7 @@ ext2spice -o {out}
 def pex(cell: str, force: bool = False, tag: str = "") -> dict:
     src = cells.find(cell)
     d = out_dir(cell + tag)
-    mag = d / f"{cell}.mag"
-    if not mag.is_file():
-        raise IbrisError(f"pex {cell}: no layout {mag} (run: python -m ibris.layout layout {cell})")
+    mag = _built(d, cell, "mag", "pex")
     final = pex_dir() / f"{cell}{tag}.spice"
     verdict = d / "pex.json"
     if not force and _fresh(verdict, [mag]) and final.is_file():

@@ -202,21 +202,6 @@ def _skyline(shapes, tw: float, gap: float, tops=()):
     return W, H, pos
 
 
-def column(makers: list, gap: float = 1.4, align: str = "l"):
-    """A maker that stacks other makers upwards (each block origin on the grid)."""
-    def mk(c: Cell, x: float, y: float):
-        out = []
-        yy = y
-        for fn in makers:
-            bb = bbox(as_list(fn(Cell("scratch"), 0.0, 0.0)))
-            ox, oy = B.gup(x - bb.x0), B.gup(yy - bb.y0)
-            blks = as_list(fn(c, ox, oy))
-            out += blks
-            yy = oy + bb.y1 + gap
-        return out
-    return mk
-
-
 def row(makers: list, gap: float = 1.4):
     """A maker that places other makers side by side (bottoms aligned)."""
     def mk(c: Cell, x: float, y: float):

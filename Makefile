@@ -5,9 +5,9 @@ include mk/common.mk
 include mk/layout.mk
 
 .DEFAULT_GOAL := all
-.PHONY: all hand channel netlist size sim sim-full check check-full report test unit bench-engine loops faults clean
+.PHONY: all hand channel netlist size sim sim-full check check-full report datasheet vamodel test unit bench-engine loops faults mc mc500 eye-1g6 pvt release-report clean
 
-all: size sim check report       ## size -> simulate -> check -> sizing report
+all: size sim check report datasheet   ## size -> simulate -> check -> sizing report -> datasheet
 
 HAND_IN := ibris/hand.py ibris/devices.py ibris/mismatch.py ibris/engine.py docs/src/hand_analysis.md.in \
            spec/spec.yaml spec/corners.yaml
@@ -41,11 +41,32 @@ check-full: venv                 ## the checker at every corner of each set (aft
 report: venv                     ## reports/sizing.md from the optimiser's result and the checker's table
 	$(IBRIS) report
 
+datasheet: venv                  ## docs/datasheet.md from spec/datasheet.yaml, the symbol, the spec and build/check*.json
+	$(IBRIS) datasheet
+
 loops: venv pdk                  ## CMFB loop gain and phase margin of the CTLE and the latch, per corner
 	$(IBRIS) loops
 
 faults: venv pdk                 ## planted schematic faults: each must make its named row fail
 	$(IBRIS) faults
+
+# The eye-yield Monte Carlo (ibris/bench_mc.py). CI runs its short form inside `make sim`; these are the
+# brief's 40 runs (the row's full form, then its check) and the 500 runs (resumable; histogram + yield line).
+mc: venv pdk                     ## eye-yield Monte Carlo, 40 samples at ss/1.62 V/-40 C (+ typ), and its row
+	IBRIS_FORM=full $(IBRIS) sim --only tb_eye_mc --jobs $(JOBS)
+	$(IBRIS) check --rows eye_yield
+
+mc500: venv pdk                  ## 500 samples (resumable), reports/mc500_hist.png and a yield line
+	$(IBRIS) mc --n 500 --jobs $(JOBS)
+
+eye-1g6: venv pdk                ## the eye at 1.6 Gb/s, typ and ss (report only, no row)
+	$(IBRIS) eye-1g6 --jobs $(JOBS)
+
+pvt: venv pdk                    ## every bench at all 45 corner points (hours; not in CI), worst case per row
+	$(IBRIS) pvt --jobs $(JOBS)
+
+release-report: venv             ## reports/schematic_release.md + PNGs from what the build holds
+	$(IBRIS) release-report
 
 bench-engine: venv pdk           ## one model load per corner vs one process per sim
 	$(IBRIS) bench-engine
@@ -65,3 +86,8 @@ test: venv pdk                   ## what CI runs: tests, every short bench throu
 
 clean:
 	rm -rf $(BUILD)
+
+# The lane's Verilog-A model (issue 6, docs/vamodel.md): openvaf into build/vamodel/, then the model against
+# the transistor lane at typ on the same bench (full form); `python -m ibris.vamodel extract` refits it.
+vamodel: venv pdk                ## Verilog-A model: build, compare with the lane at typ -> build/vamodel/compare.json
+	$(PY) -m ibris.vamodel compare --form $(or $(VAMODEL_FORM),full) --json $(BUILD)/vamodel/compare.json

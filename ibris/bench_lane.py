@@ -1,8 +1,8 @@
-"""Lane benches: the whole rx_lane (its own bias, CTLE, latch, converter, duty-cycle corrector).
+"""Lane benches: the whole rx_lane (its own bias, CTLE, latch, converter, duty-cycle corrector); the
+corrector's own benches are in ibris/bench_dcc.py.
 
     eye_prbs7   tb_lane_prbs.spice  rows eye_height, eye_width, supply (bit errors), and power (tb_power)
     sensitivity tb_lane_prbs.spice  row sensitivity: smallest amplitude with no bit error, by bisection
-    dcc_lock    tb_dcc_lock.spice   rows duty, dcc_lock, dcc_ripple: power-up, 1010 until lock, then PRBS7
     offset_mc   tb_offset_mc.spice  row offset: fixed-seed mismatch Monte Carlo of the input offset
     kickback    tb_kickback.spice   row kickback: glitch on the input pins around a decision, 50 ohm sources
     supply_step tb_supply_step.spice row supply_step: recovery after 1.8 -> 1.62 -> 1.98 V supply steps
@@ -165,105 +165,6 @@ def sensitivity(points: list[str] | None = None, form: str = "short", workers: i
     return found
 
 
-# ------------------------------------------------------------------ duty-cycle corrector
-
-T_LOCK_RUN = {"short": 3.5e-6, "full": 5.0e-6}     # 1010 section: lock must happen inside it
-DCC_STEP, DCC_TMAX = 20e-12, 50e-12               # microseconds of toggling: a coarser step than the eyes'
-# the short (CI) form at reltol 3e-3: microseconds of a whole lane are the longest CI run; against the
-# default 1e-3 the duty windows moved by a small fraction of the +-2 % window at two-thirds of the time
-DCC_OPTIONS = {"short": ["option reltol=3e-3"], "full": []}
-                                                  # (duty is read over 20 periods; edges ~50 ps)
-T_RAMP = 100e-9                                   # supply ramp at power-up
-WINDOW = 40 * UI                                  # duty measured per 20 periods of 1010
-DUTY_LIMIT = (48.0, 52.0)
-
-
-def clock_pwl(t_end: float, duty: float, tr: float = TR) -> list[tuple[float, float]]:
-    """1010 at 800 Mb/s as a +-1 V unit waveform, high for duty * 2 UI of each period (input distortion)."""
-    pts, T, k = [], 2 * UI, 0
-    while k * T < t_end:
-        t0 = k * T
-        th = t0 + duty * T
-        pts += [(t0, -1.0), (t0 + tr, 1.0), (th, 1.0), (th + tr, -1.0)]
-        k += 1
-    return pts
-
-
-def pattern_pwl(t_prbs: float, duty: float, n_prbs: int) -> str:
-    """1010 until t_prbs, then n_prbs bits of PRBS7 (starting on a bit boundary of the 1010)."""
-    pts = clock_pwl(t_prbs, duty)
-    bits = prbs7(n_prbs)
-    lvl = -1.0
-    t = t_prbs
-    for b in bits:
-        new = 1.0 if b else -1.0
-        if new != lvl:
-            pts += [(t, lvl), (t + TR, new)]
-            lvl = new
-        t += UI
-    pts.append((t, lvl))
-    return "PWL(" + " ".join(f"{a:.6g} {v:.3g}" for a, v in pts) + ")"
-
-
-def duty_windows(t: np.ndarray, v: np.ndarray, vth: float, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
-    """Duty (%) of v above vth in consecutive windows of WINDOW from t0 to t1: (window ends, duties)."""
-    n = int((t1 - t0) // WINDOW)
-    ends, duty = [], []
-    for k in range(n):
-        a, b = t0 + k * WINDOW, t0 + (k + 1) * WINDOW
-        g = np.linspace(a, b, 8000, endpoint=False)
-        duty.append(100 * float(np.mean(np.interp(g, t, v) > vth)))
-        ends.append(b)
-    return np.array(ends), np.array(duty)
-
-
-def lock_time(ends: np.ndarray, duty: np.ndarray, lo: float = DUTY_LIMIT[0], hi: float = DUTY_LIMIT[1]) -> float:
-    """First window end after which every window's duty stays inside [lo, hi]; inf if never."""
-    inside = (duty >= lo) & (duty <= hi)
-    for k in range(len(inside)):
-        if inside[k:].all():
-            return float(ends[k - 1]) if k else float(ends[0] - WINDOW)
-    return float("inf")
-
-
-def dcc_lock(points: list[str] | None = None, form: str = "short", workers: int | None = None,
-             duty_in: float = 0.5, bench: str = "tb_dcc_lock", write: bool = True) -> dict:
-    """Power-up with the corrector on: duty in lock, lock time, ripple of vdcc over a PRBS7 period."""
-    form = _form(form)
-    pts = points or cornerlib.row_points("extreme_skew", form)
-    t_prbs = T_LOCK_RUN[form]
-    n_prbs = 2 * PRBS7_PERIOD
-    t_end = t_prbs + n_prbs * UI
-    deck = _deck("tb_dcc_lock", PATTERN_PWL=pattern_pwl(t_prbs, duty_in, n_prbs),
-                 tramp=f"{T_RAMP:g}")
-    job = engine.Job("lock", DCC_OPTIONS[form] + [f"tran {DCC_STEP:g} {t_end:g} 0 {DCC_TMAX:g} uic",
-                              "let vout = v(out)", "let vctl = v(vdcc) - v(xl.vdref)",
-                              "wrdata {out} vout vctl"], {}, timeout=3000)
-    res = engine.run_corners(bench, pts, deck, lambda p: [job], workers=workers,
-                             preamble=_threads_preamble(len(pts), workers))
-    out = {}
-    for p in pts:
-        d = res[p]["lock"].data
-        t, vout, vctl = d[:, 0], d[:, 1], d[:, 3]
-        vdd = cornerlib.parse(p).vdd
-        ends, duty = duty_windows(t, vout, vdd / 2, T_RAMP, t_prbs)
-        tl = lock_time(ends, duty)
-        final = float(np.mean(duty[-5:]))
-        # ripple: one full PRBS7 period after the first one (the loop has taken the pattern change)
-        a = t_prbs + PRBS7_PERIOD * UI
-        m = (t >= a) & (t <= t_end)
-        ripple = float(np.ptp(vctl[m])) * 1e3
-        values = {"duty": final, "dcc_lock": tl * 1e6 if np.isfinite(tl) else 1e3, "dcc_ripple": ripple}
-        if write:
-            write_result(bench, p, values)
-        detail = {"form": form, "duty_in": duty_in, "values": values,
-                  "duty_windows": [[float(e) * 1e6, float(x)] for e, x in zip(ends, duty)],
-                  "vctl_end_mv": 1e3 * float(vctl[-1]), "t_prbs_us": t_prbs * 1e6}
-        _save(bench, p, detail)
-        out[p] = detail
-    return out
-
-
 # ------------------------------------------------------------------ kickback
 
 KICK_RAMP = {"short": 200e-9, "full": 400e-9}
@@ -416,21 +317,24 @@ def _code_sources(code: str, vdd: float) -> list[str]:
     return cmds
 
 
-def calibration(cm: float, vdd: float) -> list[str]:
+def calibration(cm: float, vdd: float, src: str = "vid", span: float = RESID_STEP,
+                probe: str = "") -> list[str]:
     """The controller's power-up calibration as ngspice commands: inputs at zero differential at the
     operating common mode `cm`, successive approximation MSB first on the sign of the latch output (what
     the controller reads on `out`), keeping a bit while the output stays positive (more code sinks more
-    from outp). Then a residual sweep of +-RESID_STEP at the final code; the code rides as a column."""
-    cmds = [f"alter vcm dc = {cm:g}", "alter vid dc = 0", "set oscode = 0"]
+    from outp). Then a residual sweep of +-span of the differential source `src` at the final code; the
+    code rides as a column, and `probe` (a vector expression, e.g. the input pins' differential where
+    `src` is not at the pins: the whole lane's bench, ibris/bench_mc.py) as one more."""
+    cmds = [f"alter vcm dc = {cm:g}", f"alter {src} dc = 0", "set oscode = 0"]
     sar = []
     for k in reversed(range(OS_BITS)):
         # vectors live in the plot of the last analysis: carry the trial code across `op` as a variable
         sar += [f"let tr = $oscode + {1 << k}", "set trial = \"$&tr\""] + _code_sources("tr", vdd) + [
             "op", "let dd = v(lat_outp) - v(lat_outn)", "if dd > 0", "set oscode = $trial", "end"]
     return cmds + sar + [f"let fin = $oscode"] + _code_sources("fin", vdd) + [
-        f"dc vid {-RESID_STEP:g} {RESID_STEP:g} {RESID_STEP:g}",
+        f"dc {src} {-span:g} {span:g} {span:g}",
         "let codev = 0 * v(lat_outp) + $oscode",
-        "wrdata {out} v(lat_outp)-v(lat_outn) codev"]
+        f"wrdata {{out}} v(lat_outp)-v(lat_outn) codev {probe}".rstrip()]
 
 
 def _fit_offset(x, y, where: str) -> float:
@@ -524,11 +428,6 @@ def run_bench(name: str, workers: int | None = None):
     elif name == "tb_sensitivity":
         for p, d in sensitivity(form=form, workers=workers).items():
             yield f"tb_sensitivity {p}: {d['sens_mv']:.1f} mV (bracket {d['bracket_mv']})"
-    elif name == "tb_dcc_lock":
-        for p, d in dcc_lock(form=form, workers=workers).items():
-            v = d["values"]
-            yield (f"tb_dcc_lock {p}: duty {v['duty']:.2f} %, lock {v['dcc_lock']:.2f} us, "
-                   f"ripple {v['dcc_ripple']:.2f} mV")
     elif name == "tb_kickback":
         for p, d in kickback(form=form, workers=workers).items():
             g = d["glitch_mv"]

@@ -1,9 +1,9 @@
 """The bench registry `make sim` walks. Each bench measures spec rows and writes one result file per
 corner, build/results/<bench>/<corner>.json, in the format ibris.check reads.
 
-The area row carries the hand analysis' estimate, flagged `"estimate": true` so the checker prints it as
-such, until the layout measures it (issue 6). `make sim` runs every bench here in its short form
-(IBRIS_FORM=full for the full forms); `python -m ibris sim --only NAME[,NAME]` runs a subset.
+The area row is measured on the rx_lane layout when it has been built (`make layout`); without it, the
+hand analysis' estimate, flagged `"estimate": true` so the checker prints it as such. `make sim` runs
+every bench here in its short form (IBRIS_FORM=full for the full forms); `python -m ibris sim --only NAME[,NAME]` runs a subset.
 """
 from __future__ import annotations
 
@@ -34,20 +34,29 @@ def _channel(jobs: int | None) -> Iterator[str]:
 
 
 def _area_estimate(jobs: int | None) -> Iterator[str]:
+    """The lane area: measured on the rx_lane layout where it was built (build/layout/rx_lane/layout.json,
+    `make layout`), else the hand analysis' estimate, flagged as such."""
+    lay = BUILD / "layout" / "rx_lane" / "layout.json"
+    got = json.loads(lay.read_text()).get("area_mm2") if lay.exists() else None
+    if got is not None:
+        from .layout import cells, flows
+
+        write_result("layout_area", "layout", {"area": got})
+        src = cells.find("rx_lane")
+        stale = "" if flows._fresh(lay, src.inputs()) else ", older than its generators/schematic/sizes: rerun `make layout`"
+        signed = [f"{k} {'PASS' if (v := flows._verdict(lay.parent / f'{k}.json')) and v.get('ok') else 'not passed'}"
+                  for k in ("drc", "lvs")]
+        yield f"layout_area: {got:.4f} mm2 measured on the rx_lane layout ({', '.join(signed)}{stale})"
+        return
     from . import hand
 
     if not hand.RESULT.exists():
-        raise IbrisError(f"{hand.RESULT} missing: run `make hand` first")
+        raise IbrisError(f"no rx_lane layout ({lay.relative_to(ROOT)}: `make layout`) and no hand estimate "
+                         f"({hand.RESULT}: `make hand`)")
     area = json.loads(hand.RESULT.read_text())["area"]["total_mm2"]
     write_result("layout_area", "layout", {"area": area}, estimate=True)
-    yield f"layout_area: {area:.4f} mm2 (estimate from the hand analysis, until issue 6)"
-    # the draft layout, where one was built: said beside the estimate, so the estimate cannot hide it
-    lay = BUILD / "layout" / "rx_lane" / "layout.json"
-    if lay.exists():
-        got = json.loads(lay.read_text()).get("area_mm2")
-        if got is not None:
-            yield (f"layout_area: the draft layout (issue 6, not yet signed off) measures {got:.4f} mm2 "
-                   f"({lay.relative_to(ROOT)}, `make layout`)")
+    yield (f"layout_area: {area:.4f} mm2 ESTIMATE from the hand analysis: the rx_lane layout has not been built "
+           f"({lay.relative_to(ROOT)} missing; `make layout` measures it)")
 
 
 def _ctle(name: str) -> Callable[[int | None], Iterator[str]]:
@@ -68,6 +77,22 @@ def _lane(name: str) -> Callable[[int | None], Iterator[str]]:
     return run
 
 
+def _mc(jobs: int | None) -> Iterator[str]:
+    """The eye-yield Monte Carlo of the whole lane (ibris/bench_mc.py)."""
+    from . import bench_mc
+
+    yield from bench_mc.run_bench("tb_eye_mc", jobs)
+
+
+def _dcc(name: str) -> Callable[[int | None], Iterator[str]]:
+    """Duty-cycle corrector benches (ibris/bench_dcc.py); form from IBRIS_FORM (default short, CI)."""
+    def run(jobs: int | None) -> Iterator[str]:
+        from . import bench_dcc
+
+        yield from bench_dcc.run_bench(name, jobs)
+    return run
+
+
 def _bias(jobs: int | None) -> Iterator[str]:
     from . import bench_bias
 
@@ -83,9 +108,12 @@ BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
     "tb_eye_prbs7": _lane("tb_eye_prbs7"),
     "tb_sensitivity": _lane("tb_sensitivity"),
     "tb_offset_mc": _lane("tb_offset_mc"),
+    "tb_eye_mc": _mc,
     "tb_kickback": _lane("tb_kickback"),
     "tb_supply_step": _lane("tb_supply_step"),
-    "tb_dcc_lock": _lane("tb_dcc_lock"),
+    "tb_dcc_lock": _dcc("tb_dcc_lock"),
+    "tb_dcc_pump": _dcc("tb_dcc_pump"),
+    "tb_dcc_mc": _dcc("tb_dcc_mc"),
 }
 
 

@@ -142,6 +142,17 @@ def _report(args: argparse.Namespace) -> int:
     return 0
 
 
+# ------------------------------------------------------------------ datasheet
+
+@command("datasheet", "docs/datasheet.md from spec/datasheet.yaml, the symbol, the spec and the checker's JSON")
+def _datasheet(args: argparse.Namespace) -> int:
+    from ibris import datasheet
+
+    datasheet.write()
+    print(f"wrote {datasheet.OUT.relative_to(datasheet.ROOT)}")
+    return 0
+
+
 # ------------------------------------------------------------------ faults
 
 def _configure_faults(p: argparse.ArgumentParser) -> None:
@@ -194,6 +205,71 @@ def _sim(args: argparse.Namespace) -> int:
     only = [b.strip() for b in args.only.split(",") if b.strip()] if args.only else None
     for line in benches.run_all(args.jobs, only):
         print(line, flush=True)
+    return 0
+
+
+# ------------------------------------------------------------------ Monte Carlo, 1.6 Gb/s, PVT, release report
+
+def _configure_mc(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--n", type=int, default=None, help="samples at ss/1.62 V/-40 C (default: 500)")
+    p.add_argument("--jobs", type=int, default=None, help="parallel ngspice batches (default: nproc)")
+    p.add_argument("--uncalibrated", action="store_true",
+                   help="skip the power-up offset calibration (the comparison; no PNG)")
+
+
+@command("mc", "eye-yield Monte Carlo at ss/1.62 V/-40 C (resumable): histogram PNG and a yield line", _configure_mc)
+def _mc(args: argparse.Namespace) -> int:
+    from ibris import bench_mc
+
+    doc = bench_mc.large(args.n or bench_mc.N_LARGE, args.jobs, calibrate=not args.uncalibrated)
+    print(doc["yield_line"])
+    if "png" in doc:
+        print(f"histogram: {doc['png']}")
+    return 0
+
+
+def _configure_jobs(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: nproc)")
+
+
+@command("eye-1g6", "the lane's eye at 1.6 Gb/s through the same channel, typ and ss (report only)", _configure_jobs)
+def _eye_1g6(args: argparse.Namespace) -> int:
+    from ibris import bench_mc
+
+    for p, d in bench_mc.eye_fast(workers=args.jobs).items():
+        print(f"{bench_mc.FAST_BENCH} {p}: latch eye {d['eye_lat_mv']:.0f} mV, out width {d['width_out_ui']:.2f} UI, "
+              f"{d['errors']} errors / {d['nbits'] - 20} bits at {d['rate_gbps']:.1f} Gb/s (report only)")
+    return 0
+
+
+def _configure_pvt(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: nproc)")
+    p.add_argument("--only", default=None, help="comma-separated benches (default: every corner bench)")
+    p.add_argument("--points", default=None, help="comma-separated corner points (default: all 45)")
+    p.add_argument("--form", default="full", choices=["short", "full"], help="bench form (default: full)")
+    p.add_argument("--table-only", action="store_true", help="only the worst-case table of what was run")
+
+
+@command("pvt", "every bench at the full 45-point corner set (own build folder), worst case per row", _configure_pvt)
+def _pvt(args: argparse.Namespace) -> int:
+    from ibris import pvt
+
+    if not args.table_only:
+        only = [b.strip() for b in args.only.split(",") if b.strip()] if args.only else None
+        pts = [b.strip() for b in args.points.split(",") if b.strip()] if args.points else None
+        for line in pvt.run(only, pts, args.form, args.jobs):
+            print(line, flush=True)
+    table = pvt.table()
+    print(pvt.format_table(table))
+    return 1 if any(r["status"] == "FAIL" for r in table["rows"]) else 0
+
+
+@command("release-report", "reports/schematic_release.md and its PNGs from the build's results")
+def _release_report(args: argparse.Namespace) -> int:
+    from ibris import release
+
+    for path in release.write():
+        print(f"wrote {path}")
     return 0
 
 

@@ -82,13 +82,14 @@ def prepare(name: str) -> dict[str, str]:
 
 def child(name: str) -> None:
     """The fault's run (in its own process: BUILD comes from IBRIS_BUILD at import)."""
-    from . import bench_ctle, bench_lane
+    from . import bench_ctle, bench_dcc, bench_lane
     if name == "cs_tenth":
         bench_ctle.ac_boost()
     elif name == "up_doubled":
-        bench_lane.dcc_lock(["tt_1v80_27"])
+        bench_dcc.dcc_lock(["tt_1v80_27"])
     elif name == "pair_resized":
-        bench_lane.offset_mc(["ss_1v62_m40"])
+        # a doubled device shifts the mean by ~20 mV: ten samples see it as surely as twenty, at half the cost
+        bench_lane.offset_mc(["ss_1v62_m40"], n=10)
 
 
 def judge(name: str) -> dict:

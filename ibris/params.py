@@ -124,14 +124,19 @@ class LatchSizes:
 @dataclass
 class C2cSizes:
     """cml2cmos; INV1 is also the latch's CMFB reference inverter. Units: um."""
-    wn1: float = 1.5
-    wp1: float = 3.0
+    # INV1 meets the latch's +-0.1 V around its trip point at ss/1.62 V/-40 C, where it runs in weak
+    # inversion: its drive there is exponential in its Vth, so under mismatch the 1.5/3.0 inverter missed
+    # isolated bits (eye width at out 0.20 UI in one of eight samples, `make mc`). Twice as wide: twice the
+    # drive into the same INV2, and its Vth spread (and the replica's) down by sqrt(2)
+    wn1: float = 3.0
+    wp1: float = 6.0
     l1: float = 0.15
     wn2: float = 0.84
     wp2: float = 1.68
     wnx: float = 0.42
     wpx: float = 0.84
-    lx: float = 0.15
+    lx: float = 0.5                 # keepers: weak against INV2 even where a Vth spread favours them in
+                                    # weak inversion (ss/-40 C), so they never hold a state of their own
     wn3: float = 1.0
     wp3: float = 2.0
     wn4: float = 2.0
@@ -143,17 +148,27 @@ class DccSizes:
     """dcc_cp. Units: A, ohm, F, um."""
     w_bias: float = 16.0            # the ibias diode (10 uA) at L = l_bias; long for UP/DN matching
     l_bias: float = 8.0
-    i_pump: float = 1.25e-6         # ripple over PRBS7's running disparity ~ Icp*UI/C per bit: <= 10 mV
-    w_up: float = 4.0               # pfet diode and UP source (1.25 uA)
+    # pump current and loop capacitor scaled together (ripple Icp*UI/C and lock time unchanged): the lock
+    # error the pump's switching leaves (a charge per period, docs/lane.md section 5) falls as 1/Icp
+    i_pump: float = 2.5e-6          # ripple over PRBS7's running disparity ~ Icp*UI/C per bit: <= 10 mV
+    w_up: float = 8.0               # pfet diode and UP source (2.5 uA)
     w_sw: float = 0.42
     w_swp: float = 0.84
-    c_loop: float = 3e-12           # ripple per bit Icp*UI/C ~1 mV: a 7-bit run stays under the 10 mV row
+    c_loop: float = 6e-12           # ripple per bit Icp*UI/C ~0.5 mV: a 7-bit run stays under the 10 mV row
     r1: float = 80e3                # vdref = 0.6 VDD
     r2: float = 120e3
     c_ref: float = 0.5e-12
-    w_hold: float = 4.0
+    w_hold: float = 16.0            # hold switches: the pump's current crosses them while the loop is off
+    # dump-node follower (docs/lane.md, section 5): a 5T OTA holding vdm at vdcc; its tail sinks
+    # i_follow, several times the pump current it must absorb from the dump switches
+    i_follow: float = 5e-6
+    w_f: float = 4.0                # its nfet pair and pfet mirror, at L = l_f; the mirror wide (low
+    w_fp: float = 32.0              # Vsg): the pair keeps its Vds with vdcc at 0.6 VDD at ss/1.62 V/-40 C
+    l_f: float = 1.0
+    c_dump: float = 0.3e-12         # vdm's capacitor: the dumped current between corrections, a few mV
     w_timer: float = 0.42           # start-up timer: ibias x (0.42/16) ~0.26 uA discharging c_timer from vdd
-    c_timer: float = 0.3e-12        # ~1 us (typ) after the bias runs: the CTLE and the latch are up by then
+    c_timer: float = 0.22e-12       # ~0.8 us (typ), ~1.5 us at ss/-40 C (PTAT bias) after the bias runs: the
+                                    # lane's outputs toggle by then (tb_dcc_lock windows)
 
 
 @dataclass
@@ -231,6 +246,8 @@ def derived_lane(ls: LaneSizes) -> dict[str, float]:
         "dcc_wb": d.w_bias, "dcc_lb": d.l_bias, "dcc_wdn": d.w_bias * d.i_pump / I_REF, "dcc_wup": d.w_up,
         "dcc_wsw": d.w_sw, "dcc_wswp": d.w_swp, "dcc_w_cl": mim.side(d.c_loop),
         "dcc_l_r1": r35.length(d.r1), "dcc_l_r2": r35.length(d.r2), "dcc_w_cr": mim.side(d.c_ref),
+        "dcc_wf": d.w_f, "dcc_wfp": d.w_fp, "dcc_lf": d.l_f, "dcc_wft": d.w_bias * d.i_follow / I_REF,
+        "dcc_w_cdm": mim.side(d.c_dump),
         "dcc_whold": d.w_hold, "dcc_wtm": d.w_timer, "dcc_w_ct": mim.side(d.c_timer),
         "lane_wsp": ls.w_spare, "lane_lsp": ls.l_spare,
     }

@@ -19,11 +19,17 @@ PINS = {"pd": [("t", 0.2)], "ib0": [("t", 0.4)], "ib1": [("t", 0.55)], "ib2": [(
         "ib3": [("t", 0.85)], "vdd": [("l", 0.3), ("r", 0.3)], "vss": [("l", 0.7), ("r", 0.7)]}
 
 
+# the floorplan strip width (None: the smallest near-square box); the lane fits the cell beside the
+# latch (layout/rx_lane.py), a strip as wide as that gap (DCC) or a tall narrow column (bias) fits best
+PACK_WIDTH: float | None = 110.0
+
+
 def build(params: dict) -> Cell:
     return gen.with_retries(CELL, lambda gap: _build(params, gap))
 
 
-def _build(params: dict, gap: float) -> Cell:
+def _build(params: dict, gap: float, width: float | None = None) -> Cell:
+    width = PACK_WIDTH if width is None else width
     nl, cell, L = gen.open_cell(CELL, params)
     pnps = nl.of_model("pnp_05v5")
     # the one unit whose emitter differs from the others goes in the middle
@@ -78,7 +84,8 @@ def _build(params: dict, gap: float) -> Cell:
     def r0p35(c, x, y):
         return B.res_block(c, "r0p35", x, y, "0p35", [[gen.chain(nl, "XRB", 20.0)]], "vss")
 
-    placed = gen.pack_with_caps(cell, nl, [qarr, pcore, pcas, psw, nin, nmir, r0p69, r0p35], gap=gap)
+    placed = gen.pack_with_caps(cell, nl, [qarr, pcore, pcas, psw, nin, nmir, r0p69, r0p35], gap=gap,
+                                width=width)
     nl.missing()
     gen.assemble(cell, nl, placed, pins=PINS)
     return cell

@@ -19,6 +19,9 @@ from ibris.layout.geom import Cell, snap
 CELL = "ctle_r2r"
 SHIELDED = ["outp", "outn"]      # the layout check asserts their shields
 PACK_WIDTH = 100.0       # the floorplan strip width: the lane puts the latch and the bias/DCC at its right
+# source/drain tracks over the diffusion (blocks.mos_block inside): off here, the denser blocks leave the
+# router too little m3/m4 beside the MIMs (no floorplan routed)
+INSIDE = False
 
 
 def build(params: dict) -> Cell:
@@ -27,8 +30,12 @@ def build(params: dict) -> Cell:
     return gen.with_retries(CELL, lambda t: _build(params, *t), tries)
 
 
-def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
+def _build(params: dict, gap: float, width: float | None = PACK_WIDTH, inside: bool | None = None) -> Cell:
     nl, cell, L = gen.open_cell(CELL, params)
+    inside = INSIDE if inside is None else inside
+
+    def mos_block(*a, **k):
+        return B.mos_block(*a, inside=inside, **k)
 
     # ---------------------------------------------------------------- NMOS
     def nin(c, x, y):       # n input pair + bypass switches (same drains/sources): 2-D common centroid
@@ -38,7 +45,7 @@ def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
         yb = unit(nl, "XBYN2", units=4, wf_max=10.0)
         r1, r2 = B.abba(a, b)
         s1, s2 = B.abba(ya, yb)
-        return B.mos_block(c, "nin", "n", x, y, [B.RowSpec(r1, L("XMN1")), B.RowSpec(r2, L("XMN1")),
+        return mos_block(c, "nin", "n", x, y, [B.RowSpec(r1, L("XMN1")), B.RowSpec(r2, L("XMN1")),
                                                   B.RowSpec(s1, L("XBYN1")), B.RowSpec(s2, L("XBYN1"))], "vss")
 
     def nmir(c, x, y):      # every L=lb nfet mirrors ibias: one gate net, sources on vss
@@ -48,7 +55,7 @@ def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
         rows = [B.RowSpec(nb[0] + bias[0] + bias[2], L("XMNB1")),
                 B.RowSpec(nb[1] + bias[1] + bias[3], L("XMNB1")),
                 B.RowSpec(tn[0] + bias[4], L("XMTN1")), B.RowSpec(tn[1] + bias[5], L("XMTN1"))]
-        return B.mos_block(c, "nmir", "n", x, y, rows, "vss")
+        return mos_block(c, "nmir", "n", x, y, rows, "vss")
 
     def nsw(c, x, y):       # nfet switches, cascodes, decode
         rows = [
@@ -58,7 +65,7 @@ def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
             B.RowSpec(unit(nl, "XIX1") + unit(nl, "XIY1"), 0.15),
             B.RowSpec(unit(nl, "XIX3") + unit(nl, "XIY3"), 0.15),
         ]
-        return B.mos_block(c, "nsw", "n", x, y, rows, "vss")
+        return mos_block(c, "nsw", "n", x, y, rows, "vss")
 
     def nmisc(c, x, y):     # CMFB pair (ABBA), the bypass bias diode, the cascode bias, the ocm MOS cap
         cm = B.abba(unit(nl, "XMC1", units=4, wf_max=6.0), unit(nl, "XMC2", units=4, wf_max=6.0))
@@ -66,17 +73,17 @@ def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
                 B.RowSpec(unit(nl, "XMB11", wf_max=7.0), L("XMB11")),
                 B.RowSpec(unit(nl, "XMB4"), L("XMB4")),
                 B.RowSpec(unit(nl, "XMCOC", wf_max=10.0), L("XMCOC"), dummies=0, top_gate="-")]
-        return B.mos_block(c, "nmisc", "n", x, y, rows, "vss")
+        return mos_block(c, "nmisc", "n", x, y, rows, "vss")
 
     # ---------------------------------------------------------------- PMOS
     def pbig(c, x, y):      # L=lb pfets on vdd: fixed tops (vbt) and p tails (vbp), with their bias
-        pt = B.abba(unit(nl, "XMPT1", units=4, wf_max=17.0), unit(nl, "XMPT2", units=4, wf_max=17.0))
+        pt = B.abba(unit(nl, "XMPT1", units=4, wf_max=6.0), unit(nl, "XMPT2", units=4, wf_max=6.0))
         tp = B.abba(unit(nl, "XMTP1", units=4, wf_max=11.5), unit(nl, "XMTP2", units=4, wf_max=11.5))
         rows = [B.RowSpec(pt[0] + unit(nl, "XMB10", wf_max=9.0), L("XMPT1")),
                 B.RowSpec(pt[1] + unit(nl, "XMB8", wf_max=12.0), L("XMPT1")),
                 B.RowSpec(tp[0] + unit(nl, "XMB3", wf_max=12.0), L("XMTP1")),
                 B.RowSpec(tp[1] + unit(nl, "XMB2", wf_max=12.0), L("XMTP1"))]
-        return B.mos_block(c, "pbig", "p", x, y, rows, "vdd")
+        return mos_block(c, "pbig", "p", x, y, rows, "vdd")
 
     def pmisc(c, x, y):     # fast tops (vcmfb, ABBA) with the CMFB load, bias diodes
         pf = B.abba(unit(nl, "XMPF1", units=4, wf_max=5.0), unit(nl, "XMPF2", units=4, wf_max=5.0))
@@ -84,7 +91,7 @@ def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
                 B.RowSpec(pf[1], L("XMPF1")),
                 B.RowSpec(unit(nl, "XMB13", wf_max=8.5), L("XMB13")),
                 B.RowSpec(unit(nl, "XMB6"), L("XMB6"))]
-        return B.mos_block(c, "pmisc", "p", x, y, rows, "vdd")
+        return mos_block(c, "pmisc", "p", x, y, rows, "vdd")
 
     def psw(c, x, y):       # pfet cascodes, switches, decode
         rows = [
@@ -94,14 +101,14 @@ def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
             B.RowSpec(unit(nl, "XIX2") + unit(nl, "XIY2"), 0.15),
             B.RowSpec(unit(nl, "XIX4") + unit(nl, "XIY4"), 0.15),
         ]
-        return B.mos_block(c, "psw", "p", x, y, rows, "vdd")
+        return mos_block(c, "psw", "p", x, y, rows, "vdd")
 
     def pin_quadrant(c, x, y, k, dev, byp):  # a quarter of the p pair (+ its bypass) in its own well
         d, g, s, b, w, l = nl.mos(dev)
         us = B.split(dev, g, d, s, w / 2, 7.5)                # two quadrants per device
         d2, g2, s2, b2, w2, l2 = nl.mos(byp)
         ub = B.split(byp, g2, d2, s2, w2 / 2, 7.5)
-        return B.mos_block(c, f"pin{k}", "p", x, y, [B.RowSpec(us, l), B.RowSpec(ub, l2)], b)
+        return mos_block(c, f"pin{k}", "p", x, y, [B.RowSpec(us, l), B.RowSpec(ub, l2)], b)
 
     def quad(c, x, y):      # four wells, 2-D common centroid (A B / B A)
         qb = gen.bbox([pin_quadrant(Cell("scratch"), 0.0, 0.0, 0, "XMP1", "XBYP1")])
@@ -127,13 +134,16 @@ def _build(params: dict, gap: float, width: float | None = PACK_WIDTH) -> Cell:
 
     # ---------------------------------------------------------------- the output cluster
     # everything on outp/outn (the cascodes' drains and the CM-sense resistors) side by side, under the
-    # shielded output bus: the unshielded hook-ups stay a few um long
+    # shielded output bus: the unshielded hook-ups stay a few um long; their tracks stay outside the
+    # diffusion (inside=False) so the bus finds free rows over the cluster between them
     def nout(c, x, y):
-        return B.mos_block(c, "nout", "n", x, y, [B.RowSpec(r, L("XMNC1")) for r in gen.cc_rows(nl, "XMNC1", "XMNC2")],
+        return mos_block(c, "nout", "n", x, y, [B.RowSpec(r, L("XMNC1"), inside=False)
+                                                  for r in gen.cc_rows(nl, "XMNC1", "XMNC2")],
                            "vss")
 
     def pout(c, x, y):
-        return B.mos_block(c, "pout", "p", x, y, [B.RowSpec(r, L("XMPC1")) for r in gen.cc_rows(nl, "XMPC1", "XMPC2")],
+        return mos_block(c, "pout", "p", x, y, [B.RowSpec(r, L("XMPC1"), inside=False)
+                                                  for r in gen.cc_rows(nl, "XMPC1", "XMPC2")],
                            "vdd")
 
     def rl(c, x, y):

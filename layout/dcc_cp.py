@@ -3,7 +3,8 @@ build/netlist/lvs/dcc_cp.spice; sizes dcc_* from design/params.spice).
 
 Blocks: the long-L current sources (the ibias diode XMB, the timer source XTM, the pump's DN pair
 XMDN/XMN1 as a common centroid) in one p-tap ring; the UP pair XMP0/XMUP as a common centroid in an
-n-well ring; the steering switches, inverters, hold and pass gates in their own rings; the divider
+n-well ring, with the follower's pfet mirror XMFL1/XMFL2 (common centroid); the follower's input pair
+XMF1/XMF2 as a 2-D common centroid in its own p-tap ring (its tail XMFT with the long nfets); the steering switches, inverters, hold and pass gates in their own rings; the divider
 res_high_po with dummies; MIMs over the blocks (the loop capacitor XCL, larger than any block, as a
 block of its own).
 """
@@ -20,44 +21,75 @@ PINS = {"out": [("t", 0.3)], "en": [("t", 0.5)], "pd": [("t", 0.6)], "ibias": [(
         "vss": [("l", 0.7), ("r", 0.7)]}
 
 
+# the floorplan strip width (None: the smallest near-square box); the lane fits the cell beside the
+# latch (layout/rx_lane.py), a strip as wide as that gap (DCC) or a tall narrow column (bias) fits best
+PACK_WIDTH: float | None = None
+
+
 def build(params: dict) -> Cell:
     return gen.with_retries(CELL, lambda gap: _build(params, gap))
 
 
-def _build(params: dict, gap: float) -> Cell:
+def _build(params: dict, gap: float, width: float | None = None) -> Cell:
+    width = PACK_WIDTH if width is None else width
     nl, cell, L = gen.open_cell(CELL, params)
 
     def nlong(c, x, y):     # the pump's DN sources (common centroid) and the other long nfets
         rows = [B.RowSpec(r, L("XMDN")) for r in gen.cc_rows(nl, "XMDN", "XMN1", 4.0)]
-        rows += [B.RowSpec(unit(nl, "XMB", 8.0) + unit(nl, "XTM"), L("XMB"))]
+        rows += [B.RowSpec(unit(nl, "XMB", 8.0) + unit(nl, "XTM") + unit(nl, "XMFT", 8.0), L("XMB"))]
         return B.mos_block(c, "nlong", "n", x, y, rows, "vss")
 
-    def plong(c, x, y):     # the pump's UP sources
+    def plong(c, x, y):     # the pump's UP sources, the follower's pfet mirror (common centroid)
         rows = [B.RowSpec(r, L("XMP0")) for r in gen.cc_rows(nl, "XMP0", "XMUP", 4.0)]
+        rows += [B.RowSpec(r, L("XMFL1")) for r in gen.cc_rows(nl, "XMFL1", "XMFL2", 4.0)]
         return B.mos_block(c, "plong", "p", x, y, rows, "vdd")
 
+    def nfol(c, x, y):      # the follower's input pair (vdcc -> vdm): 2-D common centroid, dummies
+        # XMF2 is a diode (vdm): its gate bar on top with the drains, vdcc's below
+        rows = [B.RowSpec(r, L("XMF1"), top_gate=nl.mos("XMF2")[1]) for r in gen.cc_rows(nl, "XMF1", "XMF2", 4.0)]
+        return B.mos_block(c, "nfol", "n", x, y, rows, "vss")
+
+    # the switches, inverters, hold and pass gates: every other fet, n and p each in their own ring, a
+    # few devices a row (at most two gate nets a row), read from the schematic so a changed switch set
+    # is placed as it is
+    long_ = {"XMB", "XTM", "XMFT", "XMDN", "XMN1", "XMP0", "XMUP", "XMFL1", "XMFL2", "XMF1", "XMF2"}
+
+    def switch_rows(kind: str, per_row: int = 3) -> list:
+        names = [n for n in nl.dev if n not in long_ and nl.dev[n][1].endswith(f"{kind}fet_01v8")]
+        names.sort(key=lambda n: (nl.mos(n)[1], nl.mos(n)[2], n))      # by gate, then source
+        rows: list[list[str]] = []
+        for n in names:
+            g = nl.mos(n)[1]
+            for r in rows:
+                gates = {nl.mos(m)[1] for m in r} | {g}
+                sd = {x for m in r + [n] for x in (nl.mos(m)[0], nl.mos(m)[2])}
+                if len(r) < per_row and len(gates) <= 2 and not gates & sd \
+                        and nl.mos(r[0])[5] == nl.mos(n)[5]:
+                    r.append(n)
+                    break
+            else:
+                rows.append([n])
+        return [B.RowSpec([u for n in r for u in unit(nl, n)], nl.mos(r[0])[5], top_gate=nl.mos(r[0])[1])
+                for r in rows]
+
     def nsw(c, x, y):
-        rows = [B.RowSpec(unit(nl, "XSD1") + unit(nl, "XSD2"), 0.15, top_gate=nl.mos("XSD1")[1]),
-                B.RowSpec(unit(nl, "XIN1") + unit(nl, "XTGN"), 0.15),
-                B.RowSpec(unit(nl, "XHN") + unit(nl, "XTI1"), 0.15),
-                B.RowSpec(unit(nl, "XPGN") + unit(nl, "XTI3"), 0.15),
-                B.RowSpec(unit(nl, "XDIS") + unit(nl, "XPDI"), 0.15)]
-        return B.mos_block(c, "nsw", "n", x, y, rows, "vss")
+        return B.mos_block(c, "nsw", "n", x, y, switch_rows("n"), "vss")
 
     def psw(c, x, y):
-        rows = [B.RowSpec(unit(nl, "XSU1") + unit(nl, "XSU2"), 0.15, top_gate=nl.mos("XSU1")[1]),
-                B.RowSpec(unit(nl, "XIP1") + unit(nl, "XTGP"), 0.15),
-                B.RowSpec(unit(nl, "XHP") + unit(nl, "XTI2"), 0.15),
-                B.RowSpec(unit(nl, "XPGP") + unit(nl, "XTI4"), 0.15),
-                B.RowSpec(unit(nl, "XRT1") + unit(nl, "XRT2"), 0.15),
-                B.RowSpec(unit(nl, "XPDP"), 0.15)]
-        return B.mos_block(c, "psw", "p", x, y, rows, "vdd")
+        return B.mos_block(c, "psw", "p", x, y, switch_rows("p"), "vdd")
 
-    def res(c, x, y):
-        return B.res_block(c, "r0p35", x, y, "0p35", [[gen.chain(nl, "XRR1", 20.0)], [gen.chain(nl, "XRR2", 20.0)]],
-                           "vss")
+    # the divider's res_high_po (every one the schematic has, one array per width)
+    rkeys = sorted({nl.dev[n][1].rsplit("_", 1)[-1] for n in nl.of_model("res_high_po")})
 
-    placed = gen.pack_with_caps(cell, nl, [nlong, plong, nsw, psw, res], gap=gap)
+    def resk(k):
+        def mk(c, x, y):
+            devs = sorted(n for n in nl.of_model("res_high_po") if nl.dev[n][1].endswith(k))
+            return B.res_block(c, f"r{k}", x, y, k, [[gen.chain(nl, n, 20.0)] for n in devs], "vss")
+        mk.__name__ = f"r{k}"
+        return mk
+
+    placed = gen.pack_with_caps(cell, nl, [nlong, plong, nfol, nsw, psw] + [resk(k) for k in rkeys], gap=gap,
+                                width=width)
     nl.missing()
     gen.assemble(cell, nl, placed, pins=PINS)
     return cell

@@ -38,7 +38,9 @@ def _build(params: dict, gap: float) -> Cell:
 
     def nin(c, x, y):       # input pair (2-D common centroid), cross pair and duty-trim pair
         # inn's gate bar on top of each pair row, inp's below (see the input run below)
-        rows = [B.RowSpec(r, L("XM1"), top_gate=nl.mos("XM2")[1]) for r in gen.cc_rows(nl, "XM1", "XM2", 5.0)]
+        # (their tracks stay outside the diffusion: the input run finds its free rows between them)
+        rows = [B.RowSpec(r, L("XM1"), top_gate=nl.mos("XM2")[1], inside=False)
+                for r in gen.cc_rows(nl, "XM1", "XM2", 5.0)]
         # cross pair: each drain is the other's gate; outn's track above, outp's below the diffusion
         d3, g3, s3 = nl.mos("XM3")[:3]
         rows += [B.RowSpec(r, L("XM3"), sides={d3: "t", g3: "b", s3: "b"}) for r in gen.cc_rows(nl, "XM3", "XM4")]

@@ -4,11 +4,12 @@ netlisted to build/netlist/lvs/rx_lane.spice with its five cells; sizes from des
 The five cells are built by their own generators (layout/<cell>.py) and placed as they are; the lane
 routes the nets between their pins on m3/m4 in the channels between them (every instance's nets and the
 lane's ports are read from the schematic). Floorplan:
-  left        ctle_r2r, the full height (packed into a narrow strip, layout/ctle_r2r.py PACK_WIDTH)
-  right       from the top: latch_gain | cml2cmos (the CTLE's right output run, shielded, is continued
-              across the gap into the latch's shielded input run: one straight shielded bus), then
-              dcc_cp (with the lane's own device XDSP beside it), then bias_cgm; the DCC and the bias
-              each in a lane-level p-tap ring (the separation between the bias/DCC and the CTLE, vss)
+  left        ctle_r2r, the full height
+  right       latch_gain on the CTLE's right output run (continued across the gap into the latch's
+              shielded input run: one straight shielded bus), cml2cmos beside it; then bias_cgm, dcc_cp
+              (each in a lane-level p-tap ring: the separation between the bias/DCC and the CTLE, vss) and
+              the lane's own device XDSP, one after the other at the candidate corner that keeps the lane
+              smallest (both orders, a few lifts of the cells above), never above the latch
 The CTLE sits at the lane's left edge: its left output run ends there as the ports ctle_outp/ctle_outn,
 its inp/inn/bst1/bst2/vdd/vss pins there are the lane's ports as well; the other ports are routed to
 pins on the right and bottom edges, the latch's offset-trim code os0..os4 straight up to the top edge
@@ -118,6 +119,15 @@ class Sub:
             lane.notes.setdefault("blocks", []).append(
                 {**b, "name": f"{self.inst}/{b['name']}", "ring": self.net(b["ring"]),
                  "box": [snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy)]})
+        def moved(b):           # a box of the cell in lane coordinates (mirrored if the cell is)
+            x0, y0, x1, y1 = b
+            y0, y1 = (self.fy(y1), self.fy(y0)) if self.flip else (y0, y1)
+            return [snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy)]
+        for rg in self.cell.notes.get("rings", []):     # for the area breakdown (ibris.layout.area)
+            lane.notes.setdefault("rings", []).append({**rg, "net": self.net(rg["net"]), "outer": moved(rg["outer"]),
+                                                       "inner": moved(rg["inner"])})
+        for m in self.cell.notes.get("mims", []):
+            lane.notes.setdefault("mims", []).append(moved(m))
         lane.notes.setdefault("cells", {})[self.inst] = {
             "cell": self.model, "region": list(vars(self.region()).values()),
             "area_um2": round(self.w * self.h, 1)}
@@ -185,27 +195,92 @@ def build(params: dict) -> Cell:
         return B.mos_block(c, "lane_nfets", "n", x, y, units, nl.mos(devices[0])[3])
 
     # CTLE at the left edge; the latch (aligned to the CTLE's output run) and the converter on the right at
-    # the top; the bias and the DCC (each in its separation ring) side by side below them, the lane's own
-    # spare diode after them
+    # the top; below them the bias and the DCC, each in its separation ring, side by side (or stacked, when
+    # that gives the smaller lane), the lane's own spare diode after them
     pad = ring_pad * G
-    sp_h = gen.bbox([spare(Cell("scratch"), 0.0, 0.0)]).h if devices else 0.0
-    ctle.at(0.0, 0.0)
+    sp = gen.bbox([spare(Cell("scratch"), 0.0, 0.0)]) if devices else None
     run_c = ctle.shields("r")
     run_l = lat.shields("l")
     lx = snap(ctle.region().x1 + JUNCTION * G)
-    ly = snap(run_c["rows"][0] + ctle.dy - (run_l["rows"][0] - lat.gy0))
-    lat.at(lx, ly)
-    xr = B.gup(ctle.region().x1 + (GAP + ring_pad) * G)
-    bias.at(xr, pad + 2 * G)
-    dcc.at(xr, B.gup(bias.region().y1 + 2 * pad + GAP * G))
-    sp_x = B.gup(dcc.region().x1 + (GAP + ring_pad) * G)
-    sp_y = B.gup(dcc.region().y0)
-    bot_top = dcc.region().y1 + pad
-    lift = B.gup(max(0.0, bot_top + GAP * G - lat.region().y0))
-    if lift > 0:              # the CTLE and the latch go up: the latch must clear the DCC
+    ctle.at(0.0, 0.0)
+    ly0 = snap(run_c["rows"][0] + ctle.dy - (run_l["rows"][0] - lat.gy0))
+
+    y_bot = snap(pad + 2 * G)
+
+    def place_top(lift: float) -> None:
         ctle.at(0.0, lift)
-        lat.at(lx, snap(ly + lift))
-    c2c.at(B.gup(lat.region().x1 + GAP * G), snap(lat.region().y1 - c2c.h))
+        lat.at(lx, snap(ly0 + lift))
+        c2c.at(B.gup(lat.region().x1 + GAP * G), snap(lat.region().y1 - c2c.h))
+
+    def fits(box: Box, m: float, taken: list) -> bool:
+        """box (a region with half-margin m) keeps m + m' from every taken (region, half-margin m'), stays
+        above the lane's bottom ring row and off the latch's top edge (the trim code goes straight up)."""
+        if box.y0 < y_bot - 1e-6:
+            return False
+        t = lat.region()
+        if box.x0 < t.x1 + m and t.x0 < box.x1 + m and box.y1 > t.y0:
+            return False
+        for r, mr in taken:
+            k = m + mr - 1e-6
+            if box.x0 < r.x1 + k and r.x0 < box.x1 + k and box.y0 < r.y1 + k and r.y0 < box.y1 + k:
+                return False
+        return True
+
+    def extent(extra: list) -> tuple[float, float]:
+        regs = [s.region() for s in (ctle, lat, c2c)]
+        return (max([r.x1 for r in regs] + [b.x1 for b in extra]), max([r.y1 for r in regs] + [b.y1 for b in extra]))
+
+    def plan(lift: float, order: tuple) -> tuple[float, float, dict]:
+        """The CTLE, latch and converter lifted by `lift`; the bias, the DCC (each with its ring) and the
+        spare placed one after the other at the candidate corner that keeps the lane smallest."""
+        place_top(lift)
+        # margins: the fixed cells count GAP only, a separated cell its ring pad as well
+        taken = [(s.region(), GAP * G / 2) for s in (ctle, lat, c2c)]
+        pos: dict = {}
+        boxes: list = []
+        for name, w, h, m in order:
+            xs = {y_bot} | {B.gup(r.x1 + m + mr) for r, mr in taken}
+            ys = {y_bot} | {B.gup(r.y1 + m + mr) for r, mr in taken}
+            best = None
+            for x in sorted(xs):
+                for y in sorted(ys):
+                    bx = Box(x, y, snap(x + w), snap(y + h))
+                    if not fits(bx, m, taken):
+                        continue
+                    e = m - GAP * G / 2          # its ring (the spare: none)
+                    X, Y = extent(boxes + [Box(bx.x0, bx.y0, bx.x1 + e, bx.y1 + e)])
+                    key = (X * Y, y, x)
+                    if best is None or key < best[0]:
+                        best = (key, bx)
+            if best is None:
+                return 1e12, 1e12, {}
+            bx = best[1]
+            pos[name] = (bx.x0, bx.y0)
+            taken.append((bx, m))
+            e = m - GAP * G / 2
+            boxes.append(Box(bx.x0, bx.y0, bx.x1 + e, bx.y1 + e))
+        X, Y = extent(boxes)
+        return X, Y, pos
+
+    movers = [("bias", bias.w, bias.h, pad + GAP * G / 2), ("dcc", dcc.w, dcc.h, pad + GAP * G / 2)]
+    if sp is not None:
+        movers.append(("spare", sp.w, sp.h, GAP * G / 2))
+    hm = GAP * G / 2
+    lifts = {0.0}
+    for _, w, h, m in movers[:2]:
+        lifts.add(max(0.0, B.gup(y_bot + h + m + hm - ly0)))
+    (_, _, ha, ma), (_, _, hb, mb) = movers[:2]
+    lifts.add(max(0.0, B.gup(y_bot + ha + ma + mb + hb + mb + hm - ly0)))
+    options = [(lf, tuple(o)) for lf in sorted(lifts)
+               for o in (movers, [movers[1], movers[0]] + movers[2:])]
+    best = min(options, key=lambda o: (lambda r: r[0] * r[1])(plan(*o)))
+    _, _, pos = plan(*best)
+    if not pos:
+        raise IbrisError(f"{CELL}: no floorplan for the bias and the DCC")
+    bias.at(*pos["bias"])
+    dcc.at(*pos["dcc"])
+    if sp is not None:
+        sp_x, sp_y = B.gup(pos["spare"][0] - sp.x0), B.gup(pos["spare"][1] - sp.y0)
     run_c = ctle.shields("r")
     for s in subs.values():
         s.merge(lane)

@@ -3,7 +3,8 @@ SHELL      := /bin/bash
 VENV       := .venv
 PY         := $(VENV)/bin/python
 IBRIS      := $(PY) -m ibris
-BUILD      := build
+# the build folder the Python side uses (IBRIS_BUILD, ibris/paths.py), so make's own paths agree with it
+BUILD      := $(or $(IBRIS_BUILD),build)
 JOBS       ?= $(shell nproc)
 export PYTHONDONTWRITEBYTECODE := 1
 

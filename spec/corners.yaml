@@ -46,6 +46,9 @@ sets:
     why: offset is largest where the input pair has the least overdrive (ss/1.62/-40); ff/1.98/125
          has the smallest gm/Id spread of the other end.
     points: [ss_1v62_m40, ff_1v98_125]
+  mc_eye:                # the eye-yield Monte Carlo (the brief's headline: 1.62 V, ss, -40 C)
+    why: the brief defines the yield at the headroom corner, where the eye has the least margin.
+    points: [ss_1v62_m40]
   none:                  # rows measured from layout, not from a simulation corner
     why: area does not depend on a corner.
     points: []

@@ -144,6 +144,50 @@ rows:
     bench: tb_dcc_lock
     corners: extreme_skew
     reason: keeps the duty wander well inside the ±2 % window; docs/hand_analysis.md section 8.2.
+  - id: dcc_relock
+    what: duty-cycle corrector relock time after an input duty step from 45 % to 55 % in lock, to output
+      duty within 50 ±2 % for good (the same transient as dcc_lock)
+    origin: derived
+    limit: {max: 5.0}
+    unit: us
+    bench: tb_dcc_lock
+    corners: extreme_skew
+    reason: the same loop and the same bound as dcc_lock (ripple x lock time is fixed by the longest run
+      and the control gain); docs/hand_analysis.md section 8.2.
+  - id: duty_prbs
+    what: output duty cycle during PRBS7 (runs of 7) after the corrector has locked at 55 % input duty, per
+      PRBS7 period from the pulse widths at VDD/2 (50 % + (mean excess of high pulses - mean excess of low
+      pulses) / 4 UI), worst period; long runs must not walk the loop out of the window
+    origin: derived
+    limit: {min: 48.0, max: 52.0}
+    unit: "%"
+    bench: tb_dcc_lock
+    corners: extreme_skew
+    reason: the brief's 50 ±2 % holds for data, not only for the 1010 the corrector locks on; the ripple over
+      a run of N bits is N Icp UI / C, docs/hand_analysis.md section 8.2.
+  - id: dcc_updn
+    what: lock error of the corrector's pump alone (duty it locks to at an exact 50 % clock on out, minus
+      50 %), from its UP/DN current mismatch and its switching, worst of the control voltages vdcc - vdref =
+      -20, 0, +20 mV (where the loop locks at 45 % and 55 % input duty)
+    origin: derived
+    limit: {min: -1.0, max: 1.0}
+    unit: "%"
+    bench: tb_dcc_pump
+    corners: extreme_skew
+    reason: the pump's lock error is a duty error the loop cannot see; the other half of the ±2 % window is
+      left to the pump's random mismatch (3 sigma of long L = 8 um sources, Pelgrom, docs/hand_analysis.md
+      section 6) and the loop's residual; docs/hand_analysis.md section 8.2.
+  - id: duty_mc
+    what: output duty in lock, worst sample of a fixed-seed local-mismatch Monte Carlo of the whole lane at
+      55 % input duty, untrimmed latch offset (the loop's static lock point per sample, found open loop at
+      forced control voltages; closed-loop samples cross-check it in the full form)
+    origin: derived
+    limit: {min: 48.0, max: 52.0}
+    unit: "%"
+    bench: tb_dcc_mc
+    corners: mc_headroom
+    reason: the brief's 50 ±2 % must hold on every die, so the loop must absorb a 3-sigma CTLE/latch offset
+      as well as the corner; docs/hand_analysis.md sections 6 and 8.2.
   - id: kickback
     what: peak glitch reflected to the input pins through a 50 ohm source
     origin: derived
@@ -168,3 +212,18 @@ rows:
     bench: tb_bias_cgm
     corners: extreme_bias
     reason: the CTLE boost 1+gm*Rs/2 must stay above 4 dB; docs/hand_analysis.md section 8.5.
+  - id: eye_yield
+    what: share of the samples of a fixed-seed local-mismatch Monte Carlo of the whole lane (PRBS7 at
+      800 Mb/s, 100 mV through the channel, input CM 0.9 V) whose eye opens, i.e. the eye height at the
+      latch output and the eye width at the CMOS output are each at or above the eye_height and eye_width
+      limits; every sample first runs the power-up offset calibration (the trim is part of the lane's use,
+      docs/lane.md section 3), so this is the yield of the calibrated lane; 40 samples in the full form
+      (`make mc`), 8 in the short (CI) form; the same samples' offset distribution is in the bench's detail
+    origin: derived
+    limit: {min: 95.0}
+    unit: "%"
+    bench: tb_eye_mc
+    corners: mc_eye
+    reason: the brief's headline, "a fixed-seed Monte Carlo of 40 runs at 1.62 V, ss, -40 C must open the
+      eye in at least 95 % of samples"; "open" is judged by the eye rows' limits (docs/hand_analysis.md
+      section 8.1).

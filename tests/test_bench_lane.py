@@ -1,6 +1,6 @@
-"""The lane benches' measurement functions on waveforms made here (no simulation): duty per window, lock
-time, supply-step recovery, stimulus construction. Each is checked against a case whose answer is known,
-and against one built to fool it."""
+"""The lane benches' measurement functions on waveforms made here (no simulation): supply-step recovery,
+stimulus construction, the offset trim's code (the corrector's benches: tests/test_bench_dcc.py). Each is
+checked against a case whose answer is known, and against one built to fool it."""
 from __future__ import annotations
 
 import re
@@ -12,48 +12,6 @@ from ibris import bench_lane as bl
 from ibris.eye import prbs7
 
 UI = bl.UI
-
-
-def square(duty: float, t_end: float, dt: float = 5e-12):
-    t = np.arange(0, t_end, dt)
-    ph = (t % (2 * UI)) / (2 * UI)
-    return t, np.where(ph < duty, 1.8, 0.0)
-
-
-@pytest.mark.parametrize("duty", [0.3, 0.5, 0.55])
-def test_duty_windows_read_the_duty(duty):
-    t, v = square(duty, 2e-6)
-    ends, d = bl.duty_windows(t, v, 0.9, 0.0, 2e-6)
-    assert len(ends) == int(2e-6 // bl.WINDOW)
-    assert np.allclose(d, 100 * duty, atol=0.2)
-
-
-def test_lock_time_is_the_last_entry_into_the_window():
-    ends = np.arange(1, 11) * 1.0
-    duty = np.array([10, 30, 49, 60, 49.5, 50, 50.5, 51, 49, 50.0])
-    assert bl.lock_time(ends, duty) == 4.0              # inside from the 5th window on, for good
-    assert bl.lock_time(ends, np.full(10, 55.0)) == float("inf")
-    assert bl.lock_time(ends, np.full(10, 50.0)) == ends[0] - bl.WINDOW     # locked from the first window
-
-
-def test_clock_pattern_has_the_asked_duty():
-    pts = bl.clock_pwl(200e-9, 0.45)
-    t = np.array([p[0] for p in pts])
-    v = np.array([p[1] for p in pts])
-    tt = np.linspace(0, 200e-9, 200001)
-    vv = np.interp(tt, t, v)
-    assert np.mean(vv > 0) == pytest.approx(0.45, abs=0.01)
-
-
-def test_pattern_switches_to_prbs7_after_the_clock():
-    text = bl.pattern_pwl(100e-9, 0.5, 127)
-    vals = [float(x) for x in text[4:-1].split()]
-    t, v = np.array(vals[0::2]), np.array(vals[1::2])
-    assert np.all(np.diff(t) >= 0)
-    bits = prbs7(127)
-    ts = 100e-9 + (np.arange(127) + 0.5) * UI
-    got = (np.interp(ts, t, v) > 0).astype(int)
-    assert list(got) == bits
 
 
 def _waveform(bits, latency, flips=()):

@@ -114,6 +114,28 @@ def test_lane_area_is_measured(results):
     assert set(lay["notes"]["cells"]) == {"xctle", "xlat", "xc2c", "xdcc", "xbias"}
 
 
+def test_lane_area_breakdown_adds_up(results):
+    """layout.json's 'area': the cells' regions, separation rings, channels and empty space make up the
+    lane; inside each cell its blocks, channels and empty space make up the region; devices fit their
+    blocks; every MIM of the lane is counted (over a block or standalone)."""
+    a = json.loads((flows.out_dir(LANE) / "layout.json").read_text())["area"]
+    parts = (a["cell_regions_um2"] + a["separation_rings_um2"] + a["own_blocks_um2"] + a["channels_um2"]
+             + a["empty_um2"])
+    assert abs(parts - a["area_um2"]) < 0.02 * a["area_um2"], (parts, a["area_um2"])
+    assert set(a["cells"]) == {"xctle", "xlat", "xc2c", "xdcc", "xbias"}
+    assert len(a["separation_rings"]) == 2
+    for inst, c in a["cells"].items():
+        assert abs(c["blocks_um2"] + c["channels_um2"] + c["empty_um2"] - c["area_um2"]) < 0.02 * c["area_um2"], inst
+        assert c["blocks"], inst
+        for b in c["blocks"]:
+            assert 0 < b["device_um2"] <= b["box_um2"] and b["dummy_um2"] < b["device_um2"], (inst, b)
+    assert a["mim_capm_um2"] > 0 and a["gate_um2"] > 0
+    # the breakdown of each cell built alone agrees with its region in the lane
+    for inst, c in a["cells"].items():
+        own = json.loads((flows.out_dir(c["cell"]) / "layout.json").read_text())["area"]
+        assert abs(own["blocks_sum"]["device_um2"] - c["blocks_sum"]["device_um2"]) < 1.0, inst
+
+
 def test_lane_shields_run_from_ctle_to_latch(results):
     notes = results[LANE]["layout"]["notes"]["shields"]
     edges = {s["edge"] for s in notes if s["net"] == "ctle_outp"}

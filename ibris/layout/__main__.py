@@ -1,4 +1,7 @@
-"""python -m ibris.layout <verb> <cell...>  (verbs: layout drc lvs pex check all list)
+"""python -m ibris.layout <verb> <cell...>  (verbs: layout drc lvs pex check all area list)
+
+`area` prints where each cell's area goes (blocks, devices, rings, MIMs, channels, empty space), from
+the breakdown the layout flow writes into build/layout/<cell>/layout.json (ibris/layout/area.py).
 
 Each verb prints one line per cell and exits 0 when every cell passes, 1 when one fails, 2 on an
 error (bad input, missing kit, tool crash: a one-line message)."""
@@ -8,7 +11,7 @@ import argparse
 import sys
 
 from ..errors import IbrisError
-from . import cells, flows
+from . import area, cells, flows
 
 
 def _line(verb: str, v: dict) -> str:
@@ -38,10 +41,11 @@ def _line(verb: str, v: dict) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ibris.layout", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("verb", choices=["layout", "drc", "lvs", "pex", "check", "all", "list"])
+    ap.add_argument("verb", choices=["layout", "drc", "lvs", "pex", "check", "all", "area", "list"])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--force", action="store_true", help="rerun even if the result is up to date")
     ap.add_argument("--no-klayout", action="store_true", help="drc: Magic only")
+    ap.add_argument("--sizes", action="store_true", help="area: also the device area the sizes ask for")
     a = ap.parse_args(argv)
     if a.verb == "list":
         print("\n".join(cells.known()))
@@ -49,6 +53,19 @@ def main(argv: list[str] | None = None) -> int:
     if not a.cells:
         ap.error("name at least one cell (python -m ibris.layout list)")
     ok = True
+    if a.verb == "area":
+        try:
+            for c in a.cells:
+                v = flows.layout(c, force=a.force)
+                a_ = v.get("area") or area.of(flows.generate(cells.find(c)))   # an older verdict: the cached cell
+                print(area.table(c, a_), flush=True)
+            if a.sizes:
+                leaf = [c for c in a.cells if c != "rx_lane"] or ["ctle_r2r", "latch_gain", "cml2cmos", "dcc_cp", "bias_cgm"]
+                print(area.sizes_table(leaf), flush=True)
+        except IbrisError as e:
+            print(f"ibris.layout: error: {e}", file=sys.stderr)
+            return 2
+        return 0
     try:
         for c in a.cells:
             verbs = ["layout", "drc", "lvs", "pex", "check"] if a.verb == "all" else [a.verb]

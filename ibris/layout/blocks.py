@@ -124,6 +124,7 @@ class RowSpec:
     dummies: int = 1
     top_gate: str | None = None      # which gate net gets the top bar (default: the first)
     sides: dict | None = None        # net -> 't'/'b' where its track goes (default: drains up, sources down)
+    inside: bool = True              # source/drain tracks over the diffusion where they fit (prims.mos_row)
 
 
 STRIP_EVERY = 8.0   # um of rows above the last tap before a tap strip goes in between rows
@@ -136,10 +137,11 @@ class MosBlock(Block):
 
 
 def mos_block(cell: Cell, name: str, kind: str, x0: float, y0: float, rows: list[RowSpec], bulk: str,
-              clear: float = 0.5) -> MosBlock:
+              clear: float = 0.5, inside: bool = True) -> MosBlock:
     """Rows of units stacked upwards from grid point (x0, y0), in a tap ring of net `bulk` (an n-well
     ring for kind 'p'). Drains go to tracks above, sources below; the first gate net's bar is on top,
-    the second's below. Returns tracks per net (the bulk's are tied to the ring)."""
+    the second's below. Returns tracks per net (the bulk's are tied to the ring).
+    inside: source/drain tracks over the diffusion where they fit (and RowSpec.inside), see prims.mos_row."""
     if abs(gup(x0) - x0) > 1e-6 or abs(gup(y0) - y0) > 1e-6:
         raise ValueError(f"{name}: block origin ({x0}, {y0}) is off the grid")
     cx0 = x0 + G                     # ring centre line is at x0 / y0; content starts one pitch in
@@ -177,17 +179,26 @@ def mos_block(cell: Cell, name: str, kind: str, x0: float, y0: float, rows: list
         if bulk in bottom:
             bottom.remove(bulk)
             bottom.append(bulk)
-        nb = len(bottom)
         wmax = max(i.w for i in isl)
-        if nb:
-            jb0 = j_free + (nb - 1) * G
-            ry0 = snap(jb0 + R.TRACK_BASE + R.TRACK_W / 2 + 0.005)
-        else:
-            ry0 = snap(j_free + R.BAR_GAP + R.BAR_H)
+        wmin = min(i.w for i in isl)
+        gnets = {g for i in isl if not i.dummy for g in i.gates}
+        sd = [n for n in top + bottom if n not in gnets]
+
+        def y_of(nb: int) -> float:
+            if nb:
+                return snap(j_free + (nb - 1) * G + R.TRACK_BASE + R.TRACK_W / 2 + 0.005)
+            return snap(j_free + R.BAR_GAP + R.BAR_H)
+        # the fewest rows of tracks below the diffusion: source/drain tracks go over the diffusion
+        # where they fit (prims.mos_row inside=True), the rest and the gates outside
+        for nb in range(len(bottom) + 1):
+            ry0 = y_of(nb)
+            fit = P.inside_tracks(ry0, wmin, (0.0, G), sd) if (spec.inside and inside) else {}
+            if sum(1 for n in bottom if n not in fit) <= nb:
+                break
         r = P.mos_row(cell, kind, content_x0, ry0, wmax, spec.l, isl, side, bulk, top=top, bottom=bottom,
-                      grid=(0.0, G))
+                      grid=(0.0, G), inside=spec.inside and inside)
         built.append(r)
-        top_rows = [t.cy for n, t in r.tracks.items() if side[n] == "t"]
+        top_rows = [t.cy for n, t in r.tracks.items() if side[n] == "t" and n not in r.inside]
         j_free = snap((max(top_rows) if top_rows else gup(r.box.y1)) + G)
         if spec is not rows[-1] and r.diff.y1 - last_tap > STRIP_EVERY:
             # a tap strip between rows: every diffusion stays well within the 15 um latch-up reach

@@ -21,7 +21,7 @@ from pathlib import Path
 from .. import paths
 from ..errors import IbrisError
 from ..netlist import judge_netgen
-from . import cells, resolve, tools
+from . import area, cells, resolve, tools
 from .geom import Cell
 
 TIMEOUT_MAGIC = 600
@@ -150,7 +150,7 @@ def layout(cell_name: str, force: bool = False, cell: Cell | None = None, tag: s
             "area_um2": round(bb.w * bb.h, 2), "area_mm2": round(bb.w * bb.h * 1e-6, 6), "rects": len(cell.rects),
             "pins": {p.name: {"index": p.index, "layer": p.layer,
                               "rect_um": [p.rect.l, p.rect.b, p.rect.r, p.rect.t]} for p in cell.pins},
-            "notes": cell.notes, "seconds": round(time.monotonic() - t0, 2), "magic_seconds": round(dt, 2)}
+            "notes": cell.notes, "area": area.of(cell), "seconds": round(time.monotonic() - t0, 2), "magic_seconds": round(dt, 2)}
     _write_json(verdict, data)
     return data
 

@@ -115,6 +115,7 @@ class Row:
     tracks: dict[str, Rect]       # net -> m2 track
     islands: list[tuple[float, float, Island]] = field(default_factory=list)
     devices: dict[str, int] = field(default_factory=dict)  # gate net -> finger count (active only)
+    inside: list[str] = field(default_factory=list)         # nets whose track lies over the diffusion
 
 
 def pitch(l: float) -> float:
@@ -128,7 +129,7 @@ def island_width(n_gates: int, l: float) -> float:
 def mos_row(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, islands: list[Island],
             side: dict[str, str], bulk: str, top: list[str] | None = None,
             bottom: list[str] | None = None, gap: float = R.DIFF_SP,
-            grid: tuple[float, float] | None = None) -> Row:
+            grid: tuple[float, float] | None = None, inside: bool = False) -> Row:
     """Draw a row of islands with the diffusion bottom at y0.
 
     side[net] = 't' or 'b' for every source/drain and gate net: where its m2 track is. At most one gate
@@ -136,6 +137,10 @@ def mos_row(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, isl
     top/bottom: track order away from the diffusion (default: order of appearance).
     grid = (y origin, pitch): put the track centres on that grid's rows (for the router), pitch apart.
     Islands may have their own finger width (Island.w, bottoms aligned); the row's w is the widest.
+    inside (with grid): source/drain/bulk nets that are no gate of the row get their track over the
+    diffusion (on the grid rows inside the narrowest island, every column's m1 stripe spans the whole
+    diffusion, a via1 on the columns of the track's net); the others (gates, and what does not fit) go
+    outside as above. Row.inside lists those nets.
     """
     if kind not in ("n", "p"):
         raise ValueError("kind is 'n' or 'p'")
@@ -161,6 +166,10 @@ def mos_row(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, isl
     bottom = bottom or [n for n in nets_seen if side[n] == "b"]
     # track centres
     w = max([w] + [snap(i.w) for i in islands if i.w])
+    ty_in = inside_tracks(y0, min(snap(i.w) if i.w else w for i in islands), grid,
+                          [n for n in top + bottom if n not in gate_nets]) if (grid and inside) else {}
+    top = [n for n in top if n not in ty_in]
+    bottom = [n for n in bottom if n not in ty_in]
     if grid is None:
         ty = {n: y0 + w + R.TRACK_BASE + R.TRACK_W / 2 + k * R.TRACK_PITCH for k, n in enumerate(top)}
         ty.update({n: y0 - R.TRACK_BASE - R.TRACK_W / 2 - k * R.TRACK_PITCH for k, n in enumerate(bottom)})
@@ -171,8 +180,15 @@ def mos_row(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, isl
         jb = math.floor((y0 - R.TRACK_BASE - R.TRACK_W / 2 - gy) / gp + 1e-9)
         ty = {n: gy + (jt + k) * gp for k, n in enumerate(top)}
         ty.update({n: gy + (jb - k) * gp for k, n in enumerate(bottom)})
+    ty.update(ty_in)
     ty = {n: snap(v) for n, v in ty.items()}
     wrow = w
+
+    def up(net: str) -> bool:      # the net's stripe leaves the diffusion upwards (its track is above)
+        return net not in ty_in and side[net] == "t"
+
+    def down(net: str) -> bool:
+        return net not in ty_in and side[net] == "b"
 
     bar_t = (y0 + w + R.BAR_GAP, y0 + w + R.BAR_GAP + R.BAR_H)       # poly bar y range (top)
     bar_b = (y0 - R.BAR_GAP - R.BAR_H, y0 - R.BAR_GAP)
@@ -204,10 +220,12 @@ def mos_row(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, isl
             cell.add("li", cx, y0 + R.CT_INSET - R.LI_END, cx + R.CT, li_top, net)
             c = cx + R.CT / 2
             hs = R.M1_STRIPE / 2
-            if side[net] == "t":
+            if up(net):
                 cell.add("m1", c - hs, y0, c + hs, ty[net], net)
-            else:
+            elif down(net):
                 cell.add("m1", c - hs, ty[net], c + hs, y0 + w, net)
+            else:
+                cell.add("m1", c - hs, y0, c + hs, y0 + w, net)
             stripes.append((c, net))
         # gates
         for g, gxi in zip(isl.gates, gx):
@@ -229,7 +247,7 @@ def mos_row(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, isl
             for g in dict.fromkeys(isl.gates):
                 s = side[g]
                 gi = [i for i, gg in enumerate(isl.gates) if gg == g]
-                picks = [i for i, net in enumerate(isl.cols) if side[net] != s]
+                picks = [i for i, net in enumerate(isl.cols) if not (up(net) if s == "t" else down(net))]
                 # keep pickups within one column of this net's gates
                 picks = [i for i in picks if gi[0] <= i <= gi[-1] + 1]
                 if not picks:
@@ -265,7 +283,20 @@ def mos_row(cell: Cell, kind: str, x0: float, y0: float, w: float, l: float, isl
         cell.add("m1", c - 0.13, yc - R.TRACK_W / 2, c + 0.13, yc + R.TRACK_W / 2, net)
     ys = [r.b for r in tracks.values()] + [y0 - R.BAR_GAP - R.BAR_H]
     ye = [r.t for r in tracks.values()] + [y0 + w + R.BAR_GAP + R.BAR_H]
-    return Row(kind, w, l, Box(x0, min(ys), x1, max(ye)), Box(x0, y0, x1, y0 + w), tracks, placed, devices)
+    return Row(kind, w, l, Box(x0, min(ys), x1, max(ye)), Box(x0, y0, x1, y0 + w), tracks, placed, devices,
+               sorted(ty_in))
+
+
+def inside_tracks(y0: float, wmin: float, grid: tuple[float, float], nets: list[str]) -> dict[str, float]:
+    """Grid rows over a row's diffusion (y0 .. y0 + wmin) for the nets' tracks (a via1 pad, 0.32 um,
+    stays on the diffusion), in order, as many as fit: net -> y."""
+    import math
+    gy, gp = grid
+    h = R.TRACK_W / 2
+    j0 = math.ceil((y0 + h - gy) / gp - 1e-9)
+    j1 = math.floor((y0 + wmin - h - gy) / gp + 1e-9)
+    ys = [snap(gy + j * gp) for j in range(j0, j1 + 1)]
+    return dict(zip(nets, ys))
 
 
 def row_width(islands: list[Island], l: float, gap: float = R.DIFF_SP) -> float:

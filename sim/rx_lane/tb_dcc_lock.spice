@@ -1,8 +1,9 @@
 * tb_dcc_lock: the whole lane from power-up with the duty-cycle corrector on (dcc_en=1).
-* Measured by ibris/bench_lane.py (dcc_lock): VDD ramps from 0 in {tramp}; a 1010 pattern at 800 Mb/s
-* ({PATTERN_PWL}: a +-1 V unit pattern whose high time is duty_in x 2 UI, input duty distortion) runs until
-* {t_prbs}, then PRBS7. Rows: duty of `out` over the last 1010 windows, lock time (power-up to duty within
-* 50 +-2 % for good), peak-to-peak ripple of vdcc over one PRBS7 period in lock.
+* Measured by ibris/bench_dcc.py (dcc_lock), ONE transient per corner: VDD ramps from 0 in tramp;
+* PATTERN_PWL is a +-1 V unit NRZ pattern with pulse-width distortion (falling edges late by
+* (2 duty - 1) UI): 1010 at 45 % input duty from power-up, 1010 at 55 % after the step, then PRBS7 at 55 %.
+* Rows: duty in lock at both input duties, lock time from power-up and after the step, duty per PRBS7
+* period, peak-to-peak ripple of vdcc - vdref over the last PRBS7 period.
 * The engine prepends .lib (corner), .temp and .param vdd=, and substitutes {ROOT} and {NETLIST}.
 .include {PARAMS}
 .include {NETLIST}/rx_lane.spice

@@ -9,7 +9,7 @@ batch ngspice 45, xschem 3.4, Magic 8.3 and netgen on the sky130A kit, with Pyth
 ## Two commands
 
 ```sh
-make          # main job: size -> netlist -> simulate (short benches) -> check -> reports/sizing.md
+make          # main job: size -> netlist -> simulate (short benches) -> check -> reports/sizing.md, docs/datasheet.md
 make test     # the tests, then every short bench through the checker (what CI runs: .ci/run)
 ```
 
@@ -49,7 +49,11 @@ specification is the residual after that calibration; `tb_offset_mc` simulates i
 | hand analysis (generated, with every number measured by `make hand`) | `docs/hand_analysis.md` from `docs/src/hand_analysis.md.in` and `ibris/hand.py` |
 | bench channel (lumped RLGC, 4.0 dB at 400 MHz) | `sim/channel/`, `ibris/channel.py`, `docs/channel.md` |
 | CTLE benches (AC boost per code, ICMR sweep + eye) | `sim/ctle_r2r/`, `ibris/bench_ctle.py`, `ibris/eye.py` |
-| lane benches (eye, sensitivity, power, offset MC, kickback, supply step, DCC lock) | `sim/rx_lane/`, `ibris/bench_lane.py` |
+| lane benches (eye, sensitivity, power, offset MC, kickback, supply step) | `sim/rx_lane/`, `ibris/bench_lane.py` |
+| duty-cycle corrector benches (lock and relock in one transient, UP/DN per corner, duty over mismatch) | `sim/rx_lane/tb_dcc_*.spice`, `ibris/bench_dcc.py` |
+| eye-yield Monte Carlo of the whole lane, `make mc500`, the 1.6 Gb/s eye | `ibris/bench_mc.py` (deck `sim/rx_lane/tb_lane_prbs.spice`) |
+| Verilog-A model of the lane (behavioural view; generated parameters), its extraction and its check against the lane | `design/rx_lane/rx_lane.va`, `design/rx_lane/rx_lane_params.vams`; `ibris/vamodel.py`, `sim/rx_lane/tb_va_vs_lane.spice`, `docs/vamodel.md` |
+| full-PVT runs and their worst-case table; the schematic release report | `ibris/pvt.py`; `ibris/release.py` → `reports/schematic_release.md` |
 | bias benches (gm·R drift, start-up, PSRR) | `sim/bias_cgm/`, `ibris/bench_bias.py` |
 | CMFB loop stability (both loops, per corner) | `ibris/bench_loops.py` |
 | sizing optimiser and its report | `ibris/size.py`, `ibris/report.py` → `reports/sizing.md` |
@@ -73,10 +77,17 @@ specification is the residual after that calibration; `tb_offset_mc` simulates i
 | `make check` | the spec table: brief figure, limit, value per corner, worst corner, margin, PASS/FAIL; short form: typ and each corner set's `short` points (the brief's CI check: typ and at least two extreme corners) |
 | `make sim-full check-full` | every bench's full form at every point of each corner set, and the checker over them (sign-off; not run by CI) |
 | `make report` | `reports/sizing.md`: the optimiser's pick, hand vs simulation, the checker's table |
+| `make datasheet` | `docs/datasheet.md`: pins (from the symbol and `spec/datasheet.yaml`), operating range, every row's limit and measured typ / worst corner (from `build/check.json`, and `build/check_full.json` where a sign-off run exists) |
 | `make loops` | loop gain, unity-gain frequency and phase margin of both CMFB loops per corner |
 | `make channel` | refit the RLGC channel and rewrite `sim/channel/channel_rlgc.spice` |
 | `make layout drc lvs pex layout-check` | the layout flows (`mk/layout.mk`, `docs/layout.md`) |
 | `make bench-engine` | sims/s of one model load per corner vs one ngspice process per sim |
+| `make mc` | the eye-yield Monte Carlo's full form: 40 samples at ss/1.62 V/−40 °C (and 8 at typ), calibrated per sample, then its row (`eye_yield`); CI runs the short form (8 + 4) in `make sim` |
+| `make mc500` | 500 samples at ss/1.62 V/−40 °C with progress output, resumable (atomic per-batch results in `build/mc/`), merged to `reports/mc500_hist.png` and a yield line |
+| `make eye-1g6` | the lane's eye at 1.6 Gb/s through the same channel, typ and ss (report only, no row) |
+| `make pvt` | every corner bench at all 45 points in `build/pvt` (hours; not in CI), then the worst case per row |
+| `make vamodel` | the lane's Verilog-A model: openvaf → `build/vamodel/`, then model vs transistor lane at typ (boost per code, delay, eye width, …) → `build/vamodel/compare.json` (`python -m ibris.vamodel extract` refits it) |
+| `make release-report` | `reports/schematic_release.md` and its PNGs from what the build folder holds ("not run" where a result is absent) |
 | `make test` | all tests, then `make sim check` |
 
 `python -m ibris sim --only tb_eye_prbs7,tb_dcc_lock` runs a subset of the benches.

@@ -126,25 +126,87 @@ input's polarity (four inversions).
 A charge pump integrates the duty error of `out` on the loop capacitor (vdcc, referenced to vdref =
 0.6 VDD); vdcc drives the latch's trim pair.
 
-* **Lock point.** The loop stops when UP and DN deliver equal charge: D = Iup/(Iup + Idn). UP/DN ratio
-  errors are duty errors, so the pump sources are long (L = 8 µm) and share one reference. A doubled UP
-  source gives D = 2/3: the planted fault of the brief.
-* **No charge at the edges.** Both sources run all the time; the steering pairs send each current either
-  into vdcc or into vdref, which sits within ~0.1 V of vdcc, so the sources' drains barely move and dump no
-  charge at each edge.
+* **Lock point.** The loop stops where the pump's mean current into vdcc is zero: with clean switching,
+  D = Iup/(Iup + Idn). UP/DN ratio errors are duty errors, so the pump sources are long (L = 8 µm) and
+  share one reference. A doubled UP source gives D = 2/3: the planted fault of the brief.
+* **What limited the correction was the lock point, not the range.** With 55 % input duty at
+  snfp/1.62 V/125 °C the loop settled above 52 % with vdcc a few mV from vdref, far inside the trim
+  pair's range: the steering was not complete, vdcc was not at a rail, and the trim's slope (duty per
+  volt of vdcc − vdref) is steep. An open-loop run at forced vdcc (`tb_dcc_open`) shows it, and separates
+  the two errors below by forcing the pump alone (`tb_dcc_pump`). Raising the trim tail would only have
+  bought range that was not missing, at the cost of the latch feed's headroom at 1.62 V.
+* **No charge shared at the edges, whatever the control voltage.** Both sources run all the time and
+  steer between vdcc and a dump node. The dump used to be vdref, which differs from vdcc by the correction
+  itself (tens of mV for ±5 % input distortion). Each source's drain node (a few fF of junction and
+  overlap) is then switched between two voltages 400 M times a second: a switched-capacitor resistor
+  C·f of a few µS across the loop capacitor. The loop becomes type 0: its lock error is C·f·ΔV/(Iup + Idn),
+  which grows with the distortion it corrects (and with the offset it must absorb), exactly the failure at
+  55 %. Now the dump node `vdm` is held at vdcc by a follower (a 5-transistor nfet OTA in unity gain,
+  `XMF1/XMF2/XMFL1/XMFL2/XMFT`, with `XCDM` absorbing the dumped current between its corrections): the
+  drains see the same voltage on both sides of every edge, and the lock no longer depends on vdcc − vdref.
+  The OTA's nfet pair works at vdcc = 0.6 VDD with its tail above ground at ss/1.62 V/−40 °C; its mirror
+  is wide (low Vsg) so the pair keeps drain–source voltage there.
+* **The switching's own error falls with the pump current.** What remains is a charge per period from
+  the steering pairs' crossings (the complement `sb` comes from an inverter whose rise and fall differ at
+  the skewed corners; both pairs' tail nodes swing during a crossing). A charge per period is a duty error
+  of Q/(Icp·T), so the pump current is doubled and the loop capacitor with it: ripple N·Icp·UI/C and lock
+  time C/(2·Icp·K) stay what they were, the switching error halves. (Comparing `out` against fixed
+  fractions of VDD instead of against `sb` was tried and is worse: the conducting switch's common node sits
+  at its drain voltage, not at its gate's, so the reference-side switch never turns fully off.)
 * **No skew between the steering signals.** The complement of `out` is made inside the corrector from
-  `out` alone (an inverter and a delay-matched transmission gate): a skew between the lane's `out` and
-  `outb` paths would otherwise be read as duty error.
+  `out` alone (an inverter and a transmission gate): a skew between the lane's `out` and `outb` paths
+  would otherwise be read as duty error.
 * **Loop dynamics.** With pump current Icp, loop capacitance C and a trim gain K = dD/dV, the loop is
   first order with τ = C/(2·Icp·K); the ripple over a run of N equal bits is N·Icp·UI/C (7 bits in PRBS7).
-  Ripple × lock time is fixed by the run length and K (`docs/hand_analysis.md` section 8.2).
-* **Start-up.** At power-up (and after pd) the bias, the CTLE and the latch need about a microsecond; a
-  pump running meanwhile winds vdcc far past the trim pair's range. A timer (a mirror of the corrector's
-  bias current discharging a small MIM from VDD, so it starts only when the bias runs) holds the loop off
-  for ~0.8 µs; while off, vdcc is shorted to vdref and the pump sources' gate is grounded. `dcc_en` low
-  holds it off for good (test, or a controller that wants no correction).
+  Ripple × lock time is fixed by the run length and K (`docs/hand_analysis.md` section 8.2), and so is the
+  duty wobble over a run times the lock time (N·UI/2): a faster lock costs duty wobble on data.
+* **Start-up.** At power-up (and after pd) the bias, the CTLE and the latch need a fraction of a
+  microsecond before `out` toggles; a loop running meanwhile sees `out` stuck and winds vdcc far past the
+  trim pair's range, and climbing back at the pump's rate costs microseconds. A timer (a mirror of the
+  corrector's bias current discharging a small MIM from VDD, so it starts only when the bias runs) holds
+  the loop off; while off, vdcc and vdm are shorted to vdref. The timer follows the bias current, which is
+  PTAT: it is longest at ss/−40 °C, shortest where the lane itself is fastest; its capacitor is the
+  smallest that still outlasts the lane's own start at the fast corners. The pump's sources and the
+  follower are not switched with the loop (their gates sit on the bias): switched on together with the
+  loop, the UP source (through its pfet mirror, whose gate charges through the nfet leg) came up after the
+  DN source and dragged vdcc the wrong way at every start. The price: the pump's current now crosses the
+  hold switches while the loop is off, and at 0.6 VDD an nfet switch has no overdrive at ss/1.62 V/−40 °C
+  and a pfet whose body sits at VDD little more; a hold that only had to keep an idle node at vdref let
+  vdcc wander by tens of mV (the eye bench, which runs with the corrector off, lost its width at ss). The
+  hold pfets therefore sit in their own well tied to vdref (no body effect) and are wide, so the corrector
+  is neutral again when `dcc_en` is low (test, or a controller that wants no correction).
 
-`tb_dcc_lock` measures the lock from power-up, the duty in lock and the ripple over PRBS7.
+**Benches** (`ibris/bench_dcc.py`). `tb_dcc_lock` is one transient per corner, because microseconds of a
+whole lane are CI's longest runs: power-up with 45 % input duty (lock time from power-up, duty in lock), a
+step to 55 % (relock time, duty in lock), then PRBS7 at 55 % (duty per PRBS7 period from the pulse widths,
+so the pattern's ISI, alike for ones and zeros, cancels; ripple of vdcc). `tb_dcc_pump` is the pump alone
+(UP/DN currents and the duty it locks to at −20, 0, +20 mV of control, where the loop locks at 45 % and
+55 %). `tb_dcc_mc` holds the duty over
+mismatch samples without a closed-loop lock per sample: the closed loop settles where the pump's mean
+current is zero (the loop is first order, the capacitor its only state), i.e. at the duty the sample's pump
+locks to (its own UP/DN ratio from an operating point, plus the corner's switching error from
+`tb_dcc_pump`), provided the trim can bring `out` there: one open-loop transient with the control voltage
+forced and stepped through 0, −60, +60 mV must bracket that duty, monotonically. (Finding the zero of the
+pump's mean current in open-loop transients directly was tried: at the short form's tolerances its average
+scatters by a fraction of a percent of duty, more than the mismatch it is meant to resolve, while an
+operating point gives the currents exactly. Separate runs, each from its own operating point at a forced
+control voltage, were tried too: with mismatch an operating point far from the lane's own can land in a
+state the lane never reaches by itself, so the steps share one transient.)
+The latch's offset trim stays at mid-scale in these runs, so the corrector absorbs the whole untrimmed
+offset. What the method does not see is the difference between how the pump reads the lane's own `out`
+(its real edges into the bench's load) and how it reads the pump bench's ideal clock; at the corners where
+`tb_dcc_lock` and `tb_dcc_pump` disagree, the closed-loop samples of the full form show it, and the
+per-corner term should then come from the nominal closed loop rather than from the pump alone. The full form adds closed-loop samples (the whole `tb_dcc_lock` transient with mismatch) as a
+cross-check of the method.
+
+**Known limit: the trim is a level, the distortion is a time shift.** Input duty distortion moves edges
+in time; the trim shifts the latch output's level, which moves an edge by ΔV over the edge's slope. The
+slope at the latch output depends on the pattern (a 1010 at 400 MHz never reaches full swing, an edge
+after a run of equal bits starts from the rail), so a correction found on 1010 under-corrects data:
+right after the pattern changes from 1010 to PRBS7 the duty sits above the window at 55 % input until the
+loop relocks on the data itself (`duty_prbs`, `tb_dcc_lock`'s PRBS7 periods). A correction that moves
+edge timing where edges are rail to rail (the converter's inverters, starved by vdcc) would be
+pattern-independent; it is the cure, and it belongs to `cml2cmos`.
 
 ## 6. Bias (`bias_cgm`)
 
@@ -161,9 +223,12 @@ figure (the CTLE's boost depends on gm·Rs) is the `bias_drift` row. Details: `d
 | `tb_eye_prbs7` | eye height at the latch output, eye width at `out`, bit errors; lane power | whole lane, PRBS7 at 100 mV through the channel, corrector held neutral |
 | `tb_sensitivity` | smallest amplitude with no bit error | bisection below 100 mV |
 | `tb_offset_mc` | 3σ + \|mean\| input offset after the trim calibration, worst input CM | signal path (CTLE, latch, converter) at the bias cell's current for the corner, mismatch Monte Carlo, fixed seeds; per sample the untrimmed sweep, then the calibration and a residual sweep at each CM |
+| `tb_eye_mc` | eye yield: share of mismatch samples whose eye height (latch) and width (`out`) meet the eye rows | whole lane as `tb_eye_prbs7`, kit `_mm` sections, fixed seed per batch of 4 samples (`ibris/bench_mc.py`); per sample the untrimmed offset at CM 0.9 V, the power-up calibration, then the eye at the code found |
 | `tb_kickback` | glitch on the input pins around a decision | 50 Ω sources, slow ramp through zero |
 | `tb_supply_step` | recovery after 1.8 → 1.62 → 1.98 V steps with 1 ns edges | PRBS7 running |
-| `tb_dcc_lock` | duty in lock, lock time from power-up, vdcc ripple | whole lane, corrector on, 1010 then PRBS7 |
+| `tb_dcc_lock` | duty in lock at 45 % and 55 % input duty, lock time from power-up and after the duty step, duty per PRBS7 period, vdcc ripple | whole lane, corrector on, ONE transient per corner: power-up at 45 %, step to 55 %, then PRBS7 at 55 % (`ibris/bench_dcc.py`) |
+| `tb_dcc_pump` | UP/DN currents and the duty the pump locks to | `dcc_cp` alone at the corner's bias current, exact 50 % clock on `out`, vdcc forced at vdref − 40, 0, +40 mV |
+| `tb_dcc_mc` | duty in lock per mismatch sample | whole lane, kit `_mm` sections, fixed seeds; per sample the loop's static lock point found open loop (vdcc forced, secant on the pump's mean current), the duty there; the full form adds closed-loop samples |
 | `tb_bias_cgm` | gm·R drift, start-up, PSRR | `docs/bias_cgm.md` |
 
 Eye definitions (`ibris/eye.py`): inner eye at the best sampling phase, bits after the first 20 discarded,

@@ -12,6 +12,8 @@ python -m ibris.layout drc    <cell...>   # Magic drc(full) + KLayout sky130A_mr
 python -m ibris.layout lvs    <cell...>   # Magic extraction vs numeric schematic, netgen -> lvs.json
 python -m ibris.layout pex    <cell...>   # Magic RC extraction -> build/pex/<cell>.spice, pex.json
 python -m ibris.layout all    <cell...>   # the four in order;  `list` names the known cells
+python -m ibris.layout area   <cell...> [--sizes]  # where the area goes (from layout.json 'area'); --sizes:
+                                          # the device area the sizes in design/params.spice ask for
 make layout | drc | lvs | pex | layout-all [LAYOUT_CELLS="..."] [FORCE=1]     make layout-tests
 ```
 
@@ -32,6 +34,7 @@ generator, schematic, parameter file or the toolkit (`ibris/layout/*.py`) is new
 | grid router on m3/m4 | `ibris/layout/route.py` |
 | schematic with `.param` values resolved to numbers | `ibris/layout/resolve.py` |
 | flows, tool runner, CLI | `ibris/layout/flows.py`, `tools.py`, `__main__.py` |
+| area breakdown (per cell, per block, per lane region) | `ibris/layout/area.py` |
 | real cell generators | `layout/<cell>.py` (schematic `design/<cell>/<cell>.spice`, sizes `design/params.spice`) |
 | test cells (generator + schematic) | `tests/cases/layout/<cell>.{py,spice}` |
 | a PNG of a GDS (a look, not a check) | `klayout -b -r layout/tools/render.py -rd gds=... -rd png=...` |
@@ -50,6 +53,16 @@ the layout's pins in the order of the schematic's `.subckt` line (a pin missing 
   whole row; gates of one net are joined by a poly bar above or below the diffusion and picked up by
   m1 risers over the columns that go the other way. At most two gate nets per row. **Terminals: the m2
   tracks**, `Row.tracks[net]` (centre on a grid row when the row is built for the router).
+  In blocks (`blocks.mos_block`) the source/drain tracks go **over the diffusion** where they fit: every
+  contact column's m1 stripe spans the whole diffusion, each track of a net that is no gate of the row sits
+  on a router grid row inside the narrowest island of the row (its via1 pad on the diffusion), a via1 on
+  the columns of its net; only the gate tracks (and what does not fit) stay above/below the gate bars. A
+  gate is picked up over any column whose stripe does not leave the diffusion on the bar's side. A row
+  is then its diffusion, two bars and at most one gate track a side (was one track per net). Off per row
+  (`RowSpec(inside=False)`) where a shielded run must find free rows over a block (the CTLE's output
+  cluster, the latch's input pair), and for the whole CTLE (`layout/ctle_r2r.py: INSIDE`): its denser
+  blocks left the router too little m3/m4 beside the 11 MIMs (four floorplans unroutable; with a
+  120 um strip and 2.1 um gaps it routes at 118.0 x 160.1 um = 18886 um2, only 3 % below today's).
 - Fingers: `blocks.split` cuts a device into units of equal fingers (finger width snapped down so the
   total W stays within netgen's 1 %); `blocks.abba` makes the 2-D common centroid (ABBA over BAAB).
 - Dummies: separate islands at each row end, same L and finger width, every terminal on the row's bulk
@@ -162,3 +175,42 @@ resolver, malformed netlist, missing kit, unknown cell, a crashing Magic (one-li
 | ctle_r2r (preview) | 13.3 s (routing ~10 s) | 16.3 s (2.3 + 13.6) | 2.1 s | 2.4 s |
 
 KLayout's deck costs ~5 s of start-up per cell; the layout check takes < 1 s.
+
+## Area (`python -m ibris.layout area`, layout.json `area`)
+
+The layout flow writes a breakdown of the drawn cell into `layout.json` (`area`), measured on the
+geometry (`ibris/layout/area.py`): per block (transistor group, resistor array, pnp array) its box, the
+device area inside it (diffusion incl. contact columns, res_high_po body + heads, the pnp cells), the
+dummies' share, the ring band (tap + n-well enclosure) and the rest inside the ring (m2 tracks, gate
+bars, spacing); per MIM its capm and whether it sits over a block; outside the blocks, on the router's
+0.7 um grid, channels (cells holding m3/m4) and empty space. For the lane: each placed cell's region
+with the same breakdown, the separation rings, the lane's channels and empty space.
+`python -m ibris.layout area ctle_r2r latch_gain cml2cmos dcc_cp bias_cgm rx_lane --sizes` prints it,
+with the device area the sizes ask for (mos W*L, res_high_po W*L, MIM W*L) and the largest devices.
+
+The lane floorplan (`layout/rx_lane.py`) keeps the CTLE at the left edge and the latch on the CTLE's
+output run (the latch's input run lies near its top in the lane, so the latch hangs below the bus, not
+above the CTLE), the converter beside the latch; then it places the bias, the DCC (each in its separation
+ring) and the lane's spare nfet one after the other at the candidate corner (right of / above a placed
+cell, at the bottom) that keeps the lane's box smallest, for both orders and a few lifts of the top
+cells, never above the latch (the trim code goes straight up). The cells' shapes are set where they are
+packed: `bias_cgm` in a 110 um strip (`PACK_WIDTH`, 106 x 66 um: it fits under the latch and the
+converter), the DCC free (73 x 107 um, beside them at the right); the CTLE's `pbig` splits MPT1/2 into
+6 um fingers (rows as wide as the MTP rows above them). The DCC's switch blocks take every fet of the
+schematic that is not a current source/follower device, a few a row, so a changed switch set is placed.
+
+**Status (area row, 0.02 mm2): not met.** rx_lane 340.6 x 139.6 um = 0.0476 mm2 (was 0.0604 with the
+same cells before the tracks over the diffusion and the corner floorplan), DRC 0 in both decks, LVS
+255/255 devices, 121/121 nets. Of it: the cells' regions ctle_r2r 19654, dcc_cp 7742, bias_cgm 7029,
+latch_gain 5394, cml2cmos 529 um2; separation rings 1066, the lane's channels 1339, the lane's empty
+space 4756 (was 15731). All blocks 28527 um2 (devices 10511 incl. 1840 of dummies, rings 993, tracks/
+bars/spacing 17022, of which the CTLE's 9244 with its tracks still outside the diffusion). The sizes ask
+for mos W*L 5008, res_high_po W*L 1686 and MIM 7237 um2; the DCC's XCL (54.6 x 54.6 um, 2981 um2) is
+still standalone (the DCC's region: 45 % channels). Reaching 0.02 mm2 needs smaller devices (the
+`--sizes` list: the DCC loop cap, the CTLE's L = 3 um mirrors and tails and its 20 x 20 um MOS cap, the
+bias core outputs, the 1p41 resistors) besides the XCL over blocks and the CTLE's tracks over its
+diffusion.
+
+Wall time (this machine, one process, the leaf cells cached): `python -m ibris.layout all rx_lane --force`
+24 s (layout 3 s, DRC Magic + KLayout, LVS, PEX, check); the five leaf cells `all` from scratch 3 min 24 s
+(ctle_r2r layout 66 s of it, its routing).

@@ -90,6 +90,20 @@ def _worst(r: dict | None) -> str:
     return f"{_value(r['values'][r['worst_corner']])} at {r['worst_corner']}, margin {r['margin']:+.3g}"
 
 
+def _layout_lines(cell: str) -> list[str]:
+    """The layout's own figures where `make layout drc lvs` ran in this build; said plainly otherwise."""
+    folder = BUILD / "layout" / cell
+    lay = _load_check(folder / "layout.json", "`make layout`")
+    if lay is None:
+        return [f"Not built in this build (`make layout drc lvs`); the area row then carries the hand "
+                "analysis' estimate, marked `est.` above."]
+    verdict = {k: _load_check(folder / f"{k}.json", f"`make {k}`") for k in ("drc", "lvs")}
+    said = ", ".join(f"{k.upper()} {'clean' if v and v.get('ok') else ('not run' if v is None else 'NOT clean')}"
+                     for k, v in verdict.items())
+    return [f"`make layout drc lvs`: {lay['width_um']:.1f} x {lay['height_um']:.1f} um, "
+            f"{lay['area_mm2']:.4f} mm² ({said}); breakdown: `python -m ibris.layout area {cell}`."]
+
+
 def write(check_path: Path = CHECK, full_path: Path = CHECK_FULL, out: Path = OUT,
           source: Path = SOURCE) -> str:
     doc = load_source(source)
@@ -130,6 +144,7 @@ def write(check_path: Path = CHECK, full_path: Path = CHECK_FULL, out: Path = OU
     n_fail = sum(r["status"] != "PASS" for r in check["rows"])
     lines += ["", f"{len(check['rows'])} rows, {n_fail} not passing (short form).", "",
               "## Use", ""] + [f"- {u}" for u in doc["use"]] + [
+              "", "## Layout", ""] + _layout_lines(doc["cell"]) + [
               "", "## Views", "",
               f"- schematic and symbol: `design/{doc['cell']}/{doc['cell']}.{{sch,sym}}`; sizes "
               "`design/params.spice`; layout from `make layout` (build product; docs/layout.md).", ""]

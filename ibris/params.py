@@ -127,7 +127,8 @@ class C2cSizes:
     # INV1 meets the latch's +-0.1 V around its trip point at ss/1.62 V/-40 C, where it runs in weak
     # inversion: its drive there is exponential in its Vth, so under mismatch the 1.5/3.0 inverter missed
     # isolated bits (eye width at out 0.20 UI in one of eight samples, `make mc`). Twice as wide: twice the
-    # drive into the same INV2, and its Vth spread (and the replica's) down by sqrt(2)
+    # drive into the same INV2, and its Vth spread (and the replica's) down by sqrt(2). It also follows a
+    # supply step faster (tb_supply_step at ss: one wrong bit, 11 ns, against two and 20 ns before)
     wn1: float = 3.0
     wp1: float = 6.0
     l1: float = 0.15
@@ -135,8 +136,8 @@ class C2cSizes:
     wp2: float = 1.68
     wnx: float = 0.42
     wpx: float = 0.84
-    lx: float = 0.5                 # keepers: weak against INV2 even where a Vth spread favours them in
-                                    # weak inversion (ss/-40 C), so they never hold a state of their own
+    lx: float = 0.15                # keepers: at L = 0.5 they were too slow to follow a supply step
+                                    # (tb_supply_step at ss and typ lost bits after 1.62 -> 1.98 V)
     wn3: float = 1.0
     wp3: float = 2.0
     wn4: float = 2.0

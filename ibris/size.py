@@ -35,7 +35,10 @@ ICMR_PROBE = (0.2, 0.3, 0.45, 0.7, 1.2, 1.5, 1.6)   # where the crossover dips s
 # keeps the LSB there below ~3 mV (the residual after calibration) and the DAC's +-15 LSB above the raw
 # offset's +-4 sigma (docs/lane.md, offset trim)
 DC_SINGLE_MIN_DB = -10.0
-CTLE_POWER_BUDGET_MW = 2.4      # CTLE + latch (the bench loads the CTLE with it): their share of the 4 mW lane
+# CTLE + latch (the bench loads the CTLE with it): their share of the 4 mW lane. 2.7 since the latch's CMFB
+# replica copies the converter's first inverter, which doubled (params.C2cSizes): both sit at their trip
+# point, so their crowbar current grew; the whole lane at its worst corner is tb_power's (row power)
+CTLE_POWER_BUDGET_MW = 2.7
 STUDY = BUILD / "size" / "study.db"
 RESULT = BUILD / "size" / "result.json"
 

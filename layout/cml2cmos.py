@@ -27,15 +27,15 @@ def _build(params: dict, gap: float) -> Cell:
     def half(kind: str, bulk: str):
         def mk(c, x, y):
             rows = []
-            # stage rows: (1), (2), (X + 3: both driven by a2/b2), (4)
-            groups = [[STAGES[0]], [STAGES[1]], [STAGES[2], STAGES[3]], [STAGES[4]]]
+            # stage rows: (1), (2), (X: the keepers), (3), (4); one L a row, and the keepers are long
+            groups = [[st] for st in STAGES]
             for grp in groups:
                 us = []
                 for a, b in grp:
                     us = unit(nl, f"X{kind}{a}", 4.0) + us + unit(nl, f"X{kind}{b}", 4.0)
                 # the latch pair XA/XB: each drain is the other's gate -> a2 above, b2 below the diffusion
                 ga, gb = nl.mos(f"X{kind}XA")[1], nl.mos(f"X{kind}XB")[1]
-                sides = {ga: "t", gb: "b"} if len(grp) > 1 else None
+                sides = {ga: "t", gb: "b"} if grp[0] == STAGES[2] else None
                 rows.append(B.RowSpec(us, nl.mos(f"X{kind}{grp[0][0]}")[5], sides=sides,
                                       top_gate=ga if sides else None))
             return B.mos_block(c, f"{kind.lower()}fets", kind.lower(), x, y, rows, bulk)

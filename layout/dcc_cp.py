@@ -54,8 +54,9 @@ def _build(params: dict, gap: float, width: float | None = None) -> Cell:
     # is placed as it is
     long_ = {"XMB", "XTM", "XMFT", "XMDN", "XMN1", "XMP0", "XMUP", "XMFL1", "XMFL2", "XMF1", "XMF2"}
 
-    def switch_rows(kind: str, per_row: int = 3) -> list:
-        names = [n for n in nl.dev if n not in long_ and nl.dev[n][1].endswith(f"{kind}fet_01v8")]
+    def switch_rows(kind: str, bulk: str, per_row: int = 3) -> list:
+        names = [n for n in nl.dev if n not in long_ and nl.dev[n][1].endswith(f"{kind}fet_01v8")
+                 and nl.mos(n)[3] == bulk]
         names.sort(key=lambda n: (nl.mos(n)[1], nl.mos(n)[2], n))      # by gate, then source
         rows: list[list[str]] = []
         for n in names:
@@ -73,10 +74,18 @@ def _build(params: dict, gap: float, width: float | None = None) -> Cell:
                 for r in rows]
 
     def nsw(c, x, y):
-        return B.mos_block(c, "nsw", "n", x, y, switch_rows("n"), "vss")
+        return B.mos_block(c, "nsw", "n", x, y, switch_rows("n", "vss"), "vss")
 
     def psw(c, x, y):
-        return B.mos_block(c, "psw", "p", x, y, switch_rows("p"), "vdd")
+        return B.mos_block(c, "psw", "p", x, y, switch_rows("p", "vdd"), "vdd")
+
+    # the hold pfets have their body on vdref (no body effect at 0.6 VDD): a well of their own
+    def pswr(c, x, y):
+        return B.mos_block(c, "pswr", "p", x, y, switch_rows("p", "vdref"), "vdref")
+
+    bodies = {nl.mos(n)[3] for n in nl.dev if nl.dev[n][1].endswith("fet_01v8")}
+    if not bodies <= {"vss", "vdd", "vdref"}:
+        raise ValueError(f"dcc_cp: fets with a body the generator does not place: {sorted(bodies)}")
 
     # the divider's res_high_po (every one the schematic has, one array per width)
     rkeys = sorted({nl.dev[n][1].rsplit("_", 1)[-1] for n in nl.of_model("res_high_po")})
@@ -88,7 +97,7 @@ def _build(params: dict, gap: float, width: float | None = None) -> Cell:
         mk.__name__ = f"r{k}"
         return mk
 
-    placed = gen.pack_with_caps(cell, nl, [nlong, plong, nfol, nsw, psw] + [resk(k) for k in rkeys], gap=gap,
+    placed = gen.pack_with_caps(cell, nl, [nlong, plong, nfol, nsw, psw, pswr] + [resk(k) for k in rkeys], gap=gap,
                                 width=width)
     nl.missing()
     gen.assemble(cell, nl, placed, pins=PINS)

@@ -25,9 +25,11 @@ sets:
          ff/1.98/125 the lowest resistor value with the most parasitic-limited roll-off.
     points: [ss_1v62_m40, ff_1v98_125]
   extreme_power:         # largest supply current and the weakest corner
-    why: supply current peaks at ff/1.98 V/-40 C (highest mobility, highest VDD, lowest res_high_po
-         value sets the largest bias current); ss/1.62/-40 is the mandatory headroom corner.
-    points: [ss_1v62_m40, ff_1v98_m40]
+    why: the bias currents peak at ff/1.98 V/-40 C (highest mobility and VDD, lowest res_high_po), but the
+         lane's supply current peaks at ff/1.98 V/125 C (tb_power), because the converter's first inverters and the
+         latch's replica of them sit at their trip point, and their crowbar current grows as the
+         thresholds fall with temperature; both are held. ss/1.62/-40 is the mandatory headroom corner.
+    points: [ss_1v62_m40, ff_1v98_m40, ff_1v98_125]
   extreme_skew:          # duty cycle and offset are set by n/p imbalance
     why: duty cycle distortion of the inverter chain is largest when nfet and pfet strengths differ,
          so the two skew corners at their worst supply/temperature plus the headroom corner.

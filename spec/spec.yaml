@@ -155,9 +155,11 @@ rows:
     reason: the same loop and the same bound as dcc_lock (ripple x lock time is fixed by the longest run
       and the control gain); docs/hand_analysis.md section 8.2.
   - id: duty_prbs
-    what: output duty cycle during PRBS7 (runs of 7) after the corrector has locked at 55 % input duty, per
-      PRBS7 period from the pulse widths at VDD/2 (50 % + (mean excess of high pulses - mean excess of low
-      pulses) / 4 UI), worst period; long runs must not walk the loop out of the window
+    what: output duty cycle on PRBS7 data (runs of 7) at 55 % input duty with the corrector locked on the
+      data, per PRBS7 period from the pulse widths at VDD/2 (50 % + (mean excess of high pulses - mean
+      excess of low pulses) / 4 UI), worst of the last two of ten periods after the switch from the 1010
+      training pattern (the relock is the row dcc_relock's; the earlier periods are in the bench's detail);
+      long runs must not walk the loop out of the window
     origin: derived
     limit: {min: 48.0, max: 52.0}
     unit: "%"

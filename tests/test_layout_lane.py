@@ -132,6 +132,7 @@ def test_lane_area_breakdown_adds_up(results):
     assert a["mim_capm_um2"] > 0 and a["gate_um2"] > 0
     # the breakdown of each cell built alone agrees with its region in the lane
     for inst, c in a["cells"].items():
+        flows.layout(c["cell"])           # incremental: ctle_r2r's own is not among this module's CELLS
         own = json.loads((flows.out_dir(c["cell"]) / "layout.json").read_text())["area"]
         assert abs(own["blocks_sum"]["device_um2"] - c["blocks_sum"]["device_um2"]) < 1.0, inst
 

@@ -164,17 +164,20 @@ A charge pump integrates the duty error of `out` on the loop capacitor (vdcc, re
   microsecond before `out` toggles; a loop running meanwhile sees `out` stuck and winds vdcc far past the
   trim pair's range, and climbing back at the pump's rate costs microseconds. A timer (a mirror of the
   corrector's bias current discharging a small MIM from VDD, so it starts only when the bias runs) holds
-  the loop off; while off, vdcc and vdm are shorted to vdref. The timer follows the bias current, which is
-  PTAT: it is longest at ss/−40 °C, shortest where the lane itself is fastest; its capacitor is the
-  smallest that still outlasts the lane's own start at the fast corners. The pump's sources and the
-  follower are not switched with the loop (their gates sit on the bias): switched on together with the
-  loop, the UP source (through its pfet mirror, whose gate charges through the nfet leg) came up after the
-  DN source and dragged vdcc the wrong way at every start. The price: the pump's current now crosses the
-  hold switches while the loop is off, and at 0.6 VDD an nfet switch has no overdrive at ss/1.62 V/−40 °C
-  and a pfet whose body sits at VDD little more; a hold that only had to keep an idle node at vdref let
-  vdcc wander by tens of mV (the eye bench, which runs with the corrector off, lost its width at ss). The
-  hold pfets therefore sit in their own well tied to vdref (no body effect) and are wide, so the corrector
-  is neutral again when `dcc_en` is low (test, or a controller that wants no correction).
+  the loop off; while off, vdcc and vdm are shorted to vdref and the pump sources' gate `pg` is grounded
+  (`XPGN/XPGP` pass ibias to it only while the loop runs, `XDIS` grounds it). The sources must stop, not
+  only the loop: left running (they were, for a while), their current crossed the hold switches, so
+  vdcc − vdref followed `out` by several mV — an offset of the latch that flips with its own output, i.e.
+  hysteresis — and with the corrector off the eye collapsed under mismatch at ss/1.62 V/−40 °C (`make mc`
+  short form: 2 of 8 samples open). With the sources off the hold carries no current and vdcc sits at
+  vdref whatever `out` does; the corrector is neutral when `dcc_en` is low (test, or a controller that
+  wants no correction). The price is at each start: the UP source, whose pfet mirror's gate charges
+  through the nfet leg, comes up after the DN source and drags vdcc the wrong way for a moment; the lock
+  time rows include it. The follower is not switched (its gate sits on the bias): while held, its output
+  vdm is tied to vdref with vdcc. The timer follows the bias current, which is PTAT: it is longest at
+  ss/−40 °C, shortest where the lane itself is fastest; its capacitor is the smallest that still outlasts
+  the lane's own start at the fast corners. The hold pfets sit in their own well tied to vdref (no body
+  effect at 0.6 VDD, where an nfet switch has no overdrive at ss/1.62 V/−40 °C) and are wide.
 
 **Benches** (`ibris/bench_dcc.py`). `tb_dcc_lock` is one transient per corner, because microseconds of a
 whole lane are CI's longest runs: power-up with 45 % input duty (lock time from power-up, duty in lock), a
@@ -204,7 +207,11 @@ in time; the trim shifts the latch output's level, which moves an edge by ΔV ov
 slope at the latch output depends on the pattern (a 1010 at 400 MHz never reaches full swing, an edge
 after a run of equal bits starts from the rail), so a correction found on 1010 under-corrects data:
 right after the pattern changes from 1010 to PRBS7 the duty sits above the window at 55 % input until the
-loop relocks on the data itself (`duty_prbs`, `tb_dcc_lock`'s PRBS7 periods). A correction that moves
+loop relocks on the data itself, which it does because it integrates `out`'s time average on data as on
+1010 (PRBS7's 64 ones and 63 zeros put that lock a fraction of a percent below 50 % by the pulse
+measure). So `duty_prbs` judges the last two of ten PRBS7 periods, after the relock (the row `dcc_relock`
+bounds it; measured about 1 µs); the periods before, the transition from the 1010 training pattern, are
+in the bench's detail (`prbs_periods`). A correction that moves
 edge timing where edges are rail to rail (the converter's inverters, starved by vdcc) would be
 pattern-independent; it is the cure, and it belongs to `cml2cmos`.
 

@@ -27,15 +27,18 @@ def _build(params: dict, gap: float) -> Cell:
     def half(kind: str, bulk: str):
         def mk(c, x, y):
             rows = []
-            # stage rows: (1), (2), (X: the keepers), (3), (4); one L a row, and the keepers are long
-            groups = [[st] for st in STAGES]
+            # stage rows: (1), (2), (X + 3: both driven by a2/b2), (4); the keepers get a row of their
+            # own where their L differs from stage 3's (one L a row)
+            same_l = nl.mos(f"X{kind}XA")[5] == nl.mos(f"X{kind}3A")[5]
+            groups = ([[STAGES[0]], [STAGES[1]], [STAGES[2], STAGES[3]], [STAGES[4]]] if same_l
+                      else [[st] for st in STAGES])
             for grp in groups:
                 us = []
                 for a, b in grp:
                     us = unit(nl, f"X{kind}{a}", 4.0) + us + unit(nl, f"X{kind}{b}", 4.0)
                 # the latch pair XA/XB: each drain is the other's gate -> a2 above, b2 below the diffusion
                 ga, gb = nl.mos(f"X{kind}XA")[1], nl.mos(f"X{kind}XB")[1]
-                sides = {ga: "t", gb: "b"} if grp[0] == STAGES[2] else None
+                sides = {ga: "t", gb: "b"} if STAGES[2] in grp else None
                 rows.append(B.RowSpec(us, nl.mos(f"X{kind}{grp[0][0]}")[5], sides=sides,
                                       top_gate=ga if sides else None))
             return B.mos_block(c, f"{kind.lower()}fets", kind.lower(), x, y, rows, bulk)

@@ -20,8 +20,12 @@ and the kit are used where they are installed: set `PDK_ROOT` (default here `/op
 
 **Status:** the lane is complete at schematic level (issues 3 and 4): every cell is an xschem schematic,
 the whole lane `rx_lane` holds no ideal element (a test parses its hierarchy), and `make test` runs every
-short bench through the checker. Layout (issue 6) is in progress: the area row still carries the hand
-analysis' estimate, marked as such.
+short bench through the checker, the planted faults and the short eye-yield Monte Carlo; `make mc` runs
+the brief's 40 samples. Layout (issue 6) is DRC and LVS clean but **too large**: `make layout` then
+`python -m ibris.layout area rx_lane` measures about 0.049 mm² against the 0.02 mm² row. `make check`
+therefore takes the layout's area where `make layout` has run in the same build folder (and the row
+fails), and the hand analysis' estimate, marked `est.`, where it has not (as in CI, whose layout tests
+build in `build/unit`). The datasheet says which.
 
 ## Using the lane: pins and the offset trim
 

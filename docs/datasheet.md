@@ -40,32 +40,40 @@ Every figure below was measured by the bench named beside it (`make sim check`: 
 
 | parameter | brief | limit | typ | worst (short form) | worst (full PVT) | status | bench |
 |---|---|---|---|---|---|---|---|
-| bit errors of a PRBS7 run through the channel at the supply ends | supply 1.62 to 1.98 V | <= 0 errors | 0 | 0 at tt_1v80_27, margin +0 | not run | PASS | `tb_eye_prbs7` |
-| CTLE gain at 400 MHz relative to its DC gain, nominal (middle) trim code, input CM 0.9 V | boost at least 4 dB at 400 MHz | >= 4.0 dB | 7.174 | 6.161 at ss_1v62_m40, margin +2.16 | not run | PASS | `tb_ac_boost` |
-| boost at 400 MHz at the lowest trim code, input CM 0.9 V | three trim codes spanning 2 to 6 dB | <= 2.0 dB | -1.734 | -1.734 at tt_1v80_27, margin +3.73 | not run | PASS | `tb_ac_boost` |
-| boost at 400 MHz at the highest trim code, input CM 0.9 V | three trim codes spanning 2 to 6 dB | >= 6.0 dB | 9.062 | 7.974 at ss_1v62_m40, margin +1.97 | not run | PASS | `tb_ac_boost` |
-| lowest boost at 400 MHz over the input common-mode sweep 0.2 to 1.6 V in 50 mV steps | ICMR 0.2 to 1.6 V | >= 4.0 dB | 6.271 | 4.791 at ff_1v98_125, margin +0.791 | not run | PASS | `tb_icmr_sweep` |
-| smallest differential PRBS7 amplitude at the channel input resolved without bit errors | 100 mV differential input sensitivity | <= 100 mV | 25 | 75 at ss_1v62_m40, margin +25 | not run | PASS | `tb_sensitivity` |
-| output duty cycle at 800 Mb/s, 1010 pattern, after the duty-cycle corrector | output duty cycle 50 ±2 % | 48.0..52.0 % | 50.21 | 49.5 at ss_1v62_m40, margin +1.5 | not run | PASS | `tb_dcc_lock` |
-| lane supply power at 800 Mb/s PRBS7 | at most 4 mW per lane (5 pJ/bit) | <= 4.0 mW | 1.762 | 1.839 at ff_1v98_m40, margin +2.16 | not run | PASS | `tb_power` |
-| 3-sigma + |mean| input-referred offset after the power-up trim calibration (latch_gain's 5-bit DAC, found by successive approximation at the operating input common mode), local mismatch Monte Carlo, worst input common mode; the untrimmed offset is in the bench's detail | 3-sigma input offset at most 15 mV | <= 15.0 mV | 5.119 | 6.474 at ff_1v98_125, margin +8.53 | not run | PASS | `tb_offset_mc` |
-| lane area | lane area at most 0.02 mm² | <= 0.02 mm² | - | 0.01568 (est.) at layout, margin +0.00432 | not run | PASS | `layout_area` |
-| inner eye height at the latch output (sampler-facing, differential), PRBS7 800 Mb/s, 100 mV input through the channel | derived | >= 200 mV | 516.7 | 340.6 at ss_1v62_m40, margin +141 | not run | PASS | `tb_eye_prbs7` |
-| inner eye width at the CMOS output, PRBS7 800 Mb/s, 100 mV input through the channel | derived | >= 0.6 UI | 0.8526 | 0.7928 at ss_1v62_m40, margin +0.193 | not run | PASS | `tb_eye_prbs7` |
-| duty-cycle corrector lock time from power-up to duty within 50 ±2 % | derived | <= 5.0 us | 2.1 | 2.85 at ss_1v62_m40, margin +2.15 | not run | PASS | `tb_dcc_lock` |
-| peak-to-peak ripple on the DCC control node in lock, PRBS7 | derived | <= 10 mV | 6.121 | 7.239 at snfp_1v62_125, margin +2.76 | not run | PASS | `tb_dcc_lock` |
-| peak glitch reflected to the input pins through a 50 ohm source | derived | <= 10 mV | 3.546e-05 | 9.691e-05 at ff_1v98_125, margin +10 | not run | PASS | `tb_kickback` |
-| recovery time after 1.8 to 1.62 to 1.98 V supply steps (1 ns edges) with PRBS7 running | derived | <= 20 ns | 0 | 19.99 at ss_1v62_m40, margin +0.015 | not run | PASS | `tb_supply_step` |
-| constant-gm reference gm drift over -40 to 125 C and 1.62 to 1.98 V, relative to typical | derived | <= 10 % | 0 | 5.448 at tt_1v80_m40, margin +4.55 | not run | PASS | `tb_bias_cgm` |
-| share of the samples of a fixed-seed local-mismatch Monte Carlo of the whole lane (PRBS7 at 800 Mb/s, 100 mV through the channel, input CM 0.9 V) whose eye opens, i.e. the eye height at the latch output and the eye width at the CMOS output are each at or above the eye_height and eye_width limits; every sample first runs the power-up offset calibration (the trim is part of the lane's use, docs/lane.md section 3), so this is the yield of the calibrated lane; 40 samples in the full form (`make mc`), 8 in the short (CI) form; the same samples' offset distribution is in the bench's detail | derived | >= 95.0 % | missing | missing | not run | FAIL | `tb_eye_mc` |
+| **supply**: bit errors of a PRBS7 run through the channel at the supply ends | supply 1.62 to 1.98 V | <= 0 errors | 0 | 0 at tt_1v80_27, margin +0 | not run | PASS | `tb_eye_prbs7` |
+| **boost**: CTLE gain at 400 MHz relative to its DC gain, nominal (middle) trim code, input CM 0.9 V | boost at least 4 dB at 400 MHz | >= 4.0 dB | 7.175 | 6.164 at ss_1v62_m40, margin +2.16 | not run | PASS | `tb_ac_boost` |
+| **trim_low**: boost at 400 MHz at the lowest trim code, input CM 0.9 V | three trim codes spanning 2 to 6 dB | <= 2.0 dB | -1.733 | -1.733 at tt_1v80_27, margin +3.73 | not run | PASS | `tb_ac_boost` |
+| **trim_high**: boost at 400 MHz at the highest trim code, input CM 0.9 V | three trim codes spanning 2 to 6 dB | >= 6.0 dB | 9.063 | 7.977 at ss_1v62_m40, margin +1.98 | not run | PASS | `tb_ac_boost` |
+| **icmr**: lowest boost at 400 MHz over the input common-mode sweep 0.2 to 1.6 V in 50 mV steps | ICMR 0.2 to 1.6 V | >= 4.0 dB | 6.272 | 4.791 at ff_1v98_125, margin +0.791 | not run | PASS | `tb_icmr_sweep` |
+| **sensitivity**: smallest differential PRBS7 amplitude at the channel input resolved without bit errors | 100 mV differential input sensitivity | <= 100 mV | 25 | 50 at ss_1v62_m40, margin +50 | not run | PASS | `tb_sensitivity` |
+| **duty**: output duty cycle at 800 Mb/s, 1010 pattern, after the duty-cycle corrector | output duty cycle 50 ±2 % | 48.0..52.0 % | 48.81 | 48.81 at tt_1v80_27, margin +0.809 | not run | PASS | `tb_dcc_lock` |
+| **power**: lane supply power at 800 Mb/s PRBS7 | at most 4 mW per lane (5 pJ/bit) | <= 4.0 mW | 1.924 | 3.567 at ff_1v98_125, margin +0.433 | not run | PASS | `tb_power` |
+| **offset**: 3-sigma + |mean| input-referred offset after the power-up trim calibration (latch_gain's 5-bit DAC, found by successive approximation at the operating input common mode), local mismatch Monte Carlo, worst input common mode; the untrimmed offset is in the bench's detail | 3-sigma input offset at most 15 mV | <= 15.0 mV | 5.111 | 6.475 at ff_1v98_125, margin +8.53 | not run | PASS | `tb_offset_mc` |
+| **area**: lane area | lane area at most 0.02 mm² | <= 0.02 mm² | - | 0.04931 at layout, margin -0.0293 | not run | FAIL | `layout_area` |
+| **eye_height**: inner eye height at the latch output (sampler-facing, differential), PRBS7 800 Mb/s, 100 mV input through the channel | derived | >= 200 mV | 515.9 | 338.9 at ss_1v62_m40, margin +139 | not run | PASS | `tb_eye_prbs7` |
+| **eye_width**: inner eye width at the CMOS output, PRBS7 800 Mb/s, 100 mV input through the channel | derived | >= 0.6 UI | 0.8486 | 0.8008 at ss_1v62_m40, margin +0.201 | not run | PASS | `tb_eye_prbs7` |
+| **dcc_lock**: duty-cycle corrector lock time from power-up to duty within 50 ±2 % | derived | <= 5.0 us | 2.35 | 2.6 at ss_1v62_m40, margin +2.4 | not run | PASS | `tb_dcc_lock` |
+| **dcc_ripple**: peak-to-peak ripple on the DCC control node in lock, PRBS7 | derived | <= 10 mV | 5.84 | 6.872 at snfp_1v62_125, margin +3.13 | not run | PASS | `tb_dcc_lock` |
+| **dcc_relock**: duty-cycle corrector relock time after an input duty step from 45 % to 55 % in lock, to output duty within 50 ±2 % for good (the same transient as dcc_lock) | derived | <= 5.0 us | 0.7 | 0.9 at snfp_1v62_125, margin +4.1 | not run | PASS | `tb_dcc_lock` |
+| **duty_prbs**: output duty cycle on PRBS7 data (runs of 7) at 55 % input duty with the corrector locked on the data, per PRBS7 period from the pulse widths at VDD/2 (50 % + (mean excess of high pulses - mean excess of low pulses) / 4 UI), worst of the last two of ten periods after the switch from the 1010 training pattern (the relock is the row dcc_relock's; the earlier periods are in the bench's detail); long runs must not walk the loop out of the window | derived | 48.0..52.0 % | 49.71 | 48.25 at ss_1v62_m40, margin +0.252 | not run | PASS | `tb_dcc_lock` |
+| **dcc_updn**: lock error of the corrector's pump alone (duty it locks to at an exact 50 % clock on out, minus 50 %), from its UP/DN current mismatch and its switching, worst of the control voltages vdcc - vdref = -20, 0, +20 mV (where the loop locks at 45 % and 55 % input duty) | derived | -1.0..1.0 % | 0.2117 | 0.9666 at snfp_1v62_125, margin +0.0334 | not run | PASS | `tb_dcc_pump` |
+| **duty_mc**: output duty in lock, worst sample of a fixed-seed local-mismatch Monte Carlo of the whole lane at 55 % input duty, untrimmed latch offset (the loop's static lock point per sample, found open loop at forced control voltages; closed-loop samples cross-check it in the full form) | derived | 48.0..52.0 % | 50.27 | 49.72 at ss_1v62_m40, margin +1.72 | not run | PASS | `tb_dcc_mc` |
+| **kickback**: peak glitch reflected to the input pins through a 50 ohm source | derived | <= 10 mV | 2.494e-05 | 6.682e-05 at ff_1v98_125, margin +10 | not run | PASS | `tb_kickback` |
+| **supply_step**: recovery time after 1.8 to 1.62 to 1.98 V supply steps (1 ns edges) with PRBS7 running | derived | <= 20 ns | 0 | 11.22 at ss_1v62_m40, margin +8.78 | not run | PASS | `tb_supply_step` |
+| **bias_drift**: constant-gm reference gm drift over -40 to 125 C and 1.62 to 1.98 V, relative to typical | derived | <= 10 % | 0 | 5.448 at tt_1v80_m40, margin +4.55 | not run | PASS | `tb_bias_cgm` |
+| **eye_yield**: share of the samples of a fixed-seed local-mismatch Monte Carlo of the whole lane (PRBS7 at 800 Mb/s, 100 mV through the channel, input CM 0.9 V) whose eye opens, i.e. the eye height at the latch output and the eye width at the CMOS output are each at or above the eye_height and eye_width limits; every sample first runs the power-up offset calibration (the trim is part of the lane's use, docs/lane.md section 3), so this is the yield of the calibrated lane; 40 samples in the full form (`make mc`), 8 in the short (CI) form; the same samples' offset distribution is in the bench's detail | derived | >= 95.0 % | 100 | 100 at tt_1v80_27, margin +5 | not run | PASS | `tb_eye_mc` |
 
-18 rows, 1 not passing (short form).
+22 rows, 1 not passing (short form).
 
 ## Use
 
 - Power up with pd low and dcc_en high; the corrector holds itself off for about a microsecond while the bias, the CTLE and the latch settle, then locks (row dcc_lock).
 - Offset calibration after power-up (README, 'Using the lane'): inputs at zero differential at the operating common mode, successive approximation MSB first on the sign of out over the monotone code 0..31 (os4 is the sign, os0..os3 the magnitude; code 16 = no trim). The offset row is the residual after it.
 - Boost code: nominal (bst1 high, bst2 low) for the 4 dB channel the table is measured through; low and high for shorter and longer channels.
+
+## Layout
+
+`make layout drc lvs`: 346.2 x 142.4 um, 0.0493 mm² (DRC clean, LVS clean); breakdown: `python -m ibris.layout area rx_lane`.
 
 ## Views
 

@@ -9,29 +9,29 @@ Short form (typ and each row's short extreme points): `make sim check` → build
 | row | brief figure | limit | typ and extremes (short form) | worst, margin | status | full form worst | PVT (45) worst |
 |---|---|---|---|---|---|---|---|
 | supply | supply 1.62 to 1.98 V | <= 0 errors | tt_1v80_27=0; ss_1v62_m40=0; ff_1v98_125=0 | tt_1v80_27, 0 errors | PASS | not run | not run |
-| boost | boost at least 4 dB at 400 MHz | >= 4.0 dB | tt_1v80_27=7.174; ss_1v62_m40=6.161; ff_1v98_125=7.112 | ss_1v62_m40, 2.161 dB | PASS | not run | not run |
-| trim_low | three trim codes spanning 2 to 6 dB | <= 2.0 dB | tt_1v80_27=-1.734; ss_1v62_m40=-2.045; ff_1v98_125=-1.926 | tt_1v80_27, 3.734 dB | PASS | not run | not run |
-| trim_high | three trim codes spanning 2 to 6 dB | >= 6.0 dB | tt_1v80_27=9.062; ss_1v62_m40=7.974; ff_1v98_125=8.979 | ss_1v62_m40, 1.974 dB | PASS | not run | not run |
-| icmr | ICMR 0.2 to 1.6 V | >= 4.0 dB | tt_1v80_27=6.271; ss_1v62_m40=6.146; ff_1v98_125=4.791 | ff_1v98_125, 0.7906 dB | PASS | not run | not run |
-| sensitivity | 100 mV differential input sensitivity | <= 100 mV | tt_1v80_27=25; ss_1v62_m40=75; ff_1v98_125=25 | ss_1v62_m40, 25 mV | PASS | not run | not run |
-| duty | output duty cycle 50 ±2 % | 48.0..52.0 % | tt_1v80_27=50.21; ss_1v62_m40=49.5; snfp_1v62_125=23 | snfp_1v62_125, -25 % | FAIL | not run | not run |
-| power | at most 4 mW per lane (5 pJ/bit) | <= 4.0 mW | tt_1v80_27=1.762; ss_1v62_m40=1.202; ff_1v98_m40=1.839 | ff_1v98_m40, 2.161 mW | PASS | not run | not run |
-| offset | 3-sigma input offset at most 15 mV | <= 15.0 mV | tt_1v80_27=5.119; ss_1v62_m40=3.419; ff_1v98_125=6.474 | ff_1v98_125, 8.526 mV | PASS | not run | not run |
-| area | lane area at most 0.02 mm² | <= 0.02 mm² | layout=0.01568 est. | layout, 0.004319 mm² | PASS | not run | not run |
-| eye_height | derived | >= 200 mV | tt_1v80_27=516.7; ss_1v62_m40=340.6; ff_1v98_125=532 | ss_1v62_m40, 140.6 mV | PASS | not run | not run |
-| eye_width | derived | >= 0.6 UI | tt_1v80_27=0.8526; ss_1v62_m40=0.7928; ff_1v98_125=0.8486 | ss_1v62_m40, 0.1928 UI | PASS | not run | not run |
-| dcc_lock | derived | <= 5.0 us | tt_1v80_27=2.1; ss_1v62_m40=2.85; snfp_1v62_125=1000 | snfp_1v62_125, -995 us | FAIL | not run | not run |
-| dcc_ripple | derived | <= 10 mV | tt_1v80_27=6.121; ss_1v62_m40=4.341; snfp_1v62_125=12.23 | snfp_1v62_125, -2.233 mV | FAIL | not run | not run |
-| dcc_relock | derived | <= 5.0 us | tt_1v80_27=missing; ss_1v62_m40=missing; snfp_1v62_125=missing | -, - | FAIL | not run | not run |
-| duty_prbs | derived | 48.0..52.0 % | tt_1v80_27=missing; ss_1v62_m40=missing; snfp_1v62_125=missing | -, - | FAIL | not run | not run |
-| dcc_updn | derived | -1.0..1.0 % | tt_1v80_27=missing; ss_1v62_m40=missing; snfp_1v62_125=missing | -, - | FAIL | not run | not run |
-| duty_mc | derived | 48.0..52.0 % | tt_1v80_27=missing; ss_1v62_m40=missing; ff_1v98_125=missing | -, - | FAIL | not run | not run |
-| kickback | derived | <= 10 mV | tt_1v80_27=3.546e-05; ss_1v62_m40=1.197e-05; ff_1v98_125=9.691e-05 | ff_1v98_125, 10 mV | PASS | not run | not run |
-| supply_step | derived | <= 20 ns | tt_1v80_27=0; ss_1v62_m40=19.99; ff_1v98_125=0 | ss_1v62_m40, 0.015 ns | PASS | not run | not run |
+| boost | boost at least 4 dB at 400 MHz | >= 4.0 dB | tt_1v80_27=7.175; ss_1v62_m40=6.164; ff_1v98_125=7.112 | ss_1v62_m40, 2.164 dB | PASS | not run | not run |
+| trim_low | three trim codes spanning 2 to 6 dB | <= 2.0 dB | tt_1v80_27=-1.733; ss_1v62_m40=-2.042; ff_1v98_125=-1.926 | tt_1v80_27, 3.733 dB | PASS | not run | not run |
+| trim_high | three trim codes spanning 2 to 6 dB | >= 6.0 dB | tt_1v80_27=9.063; ss_1v62_m40=7.977; ff_1v98_125=8.98 | ss_1v62_m40, 1.977 dB | PASS | not run | not run |
+| icmr | ICMR 0.2 to 1.6 V | >= 4.0 dB | tt_1v80_27=6.272; ss_1v62_m40=6.149; ff_1v98_125=4.791 | ff_1v98_125, 0.7908 dB | PASS | not run | not run |
+| sensitivity | 100 mV differential input sensitivity | <= 100 mV | tt_1v80_27=25; ss_1v62_m40=50; ff_1v98_125=25 | ss_1v62_m40, 50 mV | PASS | not run | not run |
+| duty | output duty cycle 50 ±2 % | 48.0..52.0 % | tt_1v80_27=48.81; ss_1v62_m40=49.1; snfp_1v62_125=51.12 | tt_1v80_27, 0.809 % | PASS | not run | not run |
+| power | at most 4 mW per lane (5 pJ/bit) | <= 4.0 mW | tt_1v80_27=1.924; ss_1v62_m40=1.214; ff_1v98_m40=2.267; ff_1v98_125=3.567 | ff_1v98_125, 0.4326 mW | PASS | not run | not run |
+| offset | 3-sigma input offset at most 15 mV | <= 15.0 mV | tt_1v80_27=5.111; ss_1v62_m40=3.438; ff_1v98_125=6.475 | ff_1v98_125, 8.525 mV | PASS | not run | not run |
+| area | lane area at most 0.02 mm² | <= 0.02 mm² | layout=0.04931 | layout, -0.02931 mm² | FAIL | not run | not run |
+| eye_height | derived | >= 200 mV | tt_1v80_27=515.9; ss_1v62_m40=338.9; ff_1v98_125=531.8 | ss_1v62_m40, 138.9 mV | PASS | not run | not run |
+| eye_width | derived | >= 0.6 UI | tt_1v80_27=0.8486; ss_1v62_m40=0.8008; ff_1v98_125=0.8406 | ss_1v62_m40, 0.2008 UI | PASS | not run | not run |
+| dcc_lock | derived | <= 5.0 us | tt_1v80_27=2.35; ss_1v62_m40=2.6; snfp_1v62_125=1.85 | ss_1v62_m40, 2.4 us | PASS | not run | not run |
+| dcc_ripple | derived | <= 10 mV | tt_1v80_27=5.84; ss_1v62_m40=4.217; snfp_1v62_125=6.872 | snfp_1v62_125, 3.128 mV | PASS | not run | not run |
+| dcc_relock | derived | <= 5.0 us | tt_1v80_27=0.7; ss_1v62_m40=0.35; snfp_1v62_125=0.9 | snfp_1v62_125, 4.1 us | PASS | not run | not run |
+| duty_prbs | derived | 48.0..52.0 % | tt_1v80_27=49.71; ss_1v62_m40=48.25; snfp_1v62_125=50.43 | ss_1v62_m40, 0.252 % | PASS | not run | not run |
+| dcc_updn | derived | -1.0..1.0 % | tt_1v80_27=0.2117; ss_1v62_m40=0.1556; snfp_1v62_125=0.9666 | snfp_1v62_125, 0.03337 % | PASS | not run | not run |
+| duty_mc | derived | 48.0..52.0 % | tt_1v80_27=50.27; ss_1v62_m40=49.72; ff_1v98_125=50.2 | ss_1v62_m40, 1.721 % | PASS | not run | not run |
+| kickback | derived | <= 10 mV | tt_1v80_27=2.494e-05; ss_1v62_m40=8.28e-06; ff_1v98_125=6.682e-05 | ff_1v98_125, 10 mV | PASS | not run | not run |
+| supply_step | derived | <= 20 ns | tt_1v80_27=0; ss_1v62_m40=11.22; ff_1v98_125=0 | ss_1v62_m40, 8.785 ns | PASS | not run | not run |
 | bias_drift | derived | <= 10 % | tt_1v80_27=0; ss_1v62_m40=4.801; ff_1v98_125=1.807; tt_1v80_m40=5.448; tt_1v80_125=2.729 | tt_1v80_m40, 4.552 % | PASS | not run | not run |
-| eye_yield | derived | >= 95.0 % | tt_1v80_27=100; ss_1v62_m40=92.5 | ss_1v62_m40, -2.5 % | FAIL | not run | not run |
+| eye_yield | derived | >= 95.0 % | tt_1v80_27=100; ss_1v62_m40=100 | tt_1v80_27, 5 % | PASS | not run | not run |
 
-Short form: 22 rows, 8 not passing (build/check.json).
+Short form: 22 rows, 1 not passing (build/check.json).
 
 ## Monte Carlo: eye yield at 1.62 V, ss, -40 °C (the headline)
 
@@ -39,10 +39,10 @@ Fixed-seed local mismatch (kit `_mm` sections, `setseed` per batch, `mc_source` 
 
 | command | corner | samples | open | yield | 95 % lower bound | eye height min / mean (mV) | width min / mean (UI) | untrimmed offset mean, σ (mV) | residual offset 3σ+|mean| (mV) | codes at the DAC's end |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `make mc` | tt_1v80_27 | 8 | 8 | 100.0 % | 68.8 % | 477 / 503 | 0.849 / 0.852 | +0.17, 3.77 | 1.67 | 0 |
-| `make mc` | ss_1v62_m40 | 40 | 37 | 92.5 % | 81.7 % | 304 / 336 | 0.207 / 0.738 | +0.44, 3.92 | 2.90 | 0 |
+| `make mc` | tt_1v80_27 | 8 | 8 | 100.0 % | 68.8 % | 476 / 502 | 0.845 / 0.847 | +0.17, 3.77 | 1.68 | 0 |
+| `make mc` | ss_1v62_m40 | 40 | 40 | 100.0 % | 92.8 % | 303 / 332 | 0.717 / 0.793 | +0.57, 4.25 | 7.56 | 0 |
 
-Samples that did not open: `make mc` ss_1v62_m40 sample 18: eye 328.7 mV, width 0.207 UI; `make mc` ss_1v62_m40 sample 22: eye 341.8 mV, width 0.590 UI; `make mc` ss_1v62_m40 sample 37: eye 342.0 mV, width 0.522 UI
+Samples that did not open: none.
 
 ![eye-yield Monte Carlo, 40 samples](mc_hist.png)
 
@@ -66,8 +66,8 @@ release_boost.png: the CTLE's gain over DC per trim code, input CM 0.9 V, loaded
 
 | corner | latch eye height (mV) | latch eye width (UI) | out eye width (UI) | bit errors |
 |---|---|---|---|---|
-| tt_1v80_27 | 162 | 0.68 | 0.63 | 0 |
-| ss_1v62_m40 | 124 | 0.72 | 0.00 | 21 |
+| tt_1v80_27 | 127 | 0.64 | 0.60 | 0 |
+| ss_1v62_m40 | 115 | 0.70 | 0.00 | 20 |
 
 ## Planted faults (`make faults`)
 
@@ -75,6 +75,6 @@ Each plant is made on a copy (ibris/faults.py) and must make its named row fail.
 
 | fault | what | row | tripped | worst corner | value | limit | margin |
 |---|---|---|---|---|---|---|---|
-| cs_tenth | the CTLE's Cs (ctle_w_cs_n/p) cut to a tenth | boost | yes | ss_1v62_m40 | 1.672 | >= 4.0 dB | -2.328 |
-| up_doubled | the duty-cycle corrector's UP source XMUP twice as wide | duty | yes | tt_1v80_27 | 68.85 | 48.0..52.0 % | -16.85 |
-| pair_resized | XMN1 of the CTLE's n input pair twice as wide as XMN2 | offset | yes | ss_1v62_m40 | 22.78 | <= 15.0 mV | -7.782 |
+| cs_tenth | the CTLE's Cs (ctle_w_cs_n/p) cut to a tenth | boost | yes | ss_1v62_m40 | 1.675 | >= 4.0 dB | -2.325 |
+| up_doubled | the duty-cycle corrector's UP source XMUP twice as wide | duty | yes | tt_1v80_27 | 68.56 | 48.0..52.0 % | -16.56 |
+| pair_resized | XMN1 of the CTLE's n input pair twice as wide as XMN2 | offset | yes | ss_1v62_m40 | 20.1 | <= 15.0 mV | -5.103 |

@@ -29,7 +29,6 @@ Definitions:
 """
 from __future__ import annotations
 
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -416,7 +415,7 @@ def dcc_mc(points: list[str] | None = None, form: str = "short", n: int | None =
 
     args = [(p, b) for p in pts for b in range(len(batches))]
     samples: dict[str, dict] = {p: {} for p in pts}
-    with ThreadPoolExecutor(max_workers=_workers(workers, len(args))) as ex:
+    with ThreadPoolExecutor(max_workers=engine.workers_for(workers, len(args))) as ex:
         for p, got in ex.map(run, args):
             samples[p].update(got)
     closed = closed_loop_mc(pts[-1:], form, seed, workers) if MC_CLOSED[form] else {}
@@ -435,10 +434,6 @@ def dcc_mc(points: list[str] | None = None, form: str = "short", n: int | None =
     return out
 
 
-def _workers(workers: int | None, n: int) -> int:
-    return max(1, min(n, workers or int(os.environ.get("IBRIS_JOBS", os.cpu_count() or 2))))
-
-
 def closed_loop_mc(pts: list[str], form: str, seed: int, workers: int | None = None) -> dict:
     """The whole one transient (dcc_lock) with mismatch on MC_CLOSED[form] samples per point, each its
     own process and seed: a cross-check of the open-loop method on other draws (its duty in lock must
@@ -453,7 +448,7 @@ def closed_loop_mc(pts: list[str], form: str, seed: int, workers: int | None = N
         values, detail = _lock_detail(form, DUTY_A, DUTY_B, sched, r["lock"].data, cornerlib.parse(p).vdd)
         return p, detail
     args = [(p, i) for p in pts for i in range(MC_CLOSED[form])]
-    with ThreadPoolExecutor(max_workers=_workers(workers, len(args))) as ex:
+    with ThreadPoolExecutor(max_workers=engine.workers_for(workers, len(args))) as ex:
         got = list(ex.map(run, args))
     out: dict = {}
     for p, d in got:

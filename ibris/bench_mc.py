@@ -428,17 +428,13 @@ def monte_carlo(point: str, n: int, seed: int = SEED, workers: int = 1, calibrat
             "summary": summarise(samples, limits())}
 
 
-def _workers(workers: int | None) -> int:
-    return max(1, workers or int(os.environ.get("IBRIS_JOBS", os.cpu_count() or 2)))
-
-
 def eye_mc(points: list[str] | None = None, form: str = "short", workers: int | None = None,
            seed: int = SEED, progress: Callable[[str], None] | None = None) -> dict:
     """The row: yield (%) per corner (typ and the headroom corner), samples per the form."""
     form = _form(form)
     counts = samples_for(form)
     pts = points or list(counts)
-    w = _workers(workers)
+    w = engine.workers_for(workers)
     out = {}
     # the corners share the workers: the headroom corner (most batches) first
     for p in sorted(pts, key=lambda q: -counts.get(q, counts[MC_POINT])):
@@ -505,7 +501,7 @@ def large(n: int = N_LARGE, workers: int | None = None, seed: int = SEED, png: P
     the summary in build/mc/mc<n>.json. Uncalibrated (the comparison that shows what the trim buys):
     build/mc/mc<n>_uncal.json and no PNG."""
     say = progress or (lambda s: print(f"mc{n}: {s}", flush=True))     # progress shows through a pipe too
-    r = monte_carlo(MC_POINT, n, seed, _workers(workers), calibrate=calibrate, progress=say)
+    r = monte_carlo(MC_POINT, n, seed, engine.workers_for(workers), calibrate=calibrate, progress=say)
     line = yield_line(r)
     doc = {k: v for k, v in r.items()}
     doc["yield_line"] = line

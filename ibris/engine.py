@@ -211,14 +211,20 @@ def run_corner(bench: str, point: str, deck: str, jobs: list[Job], mismatch: boo
         return {j.name: cr.run(j) for j in jobs}
 
 
+def workers_for(workers: int | None, n: int | None = None) -> int:
+    """Parallel ngspice processes: the caller's count, else IBRIS_JOBS, else the machine's cores; at most
+    n (the jobs there are), at least one."""
+    w = workers or int(os.environ.get("IBRIS_JOBS", os.cpu_count() or 2))
+    return max(1, min(w, n) if n is not None else w)
+
+
 def run_corners(bench: str, points: list[str], deck: str, jobs_for, workers: int | None = None,
                 mismatch: bool = False, preamble: list[str] | None = None) -> dict[str, dict[str, JobResult]]:
     """One ngspice per corner, corners in parallel. `jobs_for(point)` gives that corner's jobs.
 
     The first failing corner's SimError is raised (after the others finish), never swallowed.
     """
-    workers = workers or int(os.environ.get("IBRIS_JOBS", os.cpu_count() or 2))
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(points)))) as ex:
+    with ThreadPoolExecutor(max_workers=workers_for(workers, len(points))) as ex:
         futs = {p: ex.submit(run_corner, bench, p, deck, jobs_for(p), mismatch, preamble) for p in points}
         return _gather(futs)
 

@@ -161,6 +161,9 @@ def ac_boost(points: list[str] | None = None, form: str = "short",
         codes = {c: ac_metrics(res[p][f"code{c}"].data) for c in CODES}
         b = [codes[c]["boost_db"] for c in CODES]
         values = {ROW_OF_CODE[c]: codes[c]["boost_db"] for c in CODES}
+        # every code a boost, and the codes in order: the brief's "three trim codes spanning 2 to 6 dB"
+        values["trim_floor"] = min(b)
+        values["trim_order"] = min(b[1] - b[0], b[2] - b[1])
         detail = {"codes": codes, "monotonic": bool(b[0] < b[1] < b[2]), "values": values, "cm": CM_NOM}
         write_result(bench, p, values)
         _save(bench, p, detail)

@@ -1,8 +1,8 @@
 """Lane benches: the whole rx_lane (its own bias, CTLE, latch, converter, duty-cycle corrector); the
 corrector's own benches are in ibris/bench_dcc.py.
 
-    eye_prbs7   tb_lane_prbs.spice  rows eye_height, eye_width, supply (bit errors), and power (tb_power)
-    sensitivity tb_lane_prbs.spice  row sensitivity: smallest amplitude with no bit error, by bisection
+    eye_prbs7   tb_lane_prbs.spice  rows eye_height, eye_width, supply (bit errors) [tb_eye_prbs7], power
+                                    [tb_power] and sensitivity [tb_sensitivity], at every input CM
     offset_mc   tb_offset_mc.spice  row offset: fixed-seed mismatch Monte Carlo of the input offset
     kickback    tb_kickback.spice   row kickback: glitch on the input pins around a decision, 50 ohm sources
     supply_step tb_supply_step.spice row supply_step: recovery after 1.8 -> 1.62 -> 1.98 V supply steps
@@ -10,14 +10,29 @@ corrector's own benches are in ibris/bench_dcc.py.
 Each function runs one ngspice per corner (ibris.engine: one model load), writes
 build/results/<bench>/<corner>.json for the checker and the detail beside the engine's run folder
 (build/run/<bench>/<corner>/measured.json). Forms: "short" (CI) and "full" (sign-off).
+
+The brief's ICMR (0.2 to 1.6 V) is a condition of the whole table, not only of the boost: eye_prbs7 runs
+its PRBS7 transient at every input common mode of ibris.corners.cm_points(form) (short: 0.2, 0.65, 0.9,
+1.6 V; full: every 50 mV step), and each row's value at a corner is its worst over those CMs (lowest eye
+height and width, most bit errors, highest power, largest sensitivity); the per-CM table and the worst CM
+per row are in the detail. The CM is applied at the transmitter (`vcm` of tb_lane_prbs.spice: sources
+and the receiver's centre-tapped termination); the bench measures it back at the lane's pins.
+Sensitivity is bisected in the same ngspice as the eye: its first trial, 100 mV, IS the eye run at that
+corner and CM, so the three benches tb_eye_prbs7, tb_power and tb_sensitivity are one run
+(`run_bench("tb_sensitivity")` only reports that, in a process where tb_eye_prbs7 has run).
+
 Definitions (docs/lane.md, "Benches"):
   eye height  inner eye of v(lat_outp) - v(lat_outn), best phase, bits after SETTLE, threshold 0;
   eye width   fraction of the UI in which every sampled bit of v(out) is on the right side of VDD/2;
-  errors      bits of v(out) decided wrongly at the best phase; no BER extrapolation (a finite record).
+  errors      bits of v(out) decided wrongly at the best phase; no BER extrapolation (a finite record);
+  sensitivity smallest amplitude at the channel input that passed (no error, open out eye), bisected
+              below 100 mV; the row's margin is conservative by at most the final bracket.
 """
 from __future__ import annotations
 
 import json
+import math
+import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -25,7 +40,7 @@ import numpy as np
 
 from . import corners as cornerlib
 from . import engine
-from .bench_ctle import PLACEHOLDER, SETTLE, STEP, TAIL, TMAX, TR, UI, _threads_preamble
+from .bench_ctle import CM_NOM, PLACEHOLDER, SETTLE, STEP, TAIL, TMAX, TR, UI, _threads_preamble
 from .corners import check_form as _form
 from .corners import form_from_env
 from .benches import write_result
@@ -36,9 +51,17 @@ from .paths import BUILD, ROOT, SIM, atomic_write
 DECKS = SIM / "rx_lane"
 AMP = 0.1
 PERIODS = {"short": 1, "full": 2}
-SENS_STEPS = {"short": 2, "full": 5}          # bisection steps below the 100 mV of the eye bench
 EYE_SETS = ("extreme_speed", "supply_ends")    # rows eye_height/eye_width and supply
 POWER_SET = "extreme_power"
+SENS_SET = "extreme_speed"
+# Bisection steps below the 100 mV of the eye run, at the nominal CM and at every other CM. The same at
+# every CM: the short form (4 corners x 4 CMs of 100 mV runs + 3 corners x 4 CMs x 2 steps, 40 whole-lane
+# transients of ~13-17 s) measured 564 CPU-s and 192 s wall on 8 cores, inside CI's ~15 CPU-minutes; cut
+# SENS_STEPS_OFF_NOM (e.g. to 1) if that budget is ever exceeded. The full form (29 CMs) is sign-off only.
+SENS_STEPS = {"short": 2, "full": 5}
+SENS_STEPS_OFF_NOM = {"short": 2, "full": 5}
+CM_TOL = 0.02                  # the lane's pins must sit within this of the CM the bench applies (V)
+THREADS = ["set num_threads=1"]  # one thread per ngspice: corners run in parallel processes
 
 
 def _nbits(form: str) -> int:
@@ -65,16 +88,23 @@ def _union(*sets: str, form: str) -> list[str]:
     return list(dict.fromkeys(pts))
 
 
-def _prbs_job(name: str, nbits: int, amp: float, vcm: float = 0.9) -> engine.Job:
+def _prbs_job(name: str, nbits: int, amp: float, vcm: float = 0.9, pins_cm: bool = False) -> engine.Job:
+    """One PRBS7 transient at amplitude `amp` and input CM `vcm`. Columns (wrdata: time, value pairs):
+    latch differential, out, supply power; with `pins_cm` also the CM at the lane's pins, and the plot is
+    freed after it is written (a corner's process runs a dozen of these: each would stay in memory)."""
+    probe = ["let vicm = (v(rxp) + v(rxn)) / 2"] if pins_cm else []
     return engine.Job(name, [f"tran {STEP:g} {(nbits + TAIL) * UI:g} 0 {TMAX:g}",
                              "let vlat = v(lat_outp) - v(lat_outn)",
                              "let vout = v(out)",
-                             "let pw = -v(vdd) * i(vdd)",
-                             "wrdata {out} vlat vout pw"], {"amp": amp, "vcm": vcm}, timeout=900)
+                             "let pw = -v(vdd) * i(vdd)", *probe,
+                             "wrdata {out} vlat vout pw" + (" vicm" if pins_cm else ""),
+                             *(["destroy all"] if pins_cm else [])],
+                      {"amp": amp, "vcm": vcm}, timeout=900)
 
 
 def _measure(d: np.ndarray, bits: list[int], vdd: float, nbits: int) -> dict:
-    """Eye at the latch output and at the CMOS output, errors, mean power over the last PRBS7 period."""
+    """Eye at the latch output and at the CMOS output, errors, mean power over the last PRBS7 period
+    (columns of _prbs_job; a 4th vector, the pins' CM, is ignored here)."""
     t = d[:, 0]
     lat = eye(t, d[:, 1], bits, UI, SETTLE, step=STEP)
     out = eye(t, d[:, 3] - vdd / 2, bits, UI, SETTLE, step=STEP)
@@ -88,81 +118,170 @@ def _measure(d: np.ndarray, bits: list[int], vdd: float, nbits: int) -> dict:
             "latency_ns": 1e9 * out.latency, "nbits": out.nbits, "power_mw": 1e3 * mean}
 
 
-# ------------------------------------------------------------------ eye, supply, power
-
-def eye_prbs7(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
-    """PRBS7 at 100 mV through the channel, code 1, CM 0.9 V, at typ and every eye/supply/power corner."""
-    form = _form(form)
-    nbits = _nbits(form)
-    pts = points or _union(*EYE_SETS, POWER_SET, form=form)
-    bits = prbs7(nbits)
-    deck = _deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0))
-    res = engine.run_corners("tb_eye_prbs7", pts, deck, lambda p: [_prbs_job("prbs", nbits, AMP)],
-                             workers=workers, preamble=_threads_preamble(len(pts), workers))
-    out = {}
-    power_pts = set(cornerlib.row_points(POWER_SET, form))
-    for p in pts:
-        m = _measure(res[p]["prbs"].data, bits, cornerlib.parse(p).vdd, nbits)
-        write_result("tb_eye_prbs7", p, {"eye_height": m["eye_lat_mv"], "eye_width": m["width_out_ui"],
-                                         "supply": float(m["errors"])})
-        if p in power_pts:
-            write_result("tb_power", p, {"power": m["power_mw"]})
-        detail = {"form": form, "amp_v": AMP, "nbits": nbits, **m}
-        _save("tb_eye_prbs7", p, detail)
-        out[p] = detail
-    return out
-
-
-# ------------------------------------------------------------------ sensitivity
-
 def _passes(m: dict) -> bool:
     return m["errors"] == 0 and m["width_out_ui"] > 0
 
 
-def sensitivity(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
-    """Smallest differential amplitude (mV) resolved with no bit error, bisected below 100 mV.
+# ------------------------------------------------------------------ worst over the input common mode
 
-    100 mV must pass (else the row reports 100 mV plus the failing margin as a failure: the value is set
-    above the limit); each step halves the bracket [fail, pass]. The reported value is the smallest
-    amplitude that passed, so the row's margin is conservative by at most the final bracket."""
-    form = _form(form)
-    nbits = _nbits("short")
-    pts = points or cornerlib.row_points("extreme_speed", form)
-    bits = prbs7(nbits)
-    deck = _deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0))
-    steps = SENS_STEPS[form]
+# row -> (bench that writes it, key of the per-CM measurement, True if the highest value is the worst)
+ROWS = {"eye_height": ("tb_eye_prbs7", "eye_lat_mv", False),
+        "eye_width": ("tb_eye_prbs7", "width_out_ui", False),
+        "supply": ("tb_eye_prbs7", "errors", True),
+        "power": ("tb_power", "power_mw", True),
+        "sensitivity": ("tb_sensitivity", "sens_mv", True)}
 
-    def corner(p: str) -> dict:
-        vdd = cornerlib.parse(p).vdd
-        hist = []
-        with engine.CornerRun("tb_sensitivity", p, engine.expand(deck),
-                              BUILD / "run" / "tb_sensitivity" / p) as cr:
-            cr._exchange(_threads_preamble(len(pts), workers), 60, "preamble")
 
-            def trial(amp: float) -> bool:
-                m = _measure(cr.run(_prbs_job(f"a{amp * 1e3:.2f}", nbits, amp)).data, bits, vdd, nbits)
-                hist.append({"amp_mv": 1e3 * amp, "errors": m["errors"], "width_out_ui": m["width_out_ui"],
-                             "eye_lat_mv": m["eye_lat_mv"]})
-                return _passes(m)
+def cm_key(cm: float) -> str:
+    return f"{cm:.2f}"
 
+
+def worst_over_cm(table: dict[str, dict], key: str, highest: bool, tie: str | None = "eye_lat_mv") -> dict:
+    """The worst entry of a per-CM table {cm_key: {key: value, ...}}: {"value", "cm"}.
+
+    Worst is the highest value if `highest`, else the lowest; a NaN (a measurement that failed) is worst of
+    all. Equal values (e.g. zero errors at every CM) go to the CM with the smallest `tie` value (the latch
+    eye: the least margin), then to the first CM in grid order."""
+    if not table:
+        raise IbrisError(f"no input common mode measured for {key}")
+
+    def badness(k: str):
+        v = float(table[k][key])
+        b = math.inf if math.isnan(v) else (v if highest else -v)
+        t = table[k].get(tie) if tie else None
+        t = math.inf if t is None or math.isnan(float(t)) else float(t)
+        return (b, -t)
+
+    k = max(table, key=badness)             # max keeps the first of equal keys: grid order
+    return {"value": float(table[k][key]), "cm": float(k)}
+
+
+def reduce_corner(eye_cm: dict[str, dict], sens_cm: dict[str, dict] | None = None) -> dict[str, dict]:
+    """Every row's worst over the CMs at one corner: {row: {"value", "cm"}} (sensitivity only if
+    `sens_cm`, the bisection per CM, is given)."""
+    out = {row: worst_over_cm(eye_cm, key, hi) for row, (_b, key, hi) in ROWS.items() if row != "sensitivity"}
+    if sens_cm is not None:
+        lat = {k: {**v, "eye_lat_mv": eye_cm.get(k, {}).get("eye_lat_mv")} for k, v in sens_cm.items()}
+        out["sensitivity"] = worst_over_cm(lat, "sens_mv", True)
+    return out
+
+
+# ------------------------------------------------------------------ eye, supply, power, sensitivity
+
+def _sens_steps(form: str, cm: float) -> int:
+    return (SENS_STEPS if abs(cm - CM_NOM) < 1e-6 else SENS_STEPS_OFF_NOM)[_form(form)]
+
+
+def _lane_corner(p: str, deck: str, cms: list[float], form: str, sens: bool) -> dict:
+    """One corner in one ngspice: at each CM the 100 mV run (eye, errors, power), then, if `sens`, the
+    bisection below it. Returns {"eye": {cm_key: measurement}, "sens": {cm_key: bracket} | None}."""
+    vdd = cornerlib.parse(p).vdd
+    n_eye, n_sens = _nbits(form), _nbits("short")
+    eye_cm: dict[str, dict] = {}
+    sens_cm: dict[str, dict] | None = {} if sens else None
+    with engine.CornerRun("tb_eye_prbs7", p, engine.expand(deck), BUILD / "run" / "tb_eye_prbs7" / p) as cr:
+        cr._exchange(THREADS, 60, "preamble")
+
+        def trial(name: str, cm: float, amp: float, nbits: int) -> dict:
+            where = f"tb_eye_prbs7 at {p}, input CM {cm:.2f} V, {1e3 * amp:.1f} mV"
+            try:
+                r = cr.run(_prbs_job(name, nbits, amp, cm, pins_cm=True))
+                m = _measure(r.data, prbs7(nbits), vdd, nbits)
+            except engine.SimError as e:
+                msg = str(e)
+                pre = f"tb_eye_prbs7 at {p}, job {name}: "
+                raise IbrisError(f"{where}: {msg[len(pre):] if msg.startswith(pre) else msg}") from None
+            except (ValueError, IndexError) as e:
+                raise IbrisError(f"{where}: unusable waveform ({e})") from None
+            m["cm_pins_v"] = float(np.mean(r.data[:, 7]))
+            if abs(m["cm_pins_v"] - cm) > CM_TOL:
+                raise IbrisError(f"{where}: the lane's pins sit at {m['cm_pins_v']:.3f} V, not at the CM the "
+                                 "bench applies")
+            return m
+
+        for cm in cms:
+            k = cm_key(cm)
+            # the nominal CM keeps the job name `prbs` (its prbs.dat is the release report's eye plot)
+            m = eye_cm[k] = trial("prbs" if abs(cm - CM_NOM) < 1e-6 else f"prbs_cm{k}", cm, AMP, n_eye)
+            if not sens:
+                continue
+            hist = [{"amp_mv": 1e3 * AMP, "errors": m["errors"], "width_out_ui": m["width_out_ui"],
+                     "eye_lat_mv": m["eye_lat_mv"], "nbits": m["nbits"]}]
+            if not _passes(m):       # 100 mV fails: the value is set above the limit, the row fails
+                sens_cm[k] = {"sens_mv": 1e3 * AMP * 1.5, "bracket_mv": [None, None], "history": hist}
+                continue
             lo, hi = 0.0, AMP
-            if not trial(AMP):
-                return {"sens_mv": 1e3 * AMP * 1.5, "history": hist, "bracket_mv": [None, None]}
-            for _ in range(steps):
+            for _ in range(_sens_steps(form, cm)):
                 mid = (lo + hi) / 2
-                if trial(mid):
-                    hi = mid
-                else:
-                    lo = mid
-        return {"sens_mv": 1e3 * hi, "history": hist, "bracket_mv": [1e3 * lo, 1e3 * hi]}
+                s = trial(f"sens_cm{k}_a{1e3 * mid:.2f}", cm, mid, n_sens)
+                hist.append({"amp_mv": 1e3 * mid, "errors": s["errors"], "width_out_ui": s["width_out_ui"],
+                             "eye_lat_mv": s["eye_lat_mv"], "nbits": s["nbits"]})
+                lo, hi = (lo, mid) if _passes(s) else (mid, hi)
+            sens_cm[k] = {"sens_mv": round(1e3 * hi, 6), "bracket_mv": [round(1e3 * lo, 6), round(1e3 * hi, 6)],
+                         "history": hist}
+    return {"eye": eye_cm, "sens": sens_cm}
 
-    workers = workers or len(pts)
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(pts)))) as ex:
-        found = dict(zip(pts, ex.map(corner, pts)))
-    for p, d in found.items():
-        write_result("tb_sensitivity", p, {"sensitivity": d["sens_mv"]})
-        _save("tb_sensitivity", p, {"form": form, **d})
-    return found
+
+_RAN: set[tuple[str, str]] = set()     # (form, build folder) where eye_prbs7 ran in this process
+
+
+def eye_prbs7(points: list[str] | None = None, form: str = "short", workers: int | None = None,
+              sens_points: list[str] | None = None, power_points: list[str] | None = None,
+              cms: list[float] | None = None) -> dict:
+    """PRBS7 at 100 mV through the channel, code 1, at every input CM and corner; sensitivity bisection at
+    the sensitivity corners. Writes tb_eye_prbs7 (at every point), tb_power (at `power_points`) and
+    tb_sensitivity (at `sens_points`), each row the worst over the CMs.
+
+    Default points: typ and the eye, supply, power and sensitivity sets (their short subsets in the short
+    form); `sens_points` / `power_points` default to those rows' sets among the points run. The bisection
+    trials simulate the short form's record in both forms (the 100 mV trial is the form's eye run)."""
+    form = _form(form)
+    cms = [float(v) for v in (cms or cornerlib.cm_points(form))]
+    pts = list(points) if points else _union(*EYE_SETS, POWER_SET, SENS_SET, form=form)
+    if sens_points is None:
+        sens_points = [p for p in cornerlib.row_points(SENS_SET, form) if p in pts]
+    if power_points is None:
+        power_points = [p for p in cornerlib.row_points(POWER_SET, form) if p in pts]
+    pts = list(dict.fromkeys(pts + list(sens_points) + list(power_points)))
+    n_eye = _nbits(form)
+    deck = _deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(n_eye + TAIL), UI, TR, 2.0))  # shorter runs: a prefix
+    with ThreadPoolExecutor(max_workers=engine.workers_for(workers, len(pts))) as ex:
+        futs = {p: ex.submit(_lane_corner, p, deck, cms, form, p in sens_points) for p in pts}
+        got = engine._gather(futs)
+    out = {}
+    for p in pts:
+        eye_cm, sens_cm = got[p]["eye"], got[p]["sens"]
+        worst = reduce_corner(eye_cm, sens_cm)
+        write_result("tb_eye_prbs7", p, {r: worst[r]["value"] for r in ("eye_height", "eye_width", "supply")})
+        detail = {"form": form, "amp_v": AMP, "nbits": n_eye, "cms": cms,
+                  # the worst over the CMs, per row, under the keys of one run's measurement
+                  "eye_lat_mv": worst["eye_height"]["value"], "width_out_ui": worst["eye_width"]["value"],
+                  "errors": int(worst["supply"]["value"]), "power_mw": worst["power"]["value"],
+                  "worst": worst, "per_cm": eye_cm}
+        if p in power_points:
+            write_result("tb_power", p, {"power": worst["power"]["value"]})
+            _save("tb_power", p, {"form": form, "measured_in": "tb_eye_prbs7", "power_mw": worst["power"]["value"],
+                                  "worst_cm": worst["power"]["cm"],
+                                  "per_cm": {k: v["power_mw"] for k, v in eye_cm.items()}})
+        if sens_cm is not None:
+            s = worst["sensitivity"]
+            write_result("tb_sensitivity", p, {"sensitivity": s["value"]})
+            _save("tb_sensitivity", p, {"form": form, "measured_in": "tb_eye_prbs7", "sens_mv": s["value"],
+                                        "worst_cm": s["cm"], "per_cm": sens_cm})
+            detail["sensitivity"] = {"sens_mv": s["value"], "worst_cm": s["cm"], "per_cm": sens_cm}
+        _save("tb_eye_prbs7", p, detail)
+        out[p] = detail
+    _RAN.add((form, str(BUILD)))
+    return out
+
+
+def sensitivity(points: list[str] | None = None, form: str = "short", workers: int | None = None) -> dict:
+    """The sensitivity row at `points` (default: its set): the combined run of eye_prbs7 with the
+    bisection at every one of them (it also rewrites the eye and power results there). {point: detail}."""
+    form = _form(form)
+    pts = list(points) if points else cornerlib.row_points(SENS_SET, form)
+    got = eye_prbs7(pts, form, workers, sens_points=pts, power_points=[])
+    return {p: got[p]["sensitivity"] for p in pts}
 
 
 # ------------------------------------------------------------------ kickback
@@ -265,7 +384,6 @@ def supply_step(points: list[str] | None = None, form: str = "short", workers: i
 # ------------------------------------------------------------------ offset Monte Carlo
 
 MC_SAMPLES = {"short": 20, "full": 40}
-MC_CMS = (0.3, 0.9, 1.5)         # single-pair regions at both ends and the overlap (hand analysis, 6)
 MC_SEED = 11
 MC_BATCHES = 2                   # parallel ngspice processes; batch b draws from seed MC_SEED*100+b
 
@@ -351,7 +469,7 @@ def _stats(a_mv) -> dict:
 
 
 def offset_mc(points: list[str] | None = None, form: str = "short", n: int | None = None,
-              seed: int = MC_SEED, params_file=None, cms=MC_CMS, write: bool = True,
+              seed: int = MC_SEED, params_file=None, cms=None, write: bool = True,
               bench: str = "tb_offset_mc", ibias: dict[str, float] | None = None) -> dict:
     """3-sigma + |mean| input offset (mV) per input CM and corner; the row takes the worst CM.
 
@@ -360,6 +478,7 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
     range are in the detail."""
     form = _form(form)
     n = n or MC_SAMPLES[form]
+    cms = cms or cornerlib.cm_points(form)
     pts = points or cornerlib.row_points("mc_headroom", form)
     ibias = ibias or bias_currents(pts)
     batches = [list(range(b, n, MC_BATCHES)) for b in range(MC_BATCHES)]
@@ -404,7 +523,7 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
             raw[v], per_cm[v], codes[v] = _stats(offs), _stats(rs), cs
         worst_cm = max(per_cm, key=lambda v: per_cm[v]["three_sigma"])
         if write:
-            write_result(bench, p, {"offset": per_cm[worst_cm]["three_sigma"]})
+            write_result(bench, p, {"offset_cal": per_cm[worst_cm]["three_sigma"]})
         detail = {"form": form, "n": n, "seed": seed, "worst_cm": worst_cm, "ibias_ua": 1e6 * ibias[p],
                   "per_cm": {str(k): v for k, v in per_cm.items()},
                   "raw_per_cm": {str(k): v for k, v in raw.items()},
@@ -418,16 +537,40 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
 
 # ------------------------------------------------------------------ registry helpers (ibris.benches)
 
+def _cpu_s() -> float:
+    """CPU seconds of this process and of its finished children (the ngspice processes)."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def _lane_lines(found: dict) -> list[str]:
+    lines = []
+    for p, d in found.items():
+        sens = (d.get("sensitivity") or {}).get("per_cm", {})
+        for k, m in d["per_cm"].items():
+            s = sens.get(k)
+            lines.append(f"tb_eye_prbs7 {p} CM {k} V: latch eye {m['eye_lat_mv']:.0f} mV, out width "
+                         f"{m['width_out_ui']:.2f} UI, {m['errors']} errors / {m['nbits']} bits, power "
+                         f"{m['power_mw']:.2f} mW" + (f", sensitivity {s['sens_mv']:.1f} mV (bracket "
+                                                     f"{s['bracket_mv']})" if s else ""))
+        w = d["worst"]
+        lines.append(f"tb_eye_prbs7 {p} worst over CM: " + ", ".join(
+            f"{row} {w[row]['value']:.4g} at {w[row]['cm']:.2f} V" for row in ROWS if row in w))
+    return lines
+
+
 def run_bench(name: str, workers: int | None = None):
     form = form_from_env()
-    start = time.monotonic()
+    start, cpu0 = time.monotonic(), _cpu_s()
     if name == "tb_eye_prbs7":
-        for p, d in eye_prbs7(form=form, workers=workers).items():
-            yield (f"tb_eye_prbs7 {p}: latch eye {d['eye_lat_mv']:.0f} mV, out width {d['width_out_ui']:.2f} UI, "
-                   f"{d['errors']} errors / {d['nbits']} bits, power {d['power_mw']:.2f} mW")
+        yield from _lane_lines(eye_prbs7(form=form, workers=workers))
     elif name == "tb_sensitivity":
-        for p, d in sensitivity(form=form, workers=workers).items():
-            yield f"tb_sensitivity {p}: {d['sens_mv']:.1f} mV (bracket {d['bracket_mv']})"
+        if (form, str(BUILD)) in _RAN:
+            yield ("tb_sensitivity: measured inside tb_eye_prbs7 (its 100 mV trial is the eye run at each "
+                   "corner and CM); results written there, not simulated again")
+            return
+        # run alone (`--only tb_sensitivity`): the combined bench, which measures it
+        yield from _lane_lines(eye_prbs7(form=form, workers=workers))
     elif name == "tb_kickback":
         for p, d in kickback(form=form, workers=workers).items():
             g = d["glitch_mv"]
@@ -443,4 +586,5 @@ def run_bench(name: str, workers: int | None = None):
                    f"({d['n']} samples, seed {d['seed']})")
     else:
         raise IbrisError(f"unknown lane bench '{name}'")
-    yield f"  ({name}, {form} form: {time.monotonic() - start:.1f} s)"
+    yield (f"  ({name}, {form} form: {time.monotonic() - start:.1f} s wall, "
+           f"{_cpu_s() - cpu0:.0f} CPU-s)")

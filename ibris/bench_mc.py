@@ -6,12 +6,12 @@
                                     eye_width; yield = the share of samples with both at or above their limits
     tb_eye_1g6  tb_lane_prbs.spice  report only (no row): the same lane and channel at 1.6 Gb/s, typ and ss
 
-Each sample is the lane as it is used (README, "Using the lane"): after the draw the controller's power-up
-offset calibration runs (ibris.bench_lane.calibration: inputs at zero differential at the operating common
-mode, successive approximation on the latch output), and the eye is taken at the code it found. So the
-yield is that of the calibrated lane. The same samples give the input offset distribution at the
-operating common mode (untrimmed, and the residual after the calibration), in the pins' differential, and
-the codes; the offset row itself stays with tb_offset_mc (three common modes, both MC corners).
+Each sample is the lane as a user gets it (the brief's row): the offset trim at its no-trim reset code and
+no calibration by the bench. The same samples give the untrimmed input offset at the latch output at the
+operating common mode, in the pins' differential; the offset row itself is tb_offset_lane's (decided at
+`out`, over the input common-mode grid). `python -m ibris mc --calibrated` runs the comparison: the bench's
+own trim search (ibris.bench_lane.calibration, successive approximation on the latch output) before each
+eye, which a controller reading only `out` cannot do as such (no row).
 
 Reproducible draws (TOOLCHAIN.md): one ngspice per batch of BATCH samples, `setseed` once, then per sample
 `mc_source` (a fresh draw of every device's mismatch) before its first analysis. Sample i is draw
@@ -410,7 +410,7 @@ def _setup(point: str, n: int, seed: int, nbits: int, calibrate: bool) -> tuple[
                      "cm": CM, "amp": AMP})
 
 
-def monte_carlo(point: str, n: int, seed: int = SEED, workers: int = 1, calibrate: bool = True,
+def monte_carlo(point: str, n: int, seed: int = SEED, workers: int = 1, calibrate: bool = False,
                 nbits: int | None = None, progress: Callable[[str], None] | None = None) -> dict:
     """n samples at `point` (resumed where batches exist): {"samples": [...], "summary": {...}, ...}."""
     nbits = nbits or lane._nbits("short")
@@ -453,7 +453,7 @@ def yield_line(r: dict) -> str:
     res = s["offset_resid_mv"]
     return (f"{BENCH} {r['point']}: yield {s['yield_pct']:.1f} % ({s['opened']}/{s['n']} samples open, "
             f"one-sided 95 % lower bound {s['lower95_pct']:.1f} %), seed {r['seed']}"
-            + (", calibrated" if r["calibrated"] else ", UNcalibrated")
+            + (", calibrated by the bench" if r["calibrated"] else ", untrimmed")
             + f"; eye min {s['eye_lat_mv'].get('min', float('nan')):.0f} mV, width min "
               f"{s['width_out_ui'].get('min', float('nan')):.2f} UI; offset at CM {r['cm']:g} V untrimmed "
               f"3-sigma+|mean| {off.get('three_sigma', float('nan')):.1f} mV"
@@ -496,24 +496,24 @@ def histogram_png(samples: list[dict], lims: dict, path: Path, title: str) -> Pa
 
 
 def large(n: int = N_LARGE, workers: int | None = None, seed: int = SEED, png: Path | None = HIST_PNG,
-          progress: Callable[[str], None] | None = None, calibrate: bool = True) -> dict:
+          progress: Callable[[str], None] | None = None, calibrate: bool = False) -> dict:
     """`make mc500`: n samples at the headroom corner (resumable), merged to a histogram and a yield line;
-    the summary in build/mc/mc<n>.json. Uncalibrated (the comparison that shows what the trim buys):
-    build/mc/mc<n>_uncal.json and no PNG."""
+    the summary in build/mc/mc<n>.json. Calibrated by the bench (the comparison that shows what the trim
+    buys): build/mc/mc<n>_cal.json and no PNG."""
     say = progress or (lambda s: print(f"mc{n}: {s}", flush=True))     # progress shows through a pipe too
     r = monte_carlo(MC_POINT, n, seed, engine.workers_for(workers), calibrate=calibrate, progress=say)
     line = yield_line(r)
     doc = {k: v for k, v in r.items()}
     doc["yield_line"] = line
-    if png is not None and calibrate:
+    if png is not None and not calibrate:
         histogram_png(r["samples"], limits(), png, f"python -m ibris mc --n {n}: {line.split(': ', 1)[1][:150]}")
         doc["png"] = str(png.relative_to(ROOT)) if png.is_relative_to(ROOT) else str(png)
     atomic_write(summary_path(n, calibrate), json.dumps(doc, indent=1, default=float) + "\n")
     return doc
 
 
-def summary_path(n: int, calibrate: bool = True) -> Path:
-    return BUILD / "mc" / f"mc{n}{'' if calibrate else '_uncal'}.json"
+def summary_path(n: int, calibrate: bool = False) -> Path:
+    return BUILD / "mc" / f"mc{n}{'_cal' if calibrate else ''}.json"
 
 
 # ------------------------------------------------------------------ 1.6 Gb/s (report only)

@@ -1,9 +1,10 @@
 """The bench registry `make sim` walks. Each bench measures spec rows and writes one result file per
 corner, build/results/<bench>/<corner>.json, in the format ibris.check reads.
 
-The area row is measured on the rx_lane layout when it has been built (`make layout`); without it, the
-hand analysis' estimate, flagged `"estimate": true` so the checker prints it as such. `make sim` runs
-every bench here in its short form (IBRIS_FORM=full for the full forms); `python -m ibris sim --only NAME[,NAME]` runs a subset.
+The area row is measured on the rx_lane layout, which `make sim` builds in the same build folder when it
+is missing or older than its generators, schematic and sizes (the layout flow is incremental); there is
+no estimate. `make sim` runs every bench here in its short form (IBRIS_FORM=full for the full forms);
+`python -m ibris sim --only NAME[,NAME]` runs a subset.
 """
 from __future__ import annotations
 
@@ -12,16 +13,14 @@ from pathlib import Path
 from typing import Callable, Iterator
 
 from .errors import IbrisError
-from .paths import BUILD, ROOT, atomic_write
+from .paths import BUILD, atomic_write
 
 RESULTS = BUILD / "results"
 
 
-def write_result(bench: str, corner: str, values: dict[str, float], estimate: bool = False) -> Path:
+def write_result(bench: str, corner: str, values: dict[str, float]) -> Path:
     path = RESULTS / bench / f"{corner}.json"
     doc = {"bench": bench, "corner": corner, "values": values}
-    if estimate:
-        doc["estimate"] = True
     atomic_write(path, json.dumps(doc, indent=1) + "\n")
     return path
 
@@ -33,30 +32,21 @@ def _channel(jobs: int | None) -> Iterator[str]:
     yield "channel: " + ", ".join(f"{f / 1e6:g} MHz {db:.3f} dB" for f, db in sorted(meas.items()) if f > 1)
 
 
-def _area_estimate(jobs: int | None) -> Iterator[str]:
-    """The lane area: measured on the rx_lane layout where it was built (build/layout/rx_lane/layout.json,
-    `make layout`), else the hand analysis' estimate, flagged as such."""
-    lay = BUILD / "layout" / "rx_lane" / "layout.json"
-    got = json.loads(lay.read_text()).get("area_mm2") if lay.exists() else None
-    if got is not None:
-        from .layout import cells, flows
+def _area(jobs: int | None) -> Iterator[str]:
+    """The lane area, measured on the rx_lane layout in this build folder (built here when missing or
+    stale: `python -m ibris.layout layout rx_lane`). DRC and LVS verdicts are reported beside it."""
+    from .layout import flows
 
-        write_result("layout_area", "layout", {"area": got})
-        src = cells.find("rx_lane")
-        stale = "" if flows._fresh(lay, src.inputs()) else ", older than its generators/schematic/sizes: rerun `make layout`"
-        signed = [f"{k} {'PASS' if (v := flows._verdict(lay.parent / f'{k}.json')) and v.get('ok') else 'not passed'}"
-                  for k in ("drc", "lvs")]
-        yield f"layout_area: {got:.4f} mm2 measured on the rx_lane layout ({', '.join(signed)}{stale})"
-        return
-    from . import hand
-
-    if not hand.RESULT.exists():
-        raise IbrisError(f"no rx_lane layout ({lay.relative_to(ROOT)}: `make layout`) and no hand estimate "
-                         f"({hand.RESULT}: `make hand`)")
-    area = json.loads(hand.RESULT.read_text())["area"]["total_mm2"]
-    write_result("layout_area", "layout", {"area": area}, estimate=True)
-    yield (f"layout_area: {area:.4f} mm2 ESTIMATE from the hand analysis: the rx_lane layout has not been built "
-           f"({lay.relative_to(ROOT)} missing; `make layout` measures it)")
+    v = flows.layout("rx_lane")
+    got = v.get("area_mm2")
+    if got is None:
+        raise IbrisError(f"layout_area: the rx_lane layout flow gave no area ({v.get('gds')})")
+    write_result("layout_area", "layout", {"area": got})
+    lay = BUILD / "layout" / "rx_lane"
+    signed = [f"{k} {'PASS' if (d := flows._verdict(lay / f'{k}.json')) and d.get('ok') else 'not run here'}"
+              for k in ("drc", "lvs")]
+    yield (f"layout_area: {got:.4f} mm2 measured on the rx_lane layout ({v['width_um']:.1f} x "
+           f"{v['height_um']:.1f} um; {', '.join(signed)}){' (up to date)' if v.get('cached') else ''}")
 
 
 def _ctle(name: str) -> Callable[[int | None], Iterator[str]]:
@@ -75,6 +65,13 @@ def _lane(name: str) -> Callable[[int | None], Iterator[str]]:
 
         yield from bench_lane.run_bench(name, jobs)
     return run
+
+
+def _offset(jobs: int | None) -> Iterator[str]:
+    """The brief's offset row: the whole lane untrimmed, decided at `out` (ibris/bench_offset.py)."""
+    from . import bench_offset
+
+    yield from bench_offset.run_bench("tb_offset_lane", jobs)
 
 
 def _mc(jobs: int | None) -> Iterator[str]:
@@ -101,12 +98,13 @@ def _bias(jobs: int | None) -> Iterator[str]:
 
 BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
     "channel": _channel,
-    "layout_area": _area_estimate,
+    "layout_area": _area,
     "tb_ac_boost": _ctle("tb_ac_boost"),
     "tb_icmr_sweep": _ctle("tb_icmr_sweep"),
     "tb_bias_cgm": _bias,
     "tb_eye_prbs7": _lane("tb_eye_prbs7"),
     "tb_sensitivity": _lane("tb_sensitivity"),
+    "tb_offset_lane": _offset,
     "tb_offset_mc": _lane("tb_offset_mc"),
     "tb_eye_mc": _mc,
     "tb_kickback": _lane("tb_kickback"),

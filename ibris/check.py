@@ -1,9 +1,11 @@
 """Hold measured figures (JSON result files) against the specification table.
 
 A bench writes one file per corner:
-    {"bench": "tb_ac_boost", "corner": "tt_1v80_27", "values": {"boost": 5.1}, "estimate": false}
+    {"bench": "tb_ac_boost", "corner": "tt_1v80_27", "values": {"boost": 5.1}}
 Value keys are row ids. Rows whose corner set is `none` (layout figures) take their value
 from a file with corner "layout"; every other row needs typ plus its set's points.
+A value flagged `"estimate": true` is shown but never counted: its corner stays missing, and the row fails.
+The table is followed by the unmet list (ibris.unmet, spec/unmet.yaml), which must equal the measurements.
 """
 from __future__ import annotations
 
@@ -47,7 +49,8 @@ class RowReport:
 
     @property
     def missing(self) -> list[str]:
-        return [c for c, m in self.values.items() if m is None]
+        """Corners without a measurement; an estimate is not one."""
+        return [c for c, m in self.values.items() if m is None or m.estimate]
 
 
 @dataclass
@@ -126,7 +129,7 @@ def required_corners(row: Row, spec: Spec) -> list[str]:
 
 def _check_row(row: Row, spec: Spec, found: dict[Key, Measured]) -> RowReport:
     values = {c: found.get((row.bench, c, row.id)) for c in required_corners(row, spec)}
-    present = {c: m for c, m in values.items() if m is not None}
+    present = {c: m for c, m in values.items() if m is not None and not m.estimate}
     worst = min(present, key=lambda c: row.limit.margin(present[c].value), default=None)
     margin = pct = None
     if worst is not None:
@@ -157,7 +160,7 @@ def _num(x: float) -> str:
 def _cell(corner: str, m: Measured | None) -> str:
     if m is None:
         return f"{corner}=missing"
-    return f"{corner}={_num(m.value)}" + (" est." if m.estimate else "")
+    return f"{corner}={_num(m.value)}" + (" est. (not counted)" if m.estimate else "")
 
 
 def _margin_text(r: RowReport) -> str:
@@ -181,7 +184,9 @@ def format_table(report: Report) -> str:
     out = [_line(_COLS), "-" * (sum(_WIDTHS) + 2 * (len(_WIDTHS) - 1))]
     for r in report.rows:
         status = f"{r.status} (missing)" if r.missing else r.status
-        out.append(_line((r.id, r.brief or "derived", r.limit, r.worst_corner or "-",
+        brief = r.brief or "derived"
+        brief = brief if len(brief) <= _WIDTHS[1] else brief[:_WIDTHS[1] - 3] + "..."
+        out.append(_line((r.id, brief, r.limit, r.worst_corner or "-",
                           _margin_text(r), status)))
         out.append(indent + "  ".join(_cell(c, m) for c, m in r.values.items()))
     n_fail = sum(r.status == "FAIL" for r in report.rows)

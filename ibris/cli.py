@@ -41,18 +41,27 @@ def _configure_check(p: argparse.ArgumentParser) -> None:
     p.add_argument("--results", default=None, help="results directory, searched recursively (default: build/results)")
     p.add_argument("--json", default=None, metavar="PATH", help="also write the report as JSON, e.g. build/check.json")
     p.add_argument("--rows", default=None, help="comma-separated row ids to check (default: all)")
+    p.add_argument("--unmet", default=None, help="the unmet list (default: spec/unmet.yaml)")
 
 
-@command("check", "hold measured results against the specification table", _configure_check)
+@command("check", "hold measured results against the specification table, then against the unmet list",
+         _configure_check)
 def _check(args: argparse.Namespace) -> int:
-    from ibris import check, spec
+    """Exit 0 when every figure that fails is on the unmet list and every listed one still fails (the list
+    equals the measurements), 1 otherwise; the list is printed last, whatever the verdict."""
+    from ibris import check, spec, unmet
 
+    sp = spec.load(args.spec)
     rows = [r.strip() for r in args.rows.split(",") if r.strip()] if args.rows else None
-    report = check.check(spec.load(args.spec), args.results, rows=rows)
+    um = unmet.load(args.unmet, sp)
+    report = check.check(sp, args.results, rows=rows)
     print(check.format_table(report))
     if args.json:
         check.write_json(report, args.json)
-    return 0 if report.passed else 1
+    verdict = unmet.compare(um, report, sp)
+    print()
+    print(unmet.format_list(um, sp, verdict))
+    return 0 if verdict.ok else 1
 
 
 # ------------------------------------------------------------------ bench-engine
@@ -82,6 +91,23 @@ def _pdk(args: argparse.Namespace) -> int:
     from ibris import paths
 
     print(f"kit: {paths.pdk_lib()}")
+    return 0
+
+
+# ------------------------------------------------------------------ tools
+
+TOOLS = ("ngspice", "xschem", "magic", "netgen", "klayout", "openvaf")
+
+
+@command("tools", "check that every tool the flow runs is on PATH (one line naming the missing ones)")
+def _tools(args: argparse.Namespace) -> int:
+    import shutil
+
+    missing = [t for t in TOOLS if not shutil.which(t)]
+    if missing:
+        raise IbrisError(f"missing tool(s) on PATH: {', '.join(missing)} (the flow runs each of "
+                         f"{', '.join(TOOLS)}; install them where the project's README says)")
+    print("tools: " + ", ".join(TOOLS))
     return 0
 
 
@@ -213,15 +239,15 @@ def _sim(args: argparse.Namespace) -> int:
 def _configure_mc(p: argparse.ArgumentParser) -> None:
     p.add_argument("--n", type=int, default=None, help="samples at ss/1.62 V/-40 C (default: 500)")
     p.add_argument("--jobs", type=int, default=None, help="parallel ngspice batches (default: nproc)")
-    p.add_argument("--uncalibrated", action="store_true",
-                   help="skip the power-up offset calibration (the comparison; no PNG)")
+    p.add_argument("--calibrated", action="store_true",
+                   help="the bench's trim search before each eye (the comparison; no PNG, no row)")
 
 
 @command("mc", "eye-yield Monte Carlo at ss/1.62 V/-40 C (resumable): histogram PNG and a yield line", _configure_mc)
 def _mc(args: argparse.Namespace) -> int:
     from ibris import bench_mc
 
-    doc = bench_mc.large(args.n or bench_mc.N_LARGE, args.jobs, calibrate=not args.uncalibrated)
+    doc = bench_mc.large(args.n or bench_mc.N_LARGE, args.jobs, calibrate=args.calibrated)
     print(doc["yield_line"])
     if "png" in doc:
         print(f"histogram: {doc['png']}")

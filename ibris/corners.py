@@ -71,6 +71,10 @@ class CornerTable:
                 name: list(body["short"]) for name, body in doc["sets"].items()
                 if isinstance(body, dict) and "short" in body
             }
+            icmr = doc["icmr"]
+            self.cm_range: tuple[float, float] = (float(icmr["range"][0]), float(icmr["range"][1]))
+            self.cm_step: float = float(icmr["step"])
+            self.cm_short: list[float] = [float(v) for v in icmr["short"]]
         except OSError as e:
             raise IbrisError(f"{self.path}: cannot read: {e.strerror}") from None
         except (yaml.YAMLError, KeyError, TypeError, ValueError, AttributeError) as e:
@@ -82,6 +86,15 @@ class CornerTable:
         for set_name, sub in self.short.items():
             if not set(sub) <= set(self.sets[set_name]) or len(sub) < 2:
                 raise IbrisError(f"{self.path}: set '{set_name}': `short` must be at least two of its points")
+
+    def cm_points(self, form: str | None = None) -> list[float]:
+        """The input common modes (V) a row is held at: every step of the ICMR in the full form, the
+        `short` points (ends, crossover, nominal) in the short (CI) form (default: IBRIS_FORM)."""
+        if (form or form_from_env()) == "short":
+            return list(self.cm_short)
+        lo, hi = self.cm_range
+        n = int(round((hi - lo) / self.cm_step))
+        return [round(lo + k * self.cm_step, 3) for k in range(n + 1)]
 
     def set_names(self) -> list[str]:
         return [*self.sets, FULL] if FULL not in self.sets else list(self.sets)
@@ -135,6 +148,10 @@ def row_points(set_name: str, form: str | None = None) -> list[str]:
 
 def parse(point: str) -> Corner:
     return default().parse(point)
+
+
+def cm_points(form: str | None = None) -> list[float]:
+    return default().cm_points(form)
 
 
 def name(process: str, vdd: float, temp: float) -> str:

@@ -16,6 +16,7 @@ import yaml
 
 from . import corners as cornerlib
 from . import spec as speclib
+from . import unmet as unmetlib
 from .errors import IbrisError
 from .paths import BUILD, ROOT, SPEC, atomic_write
 
@@ -95,8 +96,8 @@ def _layout_lines(cell: str) -> list[str]:
     folder = BUILD / "layout" / cell
     lay = _load_check(folder / "layout.json", "`make layout`")
     if lay is None:
-        return [f"Not built in this build (`make layout drc lvs`); the area row then carries the hand "
-                "analysis' estimate, marked `est.` above."]
+        return [f"Not built in this build (`make layout drc lvs`): the area row above is then missing, "
+                "and fails."]
     verdict = {k: _load_check(folder / f"{k}.json", f"`make {k}`") for k in ("drc", "lvs")}
     said = ", ".join(f"{k.upper()} {'clean' if v and v.get('ok') else ('not run' if v is None else 'NOT clean')}"
                      for k, v in verdict.items())
@@ -129,8 +130,8 @@ def write(check_path: Path = CHECK, full_path: Path = CHECK_FULL, out: Path = OU
               "## Characteristics", "",
               "Every figure below was measured by the bench named beside it (`make sim check`: the short "
               "form, typ plus each row's extreme corners; the last column from `make sim-full check-full` "
-              "at every point of the row's corner set, where that sign-off run exists). `est.` marks an "
-              "estimate, not a measurement.", "",
+              "at every point of the row's corner set, where that sign-off run exists). No figure is an "
+              "estimate. A row that fails stands on the unmet list below.", "",
               "| parameter | brief | limit | typ | worst (short form) | worst (full PVT) | status | bench |",
               "|---|---|---|---|---|---|---|---|"]
     for row in sp.rows:
@@ -142,7 +143,18 @@ def write(check_path: Path = CHECK, full_path: Path = CHECK_FULL, out: Path = OU
                      f"{_worst(r)} | {_worst(full_rows.get(row.id)) if full else 'not run'} | {r['status']} | "
                      f"`{row.bench}` |")
     n_fail = sum(r["status"] != "PASS" for r in check["rows"])
+    um = unmetlib.load(spec=sp)
     lines += ["", f"{len(check['rows'])} rows, {n_fail} not passing (short form).", "",
+              "## Not met, not built (spec/unmet.yaml)", "",
+              "The project's one list of what is not met yet; `make check` holds it against the "
+              "measurements and prints it last. No release is cut while it holds a row.", "",
+              "| row | view | value at failing corners | limit | attempts |", "|---|---|---|---|---|"]
+    for f in um.figures:
+        r = sp.row(f.row)
+        lines.append(f"| {f.row} | {f.view} | " + ", ".join(f"{c} {x:.4g}" for c, x in f.values.items())
+                     + f" {r.unit} | {r.limit.text(r.unit)} | {len(f.attempts)} |")
+    lines += ["", "Not built yet:", ""] + [f"- **{it.id}**: {it.what} (proved by: {it.proof})" for it in um.items]
+    lines += ["",
               "## Use", ""] + [f"- {u}" for u in doc["use"]] + [
               "", "## Layout", ""] + _layout_lines(doc["cell"]) + [
               "", "## Views", "",

@@ -2,9 +2,11 @@
 
     cs_tenth      the CTLE's Cs cut to a tenth (both pairs)      -> row boost        (tb_ac_boost)
     up_doubled    the corrector's UP pump source twice as wide   -> row duty         (tb_dcc_lock, typ)
-    pair_resized  one device of the CTLE's n input pair 2x wide  -> row offset       (tb_offset_mc, ss)
-                  (the calibrated row: the imbalance drives the trim code to its end where the n pair
-                  works, and the residual beyond the trim's reach is offset)
+    pair_resized  one device of the CTLE's n input pair 2x wide  -> row offset_cal   (tb_offset_mc, ss)
+                  (the trim's reach: the imbalance drives the trim code to its end where the n pair
+                  works, and the residual beyond the trim's reach is offset. The brief's untrimmed offset
+                  row already fails without the plant (spec/unmet.yaml), so it could not tell a plant
+                  from the design; this row passes without the plant)
 
 A fault runs in its own process with IBRIS_BUILD=build/faults/<name> (its results never mix with the
 real ones) and IBRIS_PARAMS / IBRIS_NETLIST pointing at the modified copies (ibris.engine.expand); the
@@ -29,7 +31,7 @@ from .paths import BUILD, ROOT, atomic_write
 FAULTS = {
     "cs_tenth": ("boost", "the CTLE's Cs (ctle_w_cs_n/p) cut to a tenth"),
     "up_doubled": ("duty", "the duty-cycle corrector's UP source XMUP twice as wide"),
-    "pair_resized": ("offset", "XMN1 of the CTLE's n input pair twice as wide as XMN2"),
+    "pair_resized": ("offset_cal", "XMN1 of the CTLE's n input pair twice as wide as XMN2"),
 }
 
 
@@ -105,7 +107,14 @@ def judge(name: str) -> dict:
         return {"fault": name, "row": row.id, "caught": False, "why": "no measurement", "values": {}}
     worst = min(vals, key=lambda c: row.limit.margin(vals[c]))
     margin = row.limit.margin(vals[worst])
-    return {"fault": name, "row": row.id, "caught": margin < 0, "values": vals, "worst": worst,
+    caught = margin < 0
+    # a row that already fails without the plant (on the unmet list) cannot tell the plant from the
+    # design: the plant counts only where it makes the row worse than the list's own figure there
+    from . import unmet
+    listed = unmet.load(spec=spec.load()).figure(row.id, "sch")
+    if caught and listed is not None and worst in listed.values:
+        caught = row.limit.margin(vals[worst]) < row.limit.margin(listed.values[worst]) - 1e-9
+    return {"fault": name, "row": row.id, "caught": caught, "values": vals, "worst": worst,
             "margin": margin, "limit": row.limit.text(row.unit)}
 
 

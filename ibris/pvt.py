@@ -9,7 +9,8 @@ the results `make check` reads. A bench whose result files exist for every reque
 
 Rows not simulated here: eye_yield (the brief defines the yield at ss/1.62 V/-40 C only; a 40-sample
 Monte Carlo at 45 points would be ~17 CPU-hours), area (layout). The power row is written at every point
-from the eye runs (the eye bench itself writes it only at its power corners).
+from the eye runs, and so is the sensitivity row (the lane's eye bench writes them only at their own
+corners): tb_eye_prbs7 and tb_sensitivity are one run per point and input CM (ibris/bench_lane.py).
 """
 from __future__ import annotations
 
@@ -52,18 +53,16 @@ def _dcc():
 def child(bench: str, points: list[str], form: str, workers: int | None) -> None:
     """One bench at the given points (run with IBRIS_BUILD=build/pvt: BUILD comes from it at import)."""
     from . import bench_bias, bench_ctle, bench_lane
-    from .benches import write_result
     if bench == "tb_ac_boost":
         bench_ctle.ac_boost(points, form, workers)
     elif bench == "tb_icmr_sweep":
         bench_ctle.icmr_sweep(points, form, workers)
     elif bench == "tb_bias_cgm":
         bench_bias.run(form, workers, points)
-    elif bench == "tb_eye_prbs7":
-        for p, d in bench_lane.eye_prbs7(points, form, workers).items():
-            write_result("tb_power", p, {"power": d["power_mw"]})
-    elif bench == "tb_sensitivity":
-        bench_lane.sensitivity(points, form, workers)
+    elif bench in ("tb_eye_prbs7", "tb_sensitivity"):
+        # one run per corner and input CM writes tb_eye_prbs7, tb_power and tb_sensitivity (the bisection's
+        # 100 mV trial is the eye run), here at every point
+        bench_lane.eye_prbs7(points, form, workers, sens_points=points, power_points=points)
     elif bench == "tb_offset_mc":
         # offset_mc starts every (corner, batch) at once: hand it as many corners as the workers allow
         step = max(1, (workers or 2) // bench_lane.MC_BATCHES)
@@ -90,8 +89,12 @@ def run(only: list[str] | None = None, points: list[str] | None = None, form: st
     for p in pts:
         cornerlib.parse(p)
     env = {**os.environ, "IBRIS_BUILD": str(FOLDER), "IBRIS_FORM": form}
+    lane_ran = False
     for bench in BENCHES:
         if only and bench not in only:
+            continue
+        if bench == "tb_sensitivity" and lane_ran:
+            yield "pvt tb_sensitivity: measured inside tb_eye_prbs7 (same runs)"
             continue
         if not only and _done(bench, pts):
             yield f"pvt {bench}: results at all {len(pts)} points exist in {FOLDER} (kept)"
@@ -102,6 +105,7 @@ def run(only: list[str] | None = None, points: list[str] | None = None, form: st
             tail = (r.stderr or r.stdout).strip().splitlines()[-1:] or ["?"]
             yield f"pvt {bench}: FAILED: {tail[0]}"
         else:
+            lane_ran = lane_ran or bench in ("tb_eye_prbs7", "tb_sensitivity")
             yield f"pvt {bench}: {len(pts)} points ({form} form)"
 
 

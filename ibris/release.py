@@ -154,7 +154,7 @@ def _checker(sp: speclib.Spec) -> list[str]:
     for row in sp.rows:
         r = s.get(row.id)
         if r:
-            vals = "; ".join(f"{c}={m['value']:.4g}{' est.' if m['estimate'] else ''}" if m else f"{c}=missing"
+            vals = "; ".join(f"{c}={m['value']:.4g}{' est. (not counted)' if m['estimate'] else ''}" if m else f"{c}=missing"
                              for c, m in r["values"].items())
             worst = f"{r['worst_corner'] or '-'}, {_fmt(r['margin'], row.unit)}"
             status = r["status"]
@@ -183,8 +183,9 @@ def _mc(sp: speclib.Spec) -> list[str]:
     from . import bench_mc
     lines = ["## Monte Carlo: eye yield at 1.62 V, ss, -40 °C (the headline)", "",
              "Fixed-seed local mismatch (kit `_mm` sections, `setseed` per batch, `mc_source` per sample) of the "
-             "whole lane receiving PRBS7 at 100 mV through the channel; each sample first runs the power-up "
-             "offset calibration (the lane as a controller uses it: README, \"Using the lane\"), then the eye. "
+             "whole lane receiving PRBS7 at 100 mV through the channel, as a user gets it: the offset trim at "
+             "its no-trim reset code, no calibration by the bench (a row marked calibrated is the comparison "
+             "`python -m ibris mc --calibrated`, not the row). "
              "A sample opens when its eye height (latch output) and eye width (CMOS output) are at or above the "
              f"rows' limits ({sp.row('eye_height').limit.text('mV')}, {sp.row('eye_width').limit.text('UI')}). "
              "ibris/bench_mc.py.", ""]
@@ -197,10 +198,11 @@ def _mc(sp: speclib.Spec) -> list[str]:
     big = _json(bench_mc.summary_path(bench_mc.N_LARGE))
     if big:
         rows.append(("`make mc500`", big))
-    for f in sorted((BUILD / "mc").glob("mc*_uncal.json")):
-        unc = _json(f)
-        if unc:
-            rows.append((f"`python -m ibris mc --n {unc['n']} --uncalibrated` (no trim: the comparison)", unc))
+    for f in sorted((BUILD / "mc").glob("mc*_cal.json")):
+        cal = _json(f)
+        if cal:
+            rows.append((f"`python -m ibris mc --n {cal['n']} --calibrated` (the bench's trim search: the "
+                         "comparison, no row)", cal))
     if not rows:
         return lines + [f"**{NOT_RUN}** in this build (`make sim`, `make mc`, `make mc500`).", ""]
     lines += ["| command | corner | samples | open | yield | 95 % lower bound | eye height min / mean (mV) "
@@ -212,7 +214,8 @@ def _mc(sp: speclib.Spec) -> list[str]:
         lines.append(f"| {cmd} | {d['point']} | {s['n']} | {s['opened']} | {s['yield_pct']:.1f} % | "
                      f"{s['lower95_pct']:.1f} % | {e.get('min', 0):.0f} / {e.get('mean', 0):.0f} | "
                      f"{w.get('min', 0):.3f} / {w.get('mean', 0):.3f} | {o.get('mean', 0):+.2f}, "
-                     f"{o.get('sigma', 0):.2f} | {r.get('three_sigma', float('nan')):.2f} | {s['codes_at_end']} |")
+                     f"{o.get('sigma', 0):.2f} | {format(r['three_sigma'], '.2f') if r.get('n') else '- (untrimmed)'} | "
+                     f"{s['codes_at_end'] if d.get('calibrated') else '-'} |")
     fails = [(cmd, d["point"], f) for cmd, d in rows for f in d["summary"]["failed"]]
     lines += ["", "Samples that did not open: " + ("none." if not fails else
               "; ".join(f"{c} {p} sample {f['i']}: {f['why']}" for c, p, f in fails[:20]))]

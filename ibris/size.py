@@ -234,7 +234,7 @@ def run(n_trials: int = N_TRIALS, n_local: int = N_LOCAL, progress=print) -> dic
             finals.append((x, ev))
     # Monte Carlo of the finalists (their own processes: mc_source re-reads the netlist)
     best = None
-    off_limit = spec.load().row("offset").limit.max
+    off_limit = spec.load().row("offset_cal").limit.max
     scored = []
     for j, (x, ev) in enumerate(finals):
         mc = offset_mc(sizes_of(x), tag=f"final{j}")

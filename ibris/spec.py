@@ -19,7 +19,7 @@ DEFAULT_PATH = SPEC / "spec.yaml"
 HAND = "docs/hand_analysis.md"
 ORIGINS = ("brief", "derived")
 REQUIRED = ("id", "what", "origin", "limit", "unit", "bench", "corners", "reason")
-OPTIONAL = ("brief", "revision", "estimate")
+OPTIONAL = ("brief", "revision")
 
 
 @dataclass(frozen=True)
@@ -69,7 +69,6 @@ class Row:
     reason: str
     brief: str | None = None
     revision: dict[str, Any] | None = None
-    estimate: str | None = None
 
 
 @dataclass
@@ -136,8 +135,7 @@ class _RowParser:
         row = Row(id=self.text("id"), what=self.text("what"), origin=self.text("origin"),
                   limit=self.limit(), unit=unit, bench=self.text("bench"),
                   corners=self.text("corners"), reason=self.text("reason"),
-                  brief=self.text("brief", required=False), revision=self.raw.get("revision"),
-                  estimate=self.text("estimate", required=False))
+                  brief=self.text("brief", required=False), revision=self.raw.get("revision"))
         if row.origin not in ORIGINS:
             raise self.fail("origin", f"must be one of {'|'.join(ORIGINS)}, got '{row.origin}'")
         if row.corners not in self.corners.set_names():

@@ -17,6 +17,7 @@ $(VENV)/.stamp: requirements.txt
 venv: $(VENV)/.stamp
 .PHONY: venv pdk
 
-# One-line error instead of a trace when the kit is missing.
+# One-line error instead of a trace when the kit or a tool is missing.
 pdk:
 	@$(IBRIS) pdk
+	@$(IBRIS) tools

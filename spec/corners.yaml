@@ -11,6 +11,16 @@ process:
 vdd: [1.62, 1.80, 1.98]        # brief: supply 1.62 to 1.98 V
 temp: [-40, 27, 125]           # industrial-plus junction range of a NAND controller
 
+# The input common-mode grid (brief: ICMR 0.2 to 1.6 V). Every row that a user sees at the input (boost,
+# eye, bit errors, sensitivity, power, offset) is held at each of these points: `full` is every 50 mV
+# step; `short` (CI) is both ends, the crossover of the two input pairs and the nominal 0.9 V (ONFI's
+# VccQ/2). The crossover: the middle of the pairs' overlap at the headroom corner ss/1.62/-40, n pair
+# from 0.55 V and p pair up to 0.78 V (docs/hand_analysis.md section 3), on the 50 mV grid.
+icmr:
+  range: [0.2, 1.6]
+  step: 0.05
+  short: [0.2, 0.65, 0.9, 1.6]
+
 # Named sets. `full` is every combination (5 x 3 x 3 = 45 points) and is generated, not listed.
 # `short` (optional): the set's points in the short (CI) form, at least two (the brief's CI check is typ
 # plus at least two extreme corners); the full form (`make sim-full check-full`) takes every point.
@@ -32,9 +42,12 @@ sets:
     points: [ss_1v62_m40, ff_1v98_m40, ff_1v98_125]
   extreme_skew:          # duty cycle and offset are set by n/p imbalance
     why: duty cycle distortion of the inverter chain is largest when nfet and pfet strengths differ,
-         so the two skew corners at their worst supply/temperature plus the headroom corner.
-    points: [ss_1v62_m40, fnsp_1v98_m40, snfp_1v62_125]
-    short: [ss_1v62_m40, snfp_1v62_125]     # CI: the headroom corner and the slow-n/fast-p skew
+         so the two skew corners at their worst supply/temperature plus the headroom corner; and
+         ff/1.98 V/125 C, where hot leakage against the corrector's start-up timer was measured to keep
+         the loop from starting (out at 54 % with a 55 % input); the duty rows are held wherever they
+         can fail. The full 45-point table (`make pvt`, on the unmet list) decides this set for good.
+    points: [ss_1v62_m40, fnsp_1v98_m40, snfp_1v62_125, ff_1v98_125]
+    short: [ss_1v62_m40, snfp_1v62_125, ff_1v98_125]   # CI: headroom, slow-n/fast-p, hot fast
   extreme_bias:          # constant-gm reference drift
     why: the reference drifts with temperature and with the resistor; both temperature ends at the
          supply ends bound it.

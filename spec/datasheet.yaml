@@ -17,7 +17,7 @@ pins:
   inn: {kind: analog, what: "negative input"}
   bst1: {kind: digital, what: "boost code bit 1: bst1,bst2 = 0,0 low; 1,0 nominal; 1,1 high (CMOS levels, static)"}
   bst2: {kind: digital, what: "boost code bit 2 (see bst1)"}
-  os0: {kind: digital, what: "offset trim magnitude, weight 1 (static; set by the power-up calibration)"}
+  os0: {kind: digital, what: "offset trim magnitude, weight 1 (static; no trim at code 16: os4 high, os0..os3 low)"}
   os1: {kind: digital, what: "offset trim magnitude, weight 2"}
   os2: {kind: digital, what: "offset trim magnitude, weight 4"}
   os3: {kind: digital, what: "offset trim magnitude, weight 8"}
@@ -33,5 +33,5 @@ pins:
   vdcc: {kind: observe, what: "duty-cycle corrector control voltage (observation; high impedance, do not load)"}
 use:
   - "Power up with pd low and dcc_en high; the corrector holds itself off for about a microsecond while the bias, the CTLE and the latch settle, then locks (row dcc_lock)."
-  - "Offset calibration after power-up (README, 'Using the lane'): inputs at zero differential at the operating common mode, successive approximation MSB first on the sign of out over the monotone code 0..31 (os4 is the sign, os0..os3 the magnitude; code 16 = no trim). The offset row is the residual after it."
+  - "Offset: the offset row is the lane untrimmed (code 16: os4 high, os0..os3 low), decided at out. A controller may search the trim code after power-up (inputs at zero differential at the operating common mode, successive approximation MSB first over the monotone code 0..31, os4 the sign, os0..os3 the magnitude); what that reaches is the derived row offset_cal."
   - "Boost code: nominal (bst1 high, bst2 low) for the 4 dB channel the table is measured through; low and high for shorter and longer channels."

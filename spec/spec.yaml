@@ -10,13 +10,17 @@
 #   corners   a named set from spec/corners.yaml (typ is always checked as well)
 #   reason    why the limit is what it is; derived rows cite docs/hand_analysis.md
 #   revision  only at milestone 1, only with a reason citing the hand analysis (the brief allows one)
-#   estimate  optional: the issue that replaces an estimate by a measurement
 # Milestone 1a confirms every brief row without revision (docs/hand_analysis.md, section 10).
+# A brief row measures the lane as a user gets it: its own bias, no calibration by the bench, decided at
+# `out`, over the whole input common-mode range (spec/corners.yaml `icmr`: the short form's 0.2 V, the
+# crossover, 0.9 V and 1.6 V; every 50 mV step in the full form). No figure is an estimate. A figure not
+# met stands on the one unmet list, spec/unmet.yaml, which `make check` holds against the measurements.
 milestone_fixed: 1
 rows:
   # ---------------------------------------------------------------- brief rows
   - id: supply
-    what: bit errors of a PRBS7 run through the channel at the supply ends
+    what: bit errors at `out` of a PRBS7 run (100 mV through the channel) at the supply ends, most over the
+      input common-mode grid
     origin: brief
     brief: "supply 1.62 to 1.98 V"
     limit: {max: 0}
@@ -51,8 +55,30 @@ rows:
     bench: tb_ac_boost
     corners: extreme_speed
     reason: the three codes must span at least 2 dB to 6 dB; the high code reaches up to 6 dB.
+  - id: trim_floor
+    what: the lowest of the three codes' boosts at 400 MHz over DC, input CM 0.9 V
+    origin: brief
+    brief: "three trim codes spanning 2 to 6 dB"
+    limit: {min: 0.0}
+    unit: dB
+    bench: tb_ac_boost
+    corners: extreme_speed
+    reason: a trim code is a boost, so every code's gain at 400 MHz is at least its DC gain; a code that
+      loses at Nyquist is a low-pass, not a boost, and does not span the range.
+  - id: trim_order
+    what: the smaller of the two steps in boost from the low to the nominal and from the nominal to the
+      high code, input CM 0.9 V
+    origin: brief
+    brief: "three trim codes spanning 2 to 6 dB"
+    limit: {min: 0.0}
+    unit: dB
+    bench: tb_ac_boost
+    corners: extreme_speed
+    reason: the codes are ordered (monotonic), so a controller stepping the code up gets more boost.
   - id: icmr
-    what: lowest boost at 400 MHz over the input common-mode sweep 0.2 to 1.6 V in 50 mV steps
+    what: lowest boost at 400 MHz over the input common-mode sweep 0.2 to 1.6 V in 50 mV steps; the lane's
+      other rows (eye height and width, bit errors, sensitivity, power, offset) are each held over the
+      input common-mode grid in their own rows
     origin: brief
     brief: "ICMR 0.2 to 1.6 V"
     limit: {min: 4.0}
@@ -62,7 +88,8 @@ rows:
     reason: boost must survive the whole common-mode range, including the crossover of the two pairs
       (docs/hand_analysis.md sections 3 and 4); DC gain alone would hide a collapsed boost.
   - id: sensitivity
-    what: smallest differential PRBS7 amplitude at the channel input resolved without bit errors
+    what: smallest differential PRBS7 amplitude at the channel input resolved without bit errors at `out`,
+      largest over the input common-mode grid
     origin: brief
     brief: "100 mV differential input sensitivity"
     limit: {max: 100}
@@ -80,7 +107,8 @@ rows:
     corners: extreme_skew
     reason: brief figure.
   - id: power
-    what: lane supply power at 800 Mb/s PRBS7
+    what: lane supply power at 800 Mb/s PRBS7 (100 mV through the channel), highest over the input
+      common-mode grid and the supply ends
     origin: brief
     brief: "at most 4 mW per lane (5 pJ/bit)"
     limit: {max: 4.0}
@@ -89,14 +117,17 @@ rows:
     corners: extreme_power
     reason: brief figure; 4 mW / 0.8 Gb/s = 5 pJ/bit, the same fact; the budget is section 5.
   - id: offset
-    what: 3-sigma + |mean| input-referred offset after the power-up trim calibration (latch_gain's 5-bit DAC, found by successive approximation at the operating input common mode), local mismatch Monte Carlo, worst input common mode; the untrimmed offset is in the bench's detail
+    what: 3-sigma + |mean| input-referred offset of the whole lane with its own bias, untrimmed (offset trim
+      at its no-trim reset code, no calibration), decided at `out` (the input differential at which out
+      crosses VDD/2, sweeping up and sweeping down; the converter's hysteresis counts), fixed-seed local
+      mismatch Monte Carlo, worst over the input common-mode grid and both sweep directions
     origin: brief
     brief: "3-sigma input offset at most 15 mV"
     limit: {max: 15.0}
     unit: mV
-    bench: tb_offset_mc
+    bench: tb_offset_lane
     corners: mc_headroom
-    reason: brief figure; Pelgrom estimate in docs/hand_analysis.md section 6; the untrimmed offset (tb_offset_mc detail raw_per_cm) exceeds the limit at the single-pair ends, hence the trim that issue 3 allows.
+    reason: brief figure, on the lane as a user gets it; Pelgrom estimate in docs/hand_analysis.md section 6.
   - id: area
     what: lane area
     origin: brief
@@ -105,12 +136,11 @@ rows:
     unit: mm²
     bench: layout_area
     corners: none
-    estimate: issue 6 (layout); until then the estimate of docs/hand_analysis.md section 7
-    reason: brief figure.
+    reason: brief figure; measured on the rx_lane layout built in the same build folder (never estimated).
   # ---------------------------------------------------------------- derived rows
   - id: eye_height
     what: inner eye height at the latch output (sampler-facing, differential), PRBS7 800 Mb/s,
-      100 mV input through the channel
+      100 mV input through the channel, lowest over the input common-mode grid
     origin: derived
     limit: {min: 200}
     unit: mV
@@ -119,7 +149,8 @@ rows:
     reason: the CML-to-CMOS inverter must switch cleanly despite its own threshold spread;
       docs/hand_analysis.md section 8.1.
   - id: eye_width
-    what: inner eye width at the CMOS output, PRBS7 800 Mb/s, 100 mV input through the channel
+    what: inner eye width at the CMOS output, PRBS7 800 Mb/s, 100 mV input through the channel, lowest
+      over the input common-mode grid
     origin: derived
     limit: {min: 0.6}
     unit: UI
@@ -190,6 +221,19 @@ rows:
     corners: mc_headroom
     reason: the brief's 50 ±2 % must hold on every die, so the loop must absorb a 3-sigma CTLE/latch offset
       as well as the corner; docs/hand_analysis.md sections 6 and 8.2.
+  - id: offset_cal
+    what: 3-sigma + |mean| residual input offset after a trim search done by the bench (latch_gain's 5-bit
+      DAC found by successive approximation on the latch output at the operating input common mode; ideal
+      bias currents of the bias cell's value), local mismatch Monte Carlo, worst over the input common-mode
+      grid; the untrimmed offset at the latch output is in the bench's detail. Not the brief's offset row
+      (that one is `offset`); this row bounds what the trim DAC can reach if a controller calibrates.
+    origin: derived
+    limit: {max: 15.0}
+    unit: mV
+    bench: tb_offset_mc
+    corners: mc_headroom
+    reason: the trim's reach must cover the untrimmed spread with the brief's 15 mV left over;
+      docs/hand_analysis.md section 6.
   - id: kickback
     what: peak glitch reflected to the input pins through a 50 ohm source
     origin: derived
@@ -218,14 +262,14 @@ rows:
     what: share of the samples of a fixed-seed local-mismatch Monte Carlo of the whole lane (PRBS7 at
       800 Mb/s, 100 mV through the channel, input CM 0.9 V) whose eye opens, i.e. the eye height at the
       latch output and the eye width at the CMOS output are each at or above the eye_height and eye_width
-      limits; every sample first runs the power-up offset calibration (the trim is part of the lane's use,
-      docs/lane.md section 3), so this is the yield of the calibrated lane; 40 samples in the full form
-      (`make mc`), 8 in the short (CI) form; the same samples' offset distribution is in the bench's detail
-    origin: derived
+      limits; the lane as a user gets it (offset trim at its no-trim reset code, no calibration by the
+      bench); 40 samples in the full form (`make mc`), 8 in the short (CI) form; the same samples' offset
+      distribution is in the bench's detail
+    origin: brief
+    brief: "a fixed-seed Monte Carlo of 40 runs at 1.62 V, ss, -40 C must open the eye in at least 95 % of samples"
     limit: {min: 95.0}
     unit: "%"
     bench: tb_eye_mc
     corners: mc_eye
-    reason: the brief's headline, "a fixed-seed Monte Carlo of 40 runs at 1.62 V, ss, -40 C must open the
-      eye in at least 95 % of samples"; "open" is judged by the eye rows' limits (docs/hand_analysis.md
-      section 8.1).
+    reason: the brief's headline; "open" is judged by the eye rows' limits (docs/hand_analysis.md section
+      8.1).

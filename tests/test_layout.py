@@ -2,13 +2,19 @@
 
 Every test cell must be DRC clean in both decks, LVS clean, and extract to an RC netlist; faults planted
 on a copy (a short, an open, a metal spacing cut) must make LVS or DRC fail.
+
+The gates are tested on both sides of their limit, one manufacturing-grid step (5 nm) apart:
+  - DRC: a metal2 gap one step under met2.2 (0.135 um) fails both decks; a gap at the rule (0.14 um) passes.
+  - LVS: a device drawn one step wider or narrower than its schematic is a property error; drawn as the
+    schematic says, it matches (on a minimum-width nfet: see tests/layout_faults.py for why).
+  - layout check: one tap-ring side removed fails; the intact ring passes.
+A missing tool is not a skip: these tests fail, and tests/test_tools.py names the tool.
 """
 from __future__ import annotations
 
 import dataclasses
 import json
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,13 +24,12 @@ import pytest
 
 from ibris.errors import IbrisError
 from ibris.layout import cells, flows, resolve, tools
-from ibris.layout.geom import Cell, Rect, q
+from ibris.layout.geom import GRID, Cell, Rect, q
+from layout_faults import MIN_NFET, MIN_NFET_PY, MIN_NFET_SPICE, MIN_NFET_W, widened
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["cc_nfet_pair", "pmirror", "res_div", "mim_pair", "pnp_pair"]
-
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-                                reason="magic, netgen and klayout are needed")
+MET2_2 = 0.14   # um, the kit's metal2 spacing rule (Magic "Metal2 spacing < 0.14um (met2.2)", KLayout m2.2)
 
 
 def _full(cell: str) -> dict:
@@ -74,11 +79,20 @@ def test_every_gate_is_inside_a_tap_ring(results, cell):
     assert results[cell]["check"]["ok"], results[cell]["check"]["errors"]
 
 
-def test_planted_ring_removal_fails_the_layout_check():
+def test_planted_ring_removal_fails_the_layout_check(results):
+    """One side of the tap ring (its tap strip and the contact strip on it; the other three sides, the
+    li and the m1 stay) removed: the check fails. The intact ring passes."""
+    assert results["cc_nfet_pair"]["check"]["ok"], results["cc_nfet_pair"]["check"]["errors"]
     c = _copy("cc_nfet_pair")
-    taps = [r for r in c.rects if r.layer in ("ptap", "psc")]
-    left = min(r.x0 for r in taps)
-    c.rects[:] = [r for r in c.rects if not (r.layer in ("ptap", "psc") and r.x0 == left)]
+    assert len(c.notes["rings"]) == 1
+    (X0, Y0, _, Y1), (x0, _, _, _) = c.notes["rings"][0]["outer"], c.notes["rings"][0]["inner"]
+    # the left side: between the outer and the inner edge in x, within the ring's height
+    side = [r for r in c.rects if r.layer in ("ptap", "psc") and (r.x0, r.x1) == (q(X0), q(x0))
+            and q(Y0) <= r.y0 and r.y1 <= q(Y1)]
+    assert sorted(r.layer for r in side) == ["psc", "ptap"], side    # exactly one segment
+    n = len(c.rects)
+    c.rects[:] = [r for r in c.rects if not any(r is s for s in side)]
+    assert len(c.rects) == n - 2
     flows.layout("cc_nfet_pair", cell=c, tag="_fault_ring")
     v = flows.layout_check("cc_nfet_pair", tag="_fault_ring", force=True)
     assert not v["ok"] and any("not enclosed" in e for e in v["errors"]), v["errors"]
@@ -130,21 +144,76 @@ def test_planted_open_fails_lvs():
     assert not v["ok"], "an opened d1 net was not caught by LVS"
 
 
-def test_planted_metal_spacing_cut_fails_drc():
-    c = _copy("cc_nfet_pair")
-    tracks = sorted((r for r in c.rects if r.layer == "m2" and r.net in ("d1", "d2") and r.w > 3),
+def _spacing_bar(rects: list[Rect], gap: int) -> Rect:
+    """A 1 um long widening of the lower of two adjacent metal2 tracks of different nets (d1, d2; 0.18 um
+    apart) towards the upper one, leaving `gap` grid units between them, at a place where no other metal2
+    shape (via2 pads reach 0.025 um beyond a track) is within 0.3 um."""
+    tracks = sorted((r for r in rects if r.layer == "m2" and r.net in ("d1", "d2") and r.w > 3),
                     key=lambda r: r.y0)
-    lo, hi = tracks[0], tracks[1]  # two adjacent tracks of different nets, 0.18 um apart
-    assert lo.net != hi.net and 0.14 <= hi.b - lo.t < 0.2
-    c.rects.remove(lo)
-    c.add_rect(Rect("m2", lo.x0, lo.y0, lo.x1, hi.y0 - q(0.11), lo.net))  # gap 0.11 < met2.2 (0.14)
-    flows.layout("cc_nfet_pair", cell=c, tag="_fault_space")
-    v = flows.drc("cc_nfet_pair", tag="_fault_space", force=True)
-    assert not v["ok"]
-    assert v["magic_errors"] > 0 and any("Metal2 spacing" in r for r in v["magic_rules"]), v["magic_rules"]
-    assert v["klayout"] > 0 and any("m2.2" in r for r in v["klayout_rules"]), v["klayout_rules"]
-    # the cut is a spacing fault only: the copy still matches its schematic
-    assert flows.lvs("cc_nfet_pair", tag="_fault_space", force=True)["ok"]
+    lo, hi = tracks[0], tracks[1]
+    assert lo.net != hi.net and q(MET2_2) < hi.y0 - lo.y1 < q(0.2), (lo, hi)
+    others = [r for r in rects if r.layer == "m2" and r not in (lo, hi) and r.y1 > lo.y0 and r.y0 < hi.y1]
+    n, clear = q(1.0), q(0.3)
+    for x in range(max(lo.x0, hi.x0) + clear, min(lo.x1, hi.x1) - clear - n + 1, q(0.1)):
+        if not any(o.x0 < x + n + clear and x - clear < o.x1 for o in others):
+            return Rect("m2", x, lo.y1, x + n, hi.y0 - gap, lo.net)
+    raise AssertionError("no place for the metal2 spacing plant")
+
+
+@pytest.mark.parametrize("steps, fails", [(-1, True), (0, False)], ids=["one_step_under_fails", "at_rule_passes"])
+def test_planted_metal_spacing_at_the_rule(steps, fails):
+    """A metal2 gap of met2.2 + steps grid steps: one step under the rule (0.135 um) fails both decks by
+    that rule; exactly at the rule (0.14 um) both decks pass."""
+    assert GRID == 0.005 and q(MET2_2) == 28
+    gap = q(MET2_2) + steps
+    c = _copy("cc_nfet_pair")
+    c.add_rect(_spacing_bar(c.rects, gap))
+    tag = f"_fault_space{gap}"
+    flows.layout("cc_nfet_pair", cell=c, tag=tag)
+    v = flows.drc("cc_nfet_pair", tag=tag, force=True)
+    if fails:
+        assert not v["ok"]
+        assert v["magic_errors"] > 0 and any("Metal2 spacing" in r for r in v["magic_rules"]), v["magic_rules"]
+        assert v["klayout"] > 0 and any("m2.2" in r for r in v["klayout_rules"]), v["klayout_rules"]
+    else:
+        assert v["magic_errors"] == 0, v["magic_rules"]
+        assert v["klayout"] == 0, v["klayout_rules"]
+        assert v["ok"]
+    # the plant is a spacing fault only: the copy still matches its schematic
+    lvs = flows.lvs("cc_nfet_pair", tag=tag, force=True)
+    assert lvs["ok"], lvs["errors"]
+
+
+@pytest.fixture
+def min_nfet(tmp_path, monkeypatch):
+    """The minimum-width nfet cell of tests/layout_faults.py, found by cells.find under its name."""
+    gen, sch = tmp_path / f"{MIN_NFET}.py", tmp_path / f"{MIN_NFET}.spice"
+    gen.write_text(MIN_NFET_PY)
+    sch.write_text(MIN_NFET_SPICE)
+    find = cells.find
+    monkeypatch.setattr(cells, "find",
+                        lambda name: cells.CellSource(name, gen, sch, []) if name == MIN_NFET else find(name))
+    return flows.generate(cells.find(MIN_NFET), force=True)
+
+
+@pytest.mark.parametrize("steps", [0, 1, -1], ids=["as_drawn_matches", "one_step_wider_fails",
+                                                  "one_step_narrower_fails"])
+def test_planted_device_width_at_one_grid_step(min_nfet, steps):
+    """The nfet's diffusion drawn `steps` grid steps taller than the generator draws it (W 0.42 um in
+    the schematic): as drawn, LVS matches; one step wider or narrower, LVS fails on a property (W) only."""
+    c = dataclasses.replace(min_nfet, rects=widened(min_nfet.rects, "g", steps), pins=list(min_nfet.pins),
+                            notes=dict(min_nfet.notes))
+    tag = f"_width{steps:+d}"
+    flows.layout(MIN_NFET, cell=c, tag=tag)
+    v = flows.lvs(MIN_NFET, tag=tag, force=True)
+    assert v["devices"][0] == v["devices"][1] == 1 and v["nets"][0] == v["nets"][1], v
+    if steps == 0:
+        assert v["ok"], v["errors"]
+        return
+    drawn = round(MIN_NFET_W + steps * GRID, 4)
+    assert not v["ok"], f"W drawn {drawn} um vs 0.42 um in the schematic was not caught by LVS"
+    assert v["errors"] and all(e.startswith("property mismatch") for e in v["errors"]), v["errors"]
+    assert f'["w", "{drawn:g}"]' in v["errors"][0].lower(), v["errors"]
 
 
 # ------------------------------------------------------------------ inputs and errors
@@ -172,7 +241,7 @@ def test_malformed_netlist_is_a_one_line_error(tmp_path):
 
 def _cli(*args, env=None) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-m", "ibris.layout", *args], cwd=ROOT, capture_output=True,
-                          text=True, env=env, timeout=120, stdin=subprocess.DEVNULL)
+                          text=True, env=env, stdin=subprocess.DEVNULL)
 
 
 def test_missing_kit_is_a_one_line_error():

@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import dataclasses
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -22,9 +21,6 @@ from layout_faults import bridge
 
 CELL = "ctle_r2r"
 TAG = "_test"
-
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-                                reason="magic, netgen and klayout are needed")
 
 
 @pytest.fixture(scope="module")

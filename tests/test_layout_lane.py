@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import dataclasses
 import json
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,9 +26,6 @@ from layout_faults import bridge
 
 LANE = "rx_lane"
 CELLS = ["latch_gain", "cml2cmos", "dcc_cp", "bias_cgm", LANE]   # ctle_r2r: tests/test_layout_ctle.py
-
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-                                reason="magic, netgen and klayout are needed")
 
 
 def _full(cell: str) -> dict:
@@ -146,11 +142,9 @@ def test_lane_shields_run_from_ctle_to_latch(results):
 
 def test_lane_pex_simulates(results, tmp_path):
     """The extracted lane, included in place of the schematic netlist, gives an operating point."""
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        pytest.skip("ngspice is needed")
     kit = paths.pdk_dir()
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # one thread per ngspice run (ngspice's OpenMP device evaluation defaults to 2)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     deck = tmp_path / "op.spice"
     ports = resolve.ports(cells.find(LANE).schematic, LANE)
     src = {"vdd": "1.8", "bst1": "1.8", "bst2": "0", "pd": "0", "dcc_en": "0", "inp": "0.9", "inn": "0.9"}
@@ -160,7 +154,7 @@ def test_lane_pex_simulates(results, tmp_path):
     lines += ["XL " + " ".join("0" if p == "vss" else p for p in ports) + f" {LANE}",
               ".control", "op", "print v(ctle_outp) v(ctle_outn) v(out) i(vvdd)", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
-    r = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600,
+    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     vals = dict(ln.split(" = ") for ln in r.stdout.splitlines() if " = " in ln and ln.split(" = ")[0].strip()
                 in ("v(ctle_outp)", "v(ctle_outn)", "v(out)", "i(vvdd)"))

@@ -227,7 +227,7 @@ def test_release_report_says_not_run_and_uses_what_exists(tmp_path, monkeypatch)
     text = release.REPORT.read_text()
     assert written == [release.REPORT]
     assert text.count("not run") >= 8 and "GENERATED" in text
-    assert "| eye_yield | derived | >= 95.0 % | not run |" in text
+    assert "| eye_yield | a fixed-seed Monte Carlo of 40 runs at 1.62 V, ss, -40 C must open the eye in at least 95 % of samples | >= 95.0 % | not run |" in text
     # a Monte Carlo result and a fault result appear, with the command that made them
     samples = [sample(i) for i in range(8)]
     samples[5] = sample(5, eye=H - 10)

@@ -3,14 +3,11 @@ lane holds no ideal element at any level of its hierarchy (issue 4). Each check 
 from __future__ import annotations
 
 import re
-import shutil
 
 import pytest
 
 from ibris import netlist
 from ibris.errors import IbrisError
-
-pytestmark = pytest.mark.skipif(not shutil.which("xschem"), reason="xschem is needed")
 
 CELLS = ["ctle_r2r", "latch_gain", "cml2cmos", "dcc_cp", "bias_cgm", "rx_lane"]
 

@@ -219,17 +219,20 @@ def test_set_forms_list_and_mapping(tmp_path: Path) -> None:
     path = tmp_path / "corners.yaml"
     path.write_text(
         "process: {tt: {lib: tt}, fnsp: {lib: sf}}\nvdd: [1.62, 1.8]\ntemp: [-40, 27]\n"
+        "icmr: {range: [0.2, 1.6], step: 0.1, short: [0.2, 0.9, 1.6]}\n"
         "sets:\n  typ: {why: nominal, points: [tt_1v80_27]}\n  skew: [fnsp_1v62_m40, tt_1v80_27]\n",
         encoding="utf-8")
     table = CornerTable(path)
     assert table.points("skew") == ["fnsp_1v62_m40", "tt_1v80_27"]
     assert table.row_points("skew") == ["tt_1v80_27", "fnsp_1v62_m40"]
     assert len(table.points("full")) == 8
+    assert table.cm_points("short") == [0.2, 0.9, 1.6] and len(table.cm_points("full")) == 15
 
 
 def test_corners_file_with_bad_point(tmp_path: Path) -> None:
     path = tmp_path / "corners.yaml"
-    path.write_text("process: {tt: {lib: tt}}\nvdd: [1.8]\ntemp: [27]\nsets:\n  typ: [tt_1v90_27]\n",
+    path.write_text("process: {tt: {lib: tt}}\nvdd: [1.8]\ntemp: [27]\nicmr: {range: [0.2, 1.6], step: 0.05, "
+                    "short: [0.9]}\nsets:\n  typ: [tt_1v90_27]\n",
                     encoding="utf-8")
     with pytest.raises(IbrisError, match="tt_1v90_27"):
         CornerTable(path)

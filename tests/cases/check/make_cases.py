@@ -4,6 +4,9 @@
 
 Generated rather than hand-written so they follow the spec; tests/test_check.py fails if
 the committed folders differ from this script's output.
+
+gates.json: for every row and each side of its limit, a value just past the limit (must FAIL), one at
+the limit and one just inside (both must PASS); tests/test_check.py plants each into the all_pass set.
 """
 from __future__ import annotations
 
@@ -20,6 +23,8 @@ from ibris.check import required_corners  # noqa: E402
 from ibris.spec import Row, Spec  # noqa: E402
 
 CASES = ("all_pass", "one_fail", "one_missing", "malformed")
+GATES = "gates.json"
+STEP = 1e-3        # "just": a thousandth of the limit's scale (of 1 unit where the limit is 0)
 FAIL_AT = ("boost", "ss_1v62_m40", 3.5)  # row, corner, violating value
 MISSING_AT = ("tb_power", "ff_1v98_m40")  # bench, corner whose file is dropped
 BROKEN_FILE = "tb_ac_boost/broken.json"
@@ -42,13 +47,23 @@ def files_for(spec: Spec) -> dict[tuple[str, str], dict[str, float]]:
     return files
 
 
-def write_case(out: Path, files: dict[tuple[str, str], dict[str, float]], estimated: set[str]) -> None:
+def gates(spec: Spec) -> list[dict]:
+    """Per row and side: the limit, a value just past it, and one just inside it."""
+    out = []
+    for row in spec.rows:
+        eps = STEP * (row.limit.scale() or 1.0)
+        for side, lim, outward in (("min", row.limit.min, -1), ("max", row.limit.max, +1)):
+            if lim is not None:
+                out.append({"row": row.id, "side": side, "limit": lim, "past": round(lim + outward * eps, 9),
+                            "inside": round(lim - outward * eps, 9)})
+    return out
+
+
+def write_case(out: Path, files: dict[tuple[str, str], dict[str, float]]) -> None:
     if out.exists():
         shutil.rmtree(out)
     for (bench, corner), values in sorted(files.items()):
         doc: dict = {"bench": bench, "corner": corner, "values": dict(sorted(values.items()))}
-        if estimated & set(values):
-            doc["estimate"] = True
         path = out / bench / f"{corner}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(doc, indent=1) + "\n", encoding="utf-8")
@@ -57,20 +72,19 @@ def write_case(out: Path, files: dict[tuple[str, str], dict[str, float]], estima
 def main(out_dir: Path = HERE) -> None:
     spec = spec_mod.load()
     files = files_for(spec)
-    # Rows still carrying an `estimate` note are written as estimates, as their bench would.
-    estimated = {r.id for r in spec.rows if r.estimate}
-    write_case(out_dir / "all_pass", files, estimated)
+    write_case(out_dir / "all_pass", files)
 
     row_id, corner, bad = FAIL_AT
     failing = {k: dict(v) for k, v in files.items()}
     failing[(spec.row(row_id).bench, corner)][row_id] = bad
-    write_case(out_dir / "one_fail", failing, estimated)
+    write_case(out_dir / "one_fail", failing)
 
-    write_case(out_dir / "one_missing", {k: v for k, v in files.items() if k != MISSING_AT}, estimated)
+    write_case(out_dir / "one_missing", {k: v for k, v in files.items() if k != MISSING_AT})
 
-    write_case(out_dir / "malformed", files, estimated)
+    write_case(out_dir / "malformed", files)
     (out_dir / "malformed" / BROKEN_FILE).write_text('{"bench": "tb_ac_boost", "corner": \n',
                                                      encoding="utf-8")
+    (out_dir / GATES).write_text(json.dumps(gates(spec), indent=1) + "\n", encoding="utf-8")
 
 
 if __name__ == "__main__":

@@ -226,15 +226,16 @@ latch's offset counts almost fully; the tails and folding sources are long (3 µ
 mismatch stays small. Pairs and a latch large enough for the row untrimmed load the CTLE's folding and
 output nodes and cost the boost at ss (issue 3's optimiser measured both), so the lane has an offset
 trim: a sign-magnitude current DAC on the latch outputs, set by a power-up calibration (`docs/lane.md`,
-section 3). The offset row is the residual after calibration, which the Monte Carlo (`tb_offset_mc`)
-measures per sample beside the untrimmed offset; the limit is not revised.
+section 3). The brief's offset row is the lane as a user gets it, untrimmed (`tb_offset_lane`, decided at
+`out`, the lane's own bias, over the input common-mode grid); what a trim search reaches is the derived row
+`offset_cal` (`tb_offset_mc`). The limit is not revised.
 
 ## 7. Area estimate
 
 From the kit densities (MIM ≈ 2 fF/µm², res_high_po ≈ 320 Ω/□ at 0.35 µm width; TOOLCHAIN.md) plus
 factors for dummies, plate margins, guard rings and routing (`hand._area`): MIM
 3597 µm², resistors 1945 µm², transistors 4912 µm²; with 1.5× routing,
-**0.0157 mm²** against 0.02 mm². This is an estimate until the layout of issue 6 measures it.
+**0.0157 mm²** against 0.02 mm². This is a hand estimate of the devices and their spacing only; the row is measured on the layout (`make sim`, bench `layout_area`), never taken from here, and the layout measures far more (spec/unmet.yaml).
 
 ## 8. Derived rows: why each limit
 
@@ -297,4 +298,4 @@ Each brief row was checked against this analysis; **none is revised**:
 * duty 50 ± 2 %: the DCC loop of section 8.2;
 * 4 mW: 2.12 mW budget (section 5);
 * 3σ offset 15 mV: 11.2 mV estimated untrimmed (section 6); met by the offset trim, whose residual the Monte Carlo measures;
-* area 0.02 mm²: 0.0157 mm² estimated (section 7).
+* area 0.02 mm²: 0.0157 mm² by hand (section 7); the layout measures the row (spec/unmet.yaml).

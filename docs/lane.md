@@ -107,12 +107,13 @@ offset row untrimmed cost the boost at ss (`make size` measures both). So the la
   1.62 V, where the latch's CMFB then lost its loop gain (`make loops`).
 * one LSB at the lane input is `i_os_lsb / gm_latch / A_dc,CTLE`: largest at the single-pair ends of the
   input CM, where the CTLE's DC gain is lowest; ±15 LSB must cover the untrimmed offset's spread there.
-* calibration (what the controller does at power-up, and what `tb_offset_mc` simulates per Monte Carlo
-  sample, `ibris/bench_lane.py: calibration`): inputs at zero differential at the operating CM, a
-  successive approximation MSB first on the sign of `out` over the monotone code 0..31 (`code_bits`:
-  16..31 sink code−16 units from `outp`, 0..15 sink 15−code from `outn`). The residual is within one LSB,
-  of one sign; the offset row is the residual's 3σ + |mean|, the untrimmed offset and the codes are in the
-  bench's detail (`codes_at_end` counts samples the DAC could not reach).
+* a trim search (what a controller may do at power-up, and what `tb_offset_mc` simulates per Monte Carlo
+  sample on the latch output, `ibris/bench_lane.py: calibration`): inputs at zero differential at the
+  operating CM, a successive approximation MSB first over the monotone code 0..31 (`code_bits`: 16..31
+  sink code−16 units from `outp`, 0..15 sink 15−code from `outn`). The residual is within one LSB, of one
+  sign; the derived row `offset_cal` is the residual's 3σ + |mean|, the codes are in the bench's detail
+  (`codes_at_end` counts samples the DAC could not reach). The brief's offset row is the untrimmed lane
+  (`tb_offset_lane`): a search done by the bench is no help the lane gives its user.
 
 ## 4. Converter (`cml2cmos`)
 
@@ -227,10 +228,11 @@ figure (the CTLE's boost depends on gm·Rs) is the `bias_drift` row. Details: `d
 |---|---|---|
 | `tb_ac_boost` | boost at 400 MHz per code | CTLE loaded by the latch, ideal drive, AC |
 | `tb_icmr_sweep` | boost and a PRBS7 eye per input CM step | CTLE through the channel |
-| `tb_eye_prbs7` | eye height at the latch output, eye width at `out`, bit errors; lane power | whole lane, PRBS7 at 100 mV through the channel, corrector held neutral |
-| `tb_sensitivity` | smallest amplitude with no bit error | bisection below 100 mV |
-| `tb_offset_mc` | 3σ + \|mean\| input offset after the trim calibration, worst input CM | signal path (CTLE, latch, converter) at the bias cell's current for the corner, mismatch Monte Carlo, fixed seeds; per sample the untrimmed sweep, then the calibration and a residual sweep at each CM |
-| `tb_eye_mc` | eye yield: share of mismatch samples whose eye height (latch) and width (`out`) meet the eye rows | whole lane as `tb_eye_prbs7`, kit `_mm` sections, fixed seed per batch of 4 samples (`ibris/bench_mc.py`); per sample the untrimmed offset at CM 0.9 V, the power-up calibration, then the eye at the code found |
+| `tb_eye_prbs7` | eye height at the latch output, eye width at `out`, bit errors; lane power; each the worst over the input CM grid | whole lane, PRBS7 at 100 mV through the channel, corrector held neutral, at each CM of `spec/corners.yaml` `icmr` |
+| `tb_sensitivity` | smallest amplitude with no bit error, the worst over the input CM grid | bisection below 100 mV at each CM |
+| `tb_offset_lane` | the brief's offset: 3σ + \|mean\| of the untrimmed input offset decided at `out`, worst over the input CM grid and both sweep directions | whole lane with its own bias, trim at no-trim, mismatch Monte Carlo, fixed seeds; per sample a DC sweep of the input differential up and down (`ibris/bench_offset.py`) |
+| `tb_offset_mc` | row `offset_cal`: 3σ + \|mean\| residual after the bench's trim search, worst input CM | signal path (CTLE, latch, converter) at the bias cell's current for the corner, mismatch Monte Carlo, fixed seeds; per sample the untrimmed sweep, then the search and a residual sweep at each CM |
+| `tb_eye_mc` | eye yield: share of mismatch samples whose eye height (latch) and width (`out`) meet the eye rows | whole lane as `tb_eye_prbs7`, kit `_mm` sections, fixed seed per batch of 4 samples (`ibris/bench_mc.py`); per sample the untrimmed offset at CM 0.9 V, then the eye untrimmed (no calibration by the bench) |
 | `tb_kickback` | glitch on the input pins around a decision | 50 Ω sources, slow ramp through zero |
 | `tb_supply_step` | recovery after 1.8 → 1.62 → 1.98 V steps with 1 ns edges | PRBS7 running |
 | `tb_dcc_lock` | duty in lock at 45 % and 55 % input duty, lock time from power-up and after the duty step, duty per PRBS7 period, vdcc ripple | whole lane, corrector on, ONE transient per corner: power-up at 45 %, step to 55 %, then PRBS7 at 55 % (`ibris/bench_dcc.py`) |

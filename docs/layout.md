@@ -145,12 +145,9 @@ drawn is refused with a one-line error naming the devices (res_high_po below 0.5
 `IBRIS_LAYOUT_PREVIEW=1` draws such resistors at the minimum so the rest can be checked (LVS then flags
 exactly those L).
 
-Status with the current `design/params.spice`: `ctle_l_ry_n = ctle_l_ry_p = 0`, so XRYN1/2 and XRYP1/2
-(res_high_po_0p69, L = 0) are not buildable and `make layout` stops there. On the preview: DRC 0 in Magic
-drc(full) and in KLayout, LVS 87/87 devices and 45/45 nets with the four RY L as the only differences,
-layout check PASS, PEX netlist written (its op point in ngspice: outputs at 0.898 V). Area
-118.0 x 141.8 um = 0.0167 mm2 (the blocks alone are 0.0137 mm2; MPT1/2, 2 x 398 um at L = 3 um, take a
-quarter of it).
+Figures of the built cells (size, DRC, LVS) are not written here, where they would go stale: the flows
+write them to `build/layout/<cell>/{layout,drc,lvs,pex}.json` and `python -m ibris.layout area <cell>`
+prints where a cell's area goes.
 
 ## Tests (`tests/test_layout.py`, `tests/test_layout_ctle.py`; `make layout-tests`, about 75 s)
 
@@ -199,17 +196,15 @@ converter), the DCC free (73 x 107 um, beside them at the right); the CTLE's `pb
 6 um fingers (rows as wide as the MTP rows above them). The DCC's switch blocks take every fet of the
 schematic that is not a current source/follower device, a few a row, so a changed switch set is placed.
 
-**Status (area row, 0.02 mm2): not met.** rx_lane 340.6 x 139.6 um = 0.0476 mm2 (was 0.0604 with the
-same cells before the tracks over the diffusion and the corner floorplan), DRC 0 in both decks, LVS
-255/255 devices, 121/121 nets. Of it: the cells' regions ctle_r2r 19654, dcc_cp 7742, bias_cgm 7029,
-latch_gain 5394, cml2cmos 529 um2; separation rings 1066, the lane's channels 1339, the lane's empty
-space 4756 (was 15731). All blocks 28527 um2 (devices 10511 incl. 1840 of dummies, rings 993, tracks/
-bars/spacing 17022, of which the CTLE's 9244 with its tracks still outside the diffusion). The sizes ask
-for mos W*L 5008, res_high_po W*L 1686 and MIM 7237 um2; the DCC's XCL (54.6 x 54.6 um, 2981 um2) is
-still standalone (the DCC's region: 45 % channels). Reaching 0.02 mm2 needs smaller devices (the
-`--sizes` list: the DCC loop cap, the CTLE's L = 3 um mirrors and tails and its 20 x 20 um MOS cap, the
-bias core outputs, the 1p41 resistors) besides the XCL over blocks and the CTLE's tracks over its
-diffusion.
+**Status (area row, 0.02 mm2): not met.** The measured figure is the one `make sim` takes from the
+lane's layout (the `layout_area` bench), and the row stands on the unmet list, `spec/unmet.yaml`, with its
+value and the attempts so far; `python -m ibris.layout area rx_lane` prints the breakdown (the cells'
+regions, separation rings, the lane's channels and empty space; inside the blocks devices, rings and
+tracks/bars/spacing) and, with `--sizes`, the device area the sizes ask for. Where it goes (stop 9): the
+CTLE's region is the largest, then the DCC (its loop capacitor XCL standalone), the bias and the latch;
+the blocks' tracks, bars and spacing outweigh their devices. Reaching 0.02 mm2 needs smaller devices (the
+`--sizes` list: the DCC loop cap, the CTLE's L = 3 um mirrors and tails and its MOS cap, the bias core
+outputs, the 1p41 resistors) besides the XCL over blocks and the CTLE's tracks over its diffusion.
 
 Wall time (this machine, one process, the leaf cells cached): `python -m ibris.layout all rx_lane --force`
 24 s (layout 3 s, DRC Magic + KLayout, LVS, PEX, check); the five leaf cells `all` from scratch 3 min 24 s

@@ -74,7 +74,7 @@ bench-engine: venv pdk           ## one model load per corner vs one process per
 # The tests keep their own build folder: they run benches of their own (at typ, planted copies), which
 # must never land in, or race with, the results `make sim` hands the checker.
 unit: venv pdk                   ## the tests (no bench runs beyond their own), in build/unit
-	IBRIS_BUILD=$(abspath $(BUILD))/unit $(PY) -m pytest -q tests
+	IBRIS_BUILD=$(abspath $(BUILD))/unit $(PY) -m pytest -q --durations=20 tests
 
 # What CI runs. The netlists and the hand analysis first (the others read them); then the tests, the
 # short benches and the planted faults side by side (each is mostly one ngspice at a time, so two of them

@@ -19,6 +19,21 @@ figures:
         figure: 0.0493
         doc: docs/layout.md
     note: "device density 0.21; the largest blocks are ctle_r2r 19.7k um2, dcc_cp 8.2k, bias 7.0k (docs/layout.md)"
+  - row: trim_floor
+    view: sch
+    values: {tt_1v80_27: -1.7331, ss_1v62_m40: -2.0424, ff_1v98_125: -1.9260}
+    command: make sim check (tb_ac_boost)
+    note: "the low code (bst1,bst2 = 0,0) is a low-pass peaking near 7 MHz, not a boost (issue 15)"
+  - row: eye_height
+    view: sch
+    values: {ff_1v98_125: 160.74}
+    command: make sim check (tb_eye_prbs7)
+    note: "at input CM 0.2 V: the n pair is off and the p input device in triode at 1.98 V/125 C (issue 15); 0.9 V gives 532 mV"
+  - row: offset
+    view: sch
+    values: {tt_1v80_27: 35.240, ss_1v62_m40: 37.216, ff_1v98_125: 57.040}
+    command: make sim check (tb_offset_lane)
+    note: "untrimmed, decided at out: worst at the single-pair ends of the CM grid (0.2 and 1.6 V); the converter's hysteresis adds 4-15 mV each way (issue 16)"
 
 items:
   - id: pex_table

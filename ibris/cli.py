@@ -64,6 +64,16 @@ def _check(args: argparse.Namespace) -> int:
     return 0 if verdict.ok else 1
 
 
+@command("unmet", "print the unmet list (spec/unmet.yaml) as it stands, without holding it against results")
+def _unmet(args: argparse.Namespace) -> int:
+    from ibris import spec, unmet
+
+    sp = spec.load()
+    print(unmet.format_list(unmet.load(spec=sp), sp))
+    print("(not held against measurements here: `make check` does that)")
+    return 0
+
+
 # ------------------------------------------------------------------ bench-engine
 
 def _configure_bench_engine(p: argparse.ArgumentParser) -> None:

@@ -23,7 +23,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
 
-from .check import LAYOUT, NO_CORNER_SET, Report, RowReport
+from .check import NO_CORNER_SET, Report, RowReport
+from .corners import form_from_env
 from .errors import IbrisError
 from .paths import ROOT, SPEC
 from .spec import Spec, _read_yaml
@@ -172,9 +173,12 @@ def _view_of(r: RowReport, spec: Spec, view: str) -> str:
 
 
 def compare(unmet: Unmet, report: Report, spec: Spec, view: str | None = None,
-            root: Path = ROOT) -> Verdict:
-    """Hold the list against one checker report (the rows it checked, in one view)."""
+            root: Path = ROOT, form: str | None = None) -> Verdict:
+    """Hold the list against one checker report (the rows it checked, in one view). The listed values are
+    the short (CI) form's; in the full form a listed corner is held to failing, not to its value (more
+    common modes and samples move it)."""
     view = view or current_view()
+    form = form or form_from_env()
     v = Verdict()
     checked = {r.id for r in report.rows}
     for r in report.rows:
@@ -200,7 +204,7 @@ def compare(unmet: Unmet, report: Report, spec: Spec, view: str | None = None,
             elif c not in failing:
                 v.stale.append(f"{r.id} [{rv}] {c} now passes ({m.value:.4g} {r.unit} against {r.limit}): "
                                "take it off the list")
-            elif abs(m.value - x) > tol:
+            elif form == "short" and abs(m.value - x) > tol:
                 v.stale.append(f"{r.id} [{rv}] {c}: listed {x:.4g}, measured {m.value:.4g} {r.unit}: "
                                "update the list")
     for f in unmet.figures:

@@ -34,6 +34,31 @@ figures:
     values: {tt_1v80_27: 35.240, ss_1v62_m40: 37.216, ff_1v98_125: 57.040}
     command: make sim check (tb_offset_lane)
     note: "untrimmed, decided at out: worst at the single-pair ends of the CM grid (0.2 and 1.6 V); the converter's hysteresis adds 4-15 mV each way (issue 16)"
+  - row: eye_yield
+    view: sch
+    values: {ss_1v62_m40: 87.5}
+    command: make sim check (tb_eye_mc, short form 8 samples; make mc runs the brief's 40)
+    note: "untrimmed: one of 8 samples keeps its latch eye but its out width falls to 0.24 UI (the offset with the converter's hysteresis; issue 16)"
+  - row: duty
+    view: sch
+    values: {ff_1v98_125: 54.282}
+    command: make sim check (tb_dcc_lock)
+    note: "the corrector never starts at ff/1.98 V/125 C: its start-up timer node stops near 1 V and the enable is no logic level (issue 17); 47.06 % at 45 % input, 54.28 % at 55 %"
+  - row: dcc_lock
+    view: sch
+    values: {ff_1v98_125: 1000.0}
+    command: make sim check (tb_dcc_lock)
+    note: "never locks (a lock that never happens is written as 1000 us); the same start-up fault as duty"
+  - row: dcc_relock
+    view: sch
+    values: {ff_1v98_125: 1000.0}
+    command: make sim check (tb_dcc_lock)
+    note: "never relocks; the same start-up fault as duty"
+  - row: duty_prbs
+    view: sch
+    values: {ff_1v98_125: 55.090}
+    command: make sim check (tb_dcc_lock)
+    note: "the input's 55 % passes through uncorrected; the same start-up fault as duty"
 
 items:
   - id: pex_table

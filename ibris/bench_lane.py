@@ -3,7 +3,8 @@ corrector's own benches are in ibris/bench_dcc.py.
 
     eye_prbs7   tb_lane_prbs.spice  rows eye_height, eye_width, supply (bit errors) [tb_eye_prbs7], power
                                     [tb_power] and sensitivity [tb_sensitivity], at every input CM
-    offset_mc   tb_offset_mc.spice  row offset: fixed-seed mismatch Monte Carlo of the input offset
+    offset_mc   tb_offset_mc.spice  row offset_cal: fixed-seed mismatch Monte Carlo of the input offset after
+                                    the bench's trim search (the brief's untrimmed row: ibris/bench_offset.py)
     kickback    tb_kickback.spice   row kickback: glitch on the input pins around a decision, 50 ohm sources
     supply_step tb_supply_step.spice row supply_step: recovery after 1.8 -> 1.62 -> 1.98 V supply steps
 
@@ -247,7 +248,7 @@ def eye_prbs7(points: list[str] | None = None, form: str = "short", workers: int
     deck = _deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(n_eye + TAIL), UI, TR, 2.0))  # shorter runs: a prefix
     with ThreadPoolExecutor(max_workers=engine.workers_for(workers, len(pts))) as ex:
         futs = {p: ex.submit(_lane_corner, p, deck, cms, form, p in sens_points) for p in pts}
-        got = engine._gather(futs)
+        got = engine.gather(futs)
     out = {}
     for p in pts:
         eye_cm, sens_cm = got[p]["eye"], got[p]["sens"]

@@ -304,15 +304,7 @@ def offset_lane(points: list[str] | None = None, form: str = "short", n: int | N
     batches = [list(range(s, min(s + BATCH, n))) for s in range(0, n, BATCH)]
     args = [(p, b) for p in pts for b in range(len(batches))]
     with ThreadPoolExecutor(max_workers=engine.workers_for(workers, len(args))) as ex:
-        futs = {a: ex.submit(run_batch, a[0], a[1], batches[a[1]], seed, cms) for a in args}
-        got, errors = {}, []
-        for a, f in futs.items():
-            try:
-                got[a] = f.result()
-            except IbrisError as e:
-                errors.append(e)
-    if errors:
-        raise errors[0]
+        got = engine.gather({a: ex.submit(run_batch, a[0], a[1], batches[a[1]], seed, cms) for a in args})
     out = {}
     for p in pts:
         samples = sorted((s for (pp, _b), r in got.items() if pp == p for s in r), key=lambda s: s["i"])

@@ -226,10 +226,10 @@ def run_corners(bench: str, points: list[str], deck: str, jobs_for, workers: int
     """
     with ThreadPoolExecutor(max_workers=workers_for(workers, len(points))) as ex:
         futs = {p: ex.submit(run_corner, bench, p, deck, jobs_for(p), mismatch, preamble) for p in points}
-        return _gather(futs)
+        return gather(futs)
 
 
-def _gather(futs: dict) -> dict:
+def gather(futs: dict) -> dict:
     """Wait for every corner, then raise the first corner's error: no failure is swallowed, and no
     corner is abandoned half-way (its process is closed by its own context)."""
     out, errors = {}, []
@@ -289,7 +289,7 @@ class CornerPool:
         return {j.name: cr.run(j) for j in jobs}
 
     def run(self, jobs_for) -> dict[str, dict[str, JobResult]]:
-        return _gather({p: self.pool.submit(self._corner, p, jobs_for(p)) for p in self.points})
+        return gather({p: self.pool.submit(self._corner, p, jobs_for(p)) for p in self.points})
 
     def close(self) -> None:
         for cr in self.runs.values():

@@ -151,7 +151,7 @@ def evaluate(pool: engine.CornerPool, s: params.Sizes) -> Eval:
 def offset_mc(s: params.Sizes, point: str = "ss_1v62_m40", n: int = MC_SAMPLES, seed: int = SEED,
               cms=MC_CMS, tag: str = "cand") -> dict:
     """3-sigma input offset (mV) per input CM of the candidate's signal path (CTLE + latch gain stage +
-    converter: ibris.bench_lane.offset_mc, the offset row's own bench); fixed seeds, so the same sizes
+    converter: ibris.bench_lane.offset_mc, the offset_cal row's bench); fixed seeds, so the same sizes
     give the same numbers."""
     from . import bench_lane
 

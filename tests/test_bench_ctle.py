@@ -39,8 +39,11 @@ def _result(bench):
 def test_ac_boost_results(measured):
     ac, _ = measured
     doc = _result("tb_ac_boost")
-    assert set(doc["values"]) == {"boost", "trim_low", "trim_high"}
+    assert set(doc["values"]) == {"boost", "trim_low", "trim_high", "trim_floor", "trim_order"}
     assert not doc.get("estimate", False)
+    b = [ac["codes"][c]["boost_db"] for c in bench_ctle.CODES]
+    assert doc["values"]["trim_floor"] == pytest.approx(min(b))
+    assert doc["values"]["trim_order"] == pytest.approx(min(b[1] - b[0], b[2] - b[1]))
     for c in bench_ctle.CODES:
         m = ac["codes"][c]
         assert all(math.isfinite(v) for v in m.values())

@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import time
 
 import numpy as np
@@ -70,13 +69,13 @@ def _nbits(form: str) -> int:
 
 
 def _threads_preamble(n_points: int, workers: int | None) -> list[str]:
-    """ngspice evaluates devices with OpenMP and defaults to 2 threads whatever OMP_NUM_THREADS says.
-    Measured on tb_icmr_sweep (184 ns tran, tt): 1 thread 5.1 s / 8.8 CPU-s; 2 threads 4.2-6.8 s /
-    11.7-18 CPU-s; 4 threads no faster. So: 2 threads only when every corner process can have two
-    cores, else 1 (e.g. 3 corners on 2 cores)."""
-    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
-    parallel = max(1, min(workers or int(os.environ.get("IBRIS_JOBS", cores)), n_points))
-    return [f"set num_threads={2 if cores >= 2 * parallel else 1}"]
+    """ngspice evaluates devices with OpenMP and defaults to 2 threads whatever OMP_NUM_THREADS says: one
+    thread per run, always. Measured on tb_icmr_sweep (184 ns tran, tt): 1 thread 5.1 s / 8.8 CPU-s, 2
+    threads 4.2-6.8 s / 11.7-18 CPU-s, so a second thread buys little; and a result must not depend on the
+    machine's cores: the thread count changes the order of the sums, so the last digits of a figure (and
+    the unmet list, which holds figures to their measured values) would move with it. Corners run in
+    parallel processes instead."""
+    return ["set num_threads=1"]
 
 
 def _deck(name: str, nbits: int | None = None) -> str:

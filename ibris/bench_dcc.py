@@ -201,12 +201,13 @@ def lock_values(m: dict) -> dict[str, float]:
 
 # ------------------------------------------------------------------ the one transient
 
-def lock_job(form: str, duty_a: float = DUTY_A, duty_b: float = DUTY_B) -> tuple[str, engine.Job, tuple]:
+def lock_job(form: str, duty_a: float = DUTY_A, duty_b: float = DUTY_B,
+             power_up_only: bool = False) -> tuple[str, engine.Job, tuple]:
     form = _form(form)
     t_step, t_prbs, n_prbs = schedule(form)
     bits, duty = stimulus(t_step, t_prbs, n_prbs, duty_a, duty_b)
     deck = _deck("tb_dcc_lock", PATTERN_PWL=pwl_text(nrz_pwl(bits, duty)), tramp=f"{T_RAMP:g}")
-    t_end = t_prbs + n_prbs * UI
+    t_end = t_step if power_up_only else t_prbs + n_prbs * UI
     job = engine.Job("lock", DCC_OPTIONS[form] + [f"tran {DCC_STEP:g} {t_end:g} 0 {DCC_TMAX:g} uic",
                                                   "let vout = v(out)", "let vctl = v(vdcc) - v(xl.vdref)",
                                                   "wrdata {out} vout vctl"], {}, timeout=5400)
@@ -242,6 +243,25 @@ def dcc_lock(points: list[str] | None = None, form: str = "short", workers: int 
             write_result(bench, p, values)
         _save(bench, p, detail)
         out[p] = detail
+    return out
+
+
+def power_up_duty(points: list[str], form: str = "short", workers: int | None = None) -> dict:
+    """The one transient's first section alone (power-up at DUTY_A, the duty in lock at its end), writing
+    row duty from it: for a planted fault that only has to take the duty out of its window (ibris/faults.py),
+    at under half the whole transient's cost. Never the row's own measurement, which also takes the step,
+    the relock and the PRBS7 (dcc_lock)."""
+    form = _form(form)
+    deck, job, (t_step, _, _) = lock_job(form, power_up_only=True)
+    res = engine.run_corners("tb_dcc_lock", points, deck, lambda p: [job], workers=workers,
+                             preamble=_threads_preamble(len(points), workers))
+    out = {}
+    for p in points:
+        d = res[p]["lock"].data
+        a = lock_section(d[:, 0], d[:, 1], cornerlib.parse(p).vdd, T_RAMP, t_step)
+        write_result("tb_dcc_lock", p, {"duty": a["locked"]})
+        out[p] = {"locked_a": a["locked"], "lock_us": a["lock_us"] + T_RAMP * 1e6, "t_step_us": t_step * 1e6}
+        _save("tb_dcc_lock", p, {"form": form, "power_up_only": True, **out[p]})
     return out
 
 

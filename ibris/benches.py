@@ -99,6 +99,9 @@ def _bias(jobs: int | None) -> Iterator[str]:
 BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
     "channel": _channel,
     "layout_area": _area,
+    # the longest bench first (microseconds of the whole lane per corner): on few cores it then runs beside
+    # the tests, and the run does not end on one long process while the other cores idle
+    "tb_dcc_lock": _dcc("tb_dcc_lock"),
     "tb_ac_boost": _ctle("tb_ac_boost"),
     "tb_icmr_sweep": _ctle("tb_icmr_sweep"),
     "tb_bias_cgm": _bias,
@@ -109,7 +112,6 @@ BENCHES: dict[str, Callable[[int | None], Iterator[str]]] = {
     "tb_eye_mc": _mc,
     "tb_kickback": _lane("tb_kickback"),
     "tb_supply_step": _lane("tb_supply_step"),
-    "tb_dcc_lock": _dcc("tb_dcc_lock"),
     "tb_dcc_pump": _dcc("tb_dcc_pump"),
     "tb_dcc_mc": _dcc("tb_dcc_mc"),
 }

@@ -1,7 +1,8 @@
 """Planted schematic faults (issue 5): each is made on a copy and must make its named check FAIL.
 
     cs_tenth      the CTLE's Cs cut to a tenth (both pairs)      -> row boost        (tb_ac_boost)
-    up_doubled    the corrector's UP pump source twice as wide   -> row duty         (tb_dcc_lock, typ)
+    up_doubled    the corrector's UP pump source twice as wide   -> row duty         (tb_dcc_lock's power-up
+                                                                                     section, typ)
     pair_resized  one device of the CTLE's n input pair 2x wide  -> row offset_cal   (tb_offset_mc, ss)
                   (the trim's reach: the imbalance drives the trim code to its end where the n pair
                   works, and the residual beyond the trim's reach is offset. The brief's untrimmed offset
@@ -88,7 +89,8 @@ def child(name: str) -> None:
     if name == "cs_tenth":
         bench_ctle.ac_boost()
     elif name == "up_doubled":
-        bench_dcc.dcc_lock(["tt_1v80_27"])
+        # the power-up section alone: a doubled UP source takes the duty far out of its window there
+        bench_dcc.power_up_duty(["tt_1v80_27"])
     elif name == "pair_resized":
         # a doubled device shifts the mean by ~20 mV: ten samples see it as surely as twenty, at half the cost
         bench_lane.offset_mc(["ss_1v62_m40"], n=10)

@@ -28,8 +28,8 @@ from .paths import BUILD, ROOT, atomic_write
 
 FOLDER = BUILD / "pvt"
 # bench -> rows it measures (the spec's `bench` field; tb_eye_prbs7 also gives tb_power)
-BENCHES = ("tb_ac_boost", "tb_icmr_sweep", "tb_bias_cgm", "tb_eye_prbs7", "tb_sensitivity", "tb_offset_mc",
-           "tb_kickback", "tb_supply_step", "tb_dcc_lock", "tb_dcc_pump")
+BENCHES = ("tb_ac_boost", "tb_icmr_sweep", "tb_bias_cgm", "tb_eye_prbs7", "tb_sensitivity", "tb_offset_lane",
+           "tb_offset_mc", "tb_kickback", "tb_supply_step", "tb_dcc_lock", "tb_dcc_pump")
 NOT_RUN = {"eye_yield": "defined at ss/1.62 V/-40 C only (make mc, make mc500)",
            "duty_mc": "a Monte Carlo at its own corners (tb_dcc_mc)",
            "area": "a layout figure, no corner"}
@@ -63,6 +63,9 @@ def child(bench: str, points: list[str], form: str, workers: int | None) -> None
         # one run per corner and input CM writes tb_eye_prbs7, tb_power and tb_sensitivity (the bisection's
         # 100 mV trial is the eye run), here at every point
         bench_lane.eye_prbs7(points, form, workers, sens_points=points, power_points=points)
+    elif bench == "tb_offset_lane":
+        from . import bench_offset
+        bench_offset.offset_lane(points, form, workers=workers)
     elif bench == "tb_offset_mc":
         # offset_mc starts every (corner, batch) at once: hand it as many corners as the workers allow
         step = max(1, (workers or 2) // bench_lane.MC_BATCHES)

@@ -1,8 +1,9 @@
-"""The committed sizes (design/params.spice, written by `make size`) meet the CTLE's rows, and the
-optimiser's encodings round-trip. A planted change to the sizes that breaks a row fails here."""
+"""The committed sizes (design/params.spice, written by `make size`) meet the CTLE's rows as the optimiser
+scores them, and the optimiser's encodings round-trip. The brief's planted change to the sizes (Cs cut to a
+tenth) runs once, in `make faults` (ibris/faults.py cs_tenth, on the row's own bench), not again here."""
 from __future__ import annotations
 
-from dataclasses import asdict, replace
+from dataclasses import asdict
 
 import pytest
 
@@ -20,13 +21,6 @@ def test_committed_sizes_meet_the_ctle_rows(pool):
     ev = size.evaluate(pool, params.read_sizes())
     for row in ("boost", "trim_low", "trim_high", "icmr", "power"):
         assert ev.margins[row] >= 0, (row, ev.per_corner)
-
-
-def test_a_tenth_of_cs_breaks_the_boost(pool):
-    """The brief's planted fault, at cell level: Cs cut to a tenth must fail the boost row."""
-    s = params.read_sizes()
-    ev = size.evaluate(pool, replace(s, cs_n=s.cs_n / 10))
-    assert ev.margins["boost"] < 0, ev.per_corner
 
 
 def test_parameter_file_round_trips(tmp_path):

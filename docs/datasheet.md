@@ -14,7 +14,7 @@ A rail-to-rail continuous-time linear equaliser (complementary n/p input pairs s
 | `inn` | in | analog | negative input |
 | `bst1` | in | digital | boost code bit 1: bst1,bst2 = 0,0 low; 1,0 nominal; 1,1 high (CMOS levels, static) |
 | `bst2` | in | digital | boost code bit 2 (see bst1) |
-| `os0` | in | digital | offset trim magnitude, weight 1 (static; set by the power-up calibration) |
+| `os0` | in | digital | offset trim magnitude, weight 1 (static; no trim at code 16: os4 high, os0..os3 low) |
 | `os1` | in | digital | offset trim magnitude, weight 2 |
 | `os2` | in | digital | offset trim magnitude, weight 4 |
 | `os3` | in | digital | offset trim magnitude, weight 8 |
@@ -36,44 +36,81 @@ A rail-to-rail continuous-time linear equaliser (complementary n/p input pairs s
 
 ## Characteristics
 
-Every figure below was measured by the bench named beside it (`make sim check`: the short form, typ plus each row's extreme corners; the last column from `make sim-full check-full` at every point of the row's corner set, where that sign-off run exists). `est.` marks an estimate, not a measurement.
+Every figure below was measured by the bench named beside it (`make sim check`: the short form, typ plus each row's extreme corners; the last column from `make sim-full check-full` at every point of the row's corner set, where that sign-off run exists). No figure is an estimate. A row that fails stands on the unmet list below.
 
 | parameter | brief | limit | typ | worst (short form) | worst (full PVT) | status | bench |
 |---|---|---|---|---|---|---|---|
-| **supply**: bit errors of a PRBS7 run through the channel at the supply ends | supply 1.62 to 1.98 V | <= 0 errors | 0 | 0 at tt_1v80_27, margin +0 | not run | PASS | `tb_eye_prbs7` |
+| **supply**: bit errors at `out` of a PRBS7 run (100 mV through the channel) at the supply ends, most over the input common-mode grid | supply 1.62 to 1.98 V | <= 0 errors | 0 | 0 at tt_1v80_27, margin +0 | not run | PASS | `tb_eye_prbs7` |
 | **boost**: CTLE gain at 400 MHz relative to its DC gain, nominal (middle) trim code, input CM 0.9 V | boost at least 4 dB at 400 MHz | >= 4.0 dB | 7.175 | 6.164 at ss_1v62_m40, margin +2.16 | not run | PASS | `tb_ac_boost` |
 | **trim_low**: boost at 400 MHz at the lowest trim code, input CM 0.9 V | three trim codes spanning 2 to 6 dB | <= 2.0 dB | -1.733 | -1.733 at tt_1v80_27, margin +3.73 | not run | PASS | `tb_ac_boost` |
 | **trim_high**: boost at 400 MHz at the highest trim code, input CM 0.9 V | three trim codes spanning 2 to 6 dB | >= 6.0 dB | 9.063 | 7.977 at ss_1v62_m40, margin +1.98 | not run | PASS | `tb_ac_boost` |
-| **icmr**: lowest boost at 400 MHz over the input common-mode sweep 0.2 to 1.6 V in 50 mV steps | ICMR 0.2 to 1.6 V | >= 4.0 dB | 6.272 | 4.791 at ff_1v98_125, margin +0.791 | not run | PASS | `tb_icmr_sweep` |
-| **sensitivity**: smallest differential PRBS7 amplitude at the channel input resolved without bit errors | 100 mV differential input sensitivity | <= 100 mV | 25 | 50 at ss_1v62_m40, margin +50 | not run | PASS | `tb_sensitivity` |
-| **duty**: output duty cycle at 800 Mb/s, 1010 pattern, after the duty-cycle corrector | output duty cycle 50 ±2 % | 48.0..52.0 % | 48.81 | 48.81 at tt_1v80_27, margin +0.809 | not run | PASS | `tb_dcc_lock` |
-| **power**: lane supply power at 800 Mb/s PRBS7 | at most 4 mW per lane (5 pJ/bit) | <= 4.0 mW | 1.924 | 3.567 at ff_1v98_125, margin +0.433 | not run | PASS | `tb_power` |
-| **offset**: 3-sigma + |mean| input-referred offset after the power-up trim calibration (latch_gain's 5-bit DAC, found by successive approximation at the operating input common mode), local mismatch Monte Carlo, worst input common mode; the untrimmed offset is in the bench's detail | 3-sigma input offset at most 15 mV | <= 15.0 mV | 5.111 | 6.475 at ff_1v98_125, margin +8.53 | not run | PASS | `tb_offset_mc` |
+| **trim_floor**: the lowest of the three codes' boosts at 400 MHz over DC, input CM 0.9 V | three trim codes spanning 2 to 6 dB | >= 0.0 dB | -1.733 | -2.042 at ss_1v62_m40, margin -2.04 | not run | FAIL | `tb_ac_boost` |
+| **trim_order**: the smaller of the two steps in boost from the low to the nominal and from the nominal to the high code, input CM 0.9 V | three trim codes spanning 2 to 6 dB | >= 0.0 dB | 1.889 | 1.813 at ss_1v62_m40, margin +1.81 | not run | PASS | `tb_ac_boost` |
+| **icmr**: lowest boost at 400 MHz over the input common-mode sweep 0.2 to 1.6 V in 50 mV steps; the lane's other rows (eye height and width, bit errors, sensitivity, power, offset) are each held over the input common-mode grid in their own rows | ICMR 0.2 to 1.6 V | >= 4.0 dB | 6.272 | 4.791 at ff_1v98_125, margin +0.791 | not run | PASS | `tb_icmr_sweep` |
+| **sensitivity**: smallest differential PRBS7 amplitude at the channel input resolved without bit errors at `out`, largest over the input common-mode grid | 100 mV differential input sensitivity | <= 100 mV | 25 | 75 at ss_1v62_m40, margin +25 | not run | PASS | `tb_sensitivity` |
+| **duty**: output duty cycle at 800 Mb/s, 1010 pattern, after the duty-cycle corrector | output duty cycle 50 ±2 % | 48.0..52.0 % | 48.81 | 54.28 at ff_1v98_125, margin -2.28 | not run | FAIL | `tb_dcc_lock` |
+| **power**: lane supply power at 800 Mb/s PRBS7 (100 mV through the channel), highest over the input common-mode grid and the supply ends | at most 4 mW per lane (5 pJ/bit) | <= 4.0 mW | 2.077 | 3.978 at ff_1v98_125, margin +0.0215 | not run | PASS | `tb_power` |
+| **offset**: 3-sigma + |mean| input-referred offset of the whole lane with its own bias, untrimmed (offset trim at its no-trim reset code, no calibration), decided at `out` (the input differential at which out crosses VDD/2, sweeping up and sweeping down; the converter's hysteresis counts), fixed-seed local mismatch Monte Carlo, worst over the input common-mode grid and both sweep directions | 3-sigma input offset at most 15 mV | <= 15.0 mV | 35.24 | 57.04 at ff_1v98_125, margin -42 | not run | FAIL | `tb_offset_lane` |
 | **area**: lane area | lane area at most 0.02 mm² | <= 0.02 mm² | - | 0.04931 at layout, margin -0.0293 | not run | FAIL | `layout_area` |
-| **eye_height**: inner eye height at the latch output (sampler-facing, differential), PRBS7 800 Mb/s, 100 mV input through the channel | derived | >= 200 mV | 515.9 | 338.9 at ss_1v62_m40, margin +139 | not run | PASS | `tb_eye_prbs7` |
-| **eye_width**: inner eye width at the CMOS output, PRBS7 800 Mb/s, 100 mV input through the channel | derived | >= 0.6 UI | 0.8486 | 0.8008 at ss_1v62_m40, margin +0.201 | not run | PASS | `tb_eye_prbs7` |
-| **dcc_lock**: duty-cycle corrector lock time from power-up to duty within 50 ±2 % | derived | <= 5.0 us | 2.35 | 2.6 at ss_1v62_m40, margin +2.4 | not run | PASS | `tb_dcc_lock` |
+| **eye_height**: inner eye height at the latch output (sampler-facing, differential), PRBS7 800 Mb/s, 100 mV input through the channel, lowest over the input common-mode grid | derived | >= 200 mV | 266.1 | 160.7 at ff_1v98_125, margin -39.3 | not run | FAIL | `tb_eye_prbs7` |
+| **eye_width**: inner eye width at the CMOS output, PRBS7 800 Mb/s, 100 mV input through the channel, lowest over the input common-mode grid | derived | >= 0.6 UI | 0.8406 | 0.7809 at ss_1v62_m40, margin +0.181 | not run | PASS | `tb_eye_prbs7` |
+| **dcc_lock**: duty-cycle corrector lock time from power-up to duty within 50 ±2 % | derived | <= 5.0 us | 2.35 | 1000 at ff_1v98_125, margin -995 | not run | FAIL | `tb_dcc_lock` |
 | **dcc_ripple**: peak-to-peak ripple on the DCC control node in lock, PRBS7 | derived | <= 10 mV | 5.84 | 6.872 at snfp_1v62_125, margin +3.13 | not run | PASS | `tb_dcc_lock` |
-| **dcc_relock**: duty-cycle corrector relock time after an input duty step from 45 % to 55 % in lock, to output duty within 50 ±2 % for good (the same transient as dcc_lock) | derived | <= 5.0 us | 0.7 | 0.9 at snfp_1v62_125, margin +4.1 | not run | PASS | `tb_dcc_lock` |
-| **duty_prbs**: output duty cycle on PRBS7 data (runs of 7) at 55 % input duty with the corrector locked on the data, per PRBS7 period from the pulse widths at VDD/2 (50 % + (mean excess of high pulses - mean excess of low pulses) / 4 UI), worst of the last two of ten periods after the switch from the 1010 training pattern (the relock is the row dcc_relock's; the earlier periods are in the bench's detail); long runs must not walk the loop out of the window | derived | 48.0..52.0 % | 49.71 | 48.25 at ss_1v62_m40, margin +0.252 | not run | PASS | `tb_dcc_lock` |
+| **dcc_relock**: duty-cycle corrector relock time after an input duty step from 45 % to 55 % in lock, to output duty within 50 ±2 % for good (the same transient as dcc_lock) | derived | <= 5.0 us | 0.7 | 1000 at ff_1v98_125, margin -995 | not run | FAIL | `tb_dcc_lock` |
+| **duty_prbs**: output duty cycle on PRBS7 data (runs of 7) at 55 % input duty with the corrector locked on the data, per PRBS7 period from the pulse widths at VDD/2 (50 % + (mean excess of high pulses - mean excess of low pulses) / 4 UI), worst of the last two of ten periods after the switch from the 1010 training pattern (the relock is the row dcc_relock's; the earlier periods are in the bench's detail); long runs must not walk the loop out of the window | derived | 48.0..52.0 % | 49.71 | 55.09 at ff_1v98_125, margin -3.09 | not run | FAIL | `tb_dcc_lock` |
 | **dcc_updn**: lock error of the corrector's pump alone (duty it locks to at an exact 50 % clock on out, minus 50 %), from its UP/DN current mismatch and its switching, worst of the control voltages vdcc - vdref = -20, 0, +20 mV (where the loop locks at 45 % and 55 % input duty) | derived | -1.0..1.0 % | 0.2117 | 0.9666 at snfp_1v62_125, margin +0.0334 | not run | PASS | `tb_dcc_pump` |
 | **duty_mc**: output duty in lock, worst sample of a fixed-seed local-mismatch Monte Carlo of the whole lane at 55 % input duty, untrimmed latch offset (the loop's static lock point per sample, found open loop at forced control voltages; closed-loop samples cross-check it in the full form) | derived | 48.0..52.0 % | 50.27 | 49.72 at ss_1v62_m40, margin +1.72 | not run | PASS | `tb_dcc_mc` |
+| **offset_cal**: 3-sigma + |mean| residual input offset after a trim search done by the bench (latch_gain's 5-bit DAC found by successive approximation on the latch output at the operating input common mode; ideal bias currents of the bias cell's value), local mismatch Monte Carlo, worst over the input common-mode grid; the untrimmed offset at the latch output is in the bench's detail. Not the brief's offset row (that one is `offset`); this row bounds what the trim DAC can reach if a controller calibrates. | derived | <= 15.0 mV | 5.448 | 10.69 at ff_1v98_125, margin +4.31 | not run | PASS | `tb_offset_mc` |
 | **kickback**: peak glitch reflected to the input pins through a 50 ohm source | derived | <= 10 mV | 2.494e-05 | 6.682e-05 at ff_1v98_125, margin +10 | not run | PASS | `tb_kickback` |
 | **supply_step**: recovery time after 1.8 to 1.62 to 1.98 V supply steps (1 ns edges) with PRBS7 running | derived | <= 20 ns | 0 | 11.22 at ss_1v62_m40, margin +8.78 | not run | PASS | `tb_supply_step` |
 | **bias_drift**: constant-gm reference gm drift over -40 to 125 C and 1.62 to 1.98 V, relative to typical | derived | <= 10 % | 0 | 5.448 at tt_1v80_m40, margin +4.55 | not run | PASS | `tb_bias_cgm` |
-| **eye_yield**: share of the samples of a fixed-seed local-mismatch Monte Carlo of the whole lane (PRBS7 at 800 Mb/s, 100 mV through the channel, input CM 0.9 V) whose eye opens, i.e. the eye height at the latch output and the eye width at the CMOS output are each at or above the eye_height and eye_width limits; every sample first runs the power-up offset calibration (the trim is part of the lane's use, docs/lane.md section 3), so this is the yield of the calibrated lane; 40 samples in the full form (`make mc`), 8 in the short (CI) form; the same samples' offset distribution is in the bench's detail | derived | >= 95.0 % | 100 | 100 at tt_1v80_27, margin +5 | not run | PASS | `tb_eye_mc` |
+| **eye_yield**: share of the samples of a fixed-seed local-mismatch Monte Carlo of the whole lane (PRBS7 at 800 Mb/s, 100 mV through the channel, input CM 0.9 V) whose eye opens, i.e. the eye height at the latch output and the eye width at the CMOS output are each at or above the eye_height and eye_width limits; the lane as a user gets it (offset trim at its no-trim reset code, no calibration by the bench); 40 samples in the full form (`make mc`), 8 in the short (CI) form; the same samples' offset distribution is in the bench's detail | a fixed-seed Monte Carlo of 40 runs at 1.62 V, ss, -40 C must open the eye in at least 95 % of samples | >= 95.0 % | 100 | 87.5 at ss_1v62_m40, margin -7.5 | not run | FAIL | `tb_eye_mc` |
 
-22 rows, 1 not passing (short form).
+25 rows, 9 not passing (short form).
+
+## Not met, not built (spec/unmet.yaml)
+
+The project's one list of what is not met yet; `make check` holds it against the measurements and prints it last. No release is cut while it holds a row.
+
+| row | view | value at failing corners | limit | attempts |
+|---|---|---|---|---|
+| area | layout | layout 0.04931 mm² | <= 0.02 mm² | 2 |
+| trim_floor | sch | tt_1v80_27 -1.733, ss_1v62_m40 -2.042, ff_1v98_125 -1.926 dB | >= 0.0 dB | 0 |
+| eye_height | sch | ff_1v98_125 160.7 mV | >= 200 mV | 0 |
+| offset | sch | tt_1v80_27 35.24, ss_1v62_m40 37.22, ff_1v98_125 57.04 mV | <= 15.0 mV | 0 |
+| eye_yield | sch | ss_1v62_m40 87.5 % | >= 95.0 % | 0 |
+| duty | sch | ff_1v98_125 54.28 % | 48.0..52.0 % | 0 |
+| dcc_lock | sch | ff_1v98_125 1000 us | <= 5.0 us | 0 |
+| dcc_relock | sch | ff_1v98_125 1000 us | <= 5.0 us | 0 |
+| duty_prbs | sch | ff_1v98_125 55.09 % | 48.0..52.0 % | 0 |
+
+Not built yet:
+
+- **pex_table**: the table after Magic RC extraction (every short bench on the extracted lane, both views in make check) (proved by: make sim check IBRIS_VIEW=pex; reports/layout_release.md side by side)
+- **lef**: the LEF view of rx_lane (proved by: a LEF written from the layout and checked against its pins (tests))
+- **tile_lanes**: the tile: two rx_lane instances with their shared bias and supplies (proved by: xschem schematic, netlist check and a two-lane bench)
+- **tile_trim_decoder**: the boost trim decoder of the tile (proved by: its schematic and an exhaustive code bench)
+- **tile_obs_mux**: the analog mux from the lanes' observation nodes to the observation pads (proved by: its schematic and a bench of its on-resistance and crosstalk)
+- **tile_pads**: sky130_fd_io pads placed as peers of the tile (instanced by reference) (proved by: the tile layout generator and its pad ring check)
+- **tile_drc**: tile DRC on the kit's full deck, density and fill included (proved by: make drc LAYOUT_CELLS=rx_tile (Magic and KLayout, zero errors))
+- **tile_lvs**: tile LVS with pins and device sizes, no black box of own cells (proved by: make lvs LAYOUT_CELLS=rx_tile (netgen JSON))
+- **measurement_plan**: the measurement plan (equipment, sweeps, pass limits per table row) (proved by: docs/measurement_plan.md generated from spec/spec.yaml, one section per row)
+- **bank_lanes**: phase 2: the lane bank of eight data and two strobe lanes (proved by: its schematic, netlist check and a bank bench)
+- **strobe**: phase 2: the strobe path (proved by: its schematic and a strobe-to-data skew bench)
+- **channel_long**: phase 2: the second channel length (proved by: make channel for the second length, and the eye rows through it)
+- **pvt45**: the full 45-point PVT run of every corner bench and its committed worst-case table (proved by: make pvt; reports/pvt_worst.md)
+- **check_full**: the full form of every bench at every point of each row's set (make sim-full check-full) and its committed table (proved by: make sim-full check-full; reports/check_full.md)
+- **mc500**: the 500-run eye-yield Monte Carlo at 1.62 V, ss, -40 C (proved by: make mc500 (histogram reports/mc500_hist.png and its yield line))
 
 ## Use
 
 - Power up with pd low and dcc_en high; the corrector holds itself off for about a microsecond while the bias, the CTLE and the latch settle, then locks (row dcc_lock).
-- Offset calibration after power-up (README, 'Using the lane'): inputs at zero differential at the operating common mode, successive approximation MSB first on the sign of out over the monotone code 0..31 (os4 is the sign, os0..os3 the magnitude; code 16 = no trim). The offset row is the residual after it.
+- Offset: the offset row is the lane untrimmed (code 16: os4 high, os0..os3 low), decided at out. A controller may search the trim code after power-up (inputs at zero differential at the operating common mode, successive approximation MSB first over the monotone code 0..31, os4 the sign, os0..os3 the magnitude); what that reaches is the derived row offset_cal.
 - Boost code: nominal (bst1 high, bst2 low) for the 4 dB channel the table is measured through; low and high for shorter and longer channels.
 
 ## Layout
 
-`make layout drc lvs`: 346.2 x 142.4 um, 0.0493 mm² (DRC clean, LVS clean); breakdown: `python -m ibris.layout area rx_lane`.
+`make layout drc lvs`: 346.2 x 142.4 um, 0.0493 mm² (DRC not run, LVS not run); breakdown: `python -m ibris.layout area rx_lane`.
 
 ## Views
 

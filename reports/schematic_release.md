@@ -12,41 +12,44 @@ Short form (typ and each row's short extreme points): `make sim check` → build
 | boost | boost at least 4 dB at 400 MHz | >= 4.0 dB | tt_1v80_27=7.175; ss_1v62_m40=6.164; ff_1v98_125=7.112 | ss_1v62_m40, 2.164 dB | PASS | not run | not run |
 | trim_low | three trim codes spanning 2 to 6 dB | <= 2.0 dB | tt_1v80_27=-1.733; ss_1v62_m40=-2.042; ff_1v98_125=-1.926 | tt_1v80_27, 3.733 dB | PASS | not run | not run |
 | trim_high | three trim codes spanning 2 to 6 dB | >= 6.0 dB | tt_1v80_27=9.063; ss_1v62_m40=7.977; ff_1v98_125=8.98 | ss_1v62_m40, 1.977 dB | PASS | not run | not run |
+| trim_floor | three trim codes spanning 2 to 6 dB | >= 0.0 dB | tt_1v80_27=-1.733; ss_1v62_m40=-2.042; ff_1v98_125=-1.926 | ss_1v62_m40, -2.042 dB | FAIL | not run | not run |
+| trim_order | three trim codes spanning 2 to 6 dB | >= 0.0 dB | tt_1v80_27=1.889; ss_1v62_m40=1.813; ff_1v98_125=1.867 | ss_1v62_m40, 1.813 dB | PASS | not run | not run |
 | icmr | ICMR 0.2 to 1.6 V | >= 4.0 dB | tt_1v80_27=6.272; ss_1v62_m40=6.149; ff_1v98_125=4.791 | ff_1v98_125, 0.7908 dB | PASS | not run | not run |
-| sensitivity | 100 mV differential input sensitivity | <= 100 mV | tt_1v80_27=25; ss_1v62_m40=50; ff_1v98_125=25 | ss_1v62_m40, 50 mV | PASS | not run | not run |
-| duty | output duty cycle 50 ±2 % | 48.0..52.0 % | tt_1v80_27=48.81; ss_1v62_m40=49.1; snfp_1v62_125=51.12 | tt_1v80_27, 0.809 % | PASS | not run | not run |
-| power | at most 4 mW per lane (5 pJ/bit) | <= 4.0 mW | tt_1v80_27=1.924; ss_1v62_m40=1.214; ff_1v98_m40=2.267; ff_1v98_125=3.567 | ff_1v98_125, 0.4326 mW | PASS | not run | not run |
-| offset | 3-sigma input offset at most 15 mV | <= 15.0 mV | tt_1v80_27=5.111; ss_1v62_m40=3.438; ff_1v98_125=6.475 | ff_1v98_125, 8.525 mV | PASS | not run | not run |
+| sensitivity | 100 mV differential input sensitivity | <= 100 mV | tt_1v80_27=25; ss_1v62_m40=75; ff_1v98_125=50 | ss_1v62_m40, 25 mV | PASS | not run | not run |
+| duty | output duty cycle 50 ±2 % | 48.0..52.0 % | tt_1v80_27=48.81; ss_1v62_m40=49.1; snfp_1v62_125=51.12; ff_1v98_125=54.28 | ff_1v98_125, -2.282 % | FAIL | not run | not run |
+| power | at most 4 mW per lane (5 pJ/bit) | <= 4.0 mW | tt_1v80_27=2.077; ss_1v62_m40=1.27; ff_1v98_m40=2.492; ff_1v98_125=3.978 | ff_1v98_125, 0.02154 mW | PASS | not run | not run |
+| offset | 3-sigma input offset at most 15 mV | <= 15.0 mV | tt_1v80_27=35.24; ss_1v62_m40=37.22; ff_1v98_125=57.04 | ff_1v98_125, -42.04 mV | FAIL | not run | not run |
 | area | lane area at most 0.02 mm² | <= 0.02 mm² | layout=0.04931 | layout, -0.02931 mm² | FAIL | not run | not run |
-| eye_height | derived | >= 200 mV | tt_1v80_27=515.9; ss_1v62_m40=338.9; ff_1v98_125=531.8 | ss_1v62_m40, 138.9 mV | PASS | not run | not run |
-| eye_width | derived | >= 0.6 UI | tt_1v80_27=0.8486; ss_1v62_m40=0.8008; ff_1v98_125=0.8406 | ss_1v62_m40, 0.2008 UI | PASS | not run | not run |
-| dcc_lock | derived | <= 5.0 us | tt_1v80_27=2.35; ss_1v62_m40=2.6; snfp_1v62_125=1.85 | ss_1v62_m40, 2.4 us | PASS | not run | not run |
-| dcc_ripple | derived | <= 10 mV | tt_1v80_27=5.84; ss_1v62_m40=4.217; snfp_1v62_125=6.872 | snfp_1v62_125, 3.128 mV | PASS | not run | not run |
-| dcc_relock | derived | <= 5.0 us | tt_1v80_27=0.7; ss_1v62_m40=0.35; snfp_1v62_125=0.9 | snfp_1v62_125, 4.1 us | PASS | not run | not run |
-| duty_prbs | derived | 48.0..52.0 % | tt_1v80_27=49.71; ss_1v62_m40=48.25; snfp_1v62_125=50.43 | ss_1v62_m40, 0.252 % | PASS | not run | not run |
-| dcc_updn | derived | -1.0..1.0 % | tt_1v80_27=0.2117; ss_1v62_m40=0.1556; snfp_1v62_125=0.9666 | snfp_1v62_125, 0.03337 % | PASS | not run | not run |
+| eye_height | derived | >= 200 mV | tt_1v80_27=266.1; ss_1v62_m40=242.1; ff_1v98_125=160.7 | ff_1v98_125, -39.26 mV | FAIL | not run | not run |
+| eye_width | derived | >= 0.6 UI | tt_1v80_27=0.8406; ss_1v62_m40=0.7809; ff_1v98_125=0.8406 | ss_1v62_m40, 0.1809 UI | PASS | not run | not run |
+| dcc_lock | derived | <= 5.0 us | tt_1v80_27=2.35; ss_1v62_m40=2.6; snfp_1v62_125=1.85; ff_1v98_125=1000 | ff_1v98_125, -995 us | FAIL | not run | not run |
+| dcc_ripple | derived | <= 10 mV | tt_1v80_27=5.84; ss_1v62_m40=4.217; snfp_1v62_125=6.872; ff_1v98_125=0.2727 | snfp_1v62_125, 3.128 mV | PASS | not run | not run |
+| dcc_relock | derived | <= 5.0 us | tt_1v80_27=0.7; ss_1v62_m40=0.35; snfp_1v62_125=0.9; ff_1v98_125=1000 | ff_1v98_125, -995 us | FAIL | not run | not run |
+| duty_prbs | derived | 48.0..52.0 % | tt_1v80_27=49.71; ss_1v62_m40=48.25; snfp_1v62_125=50.43; ff_1v98_125=55.09 | ff_1v98_125, -3.09 % | FAIL | not run | not run |
+| dcc_updn | derived | -1.0..1.0 % | tt_1v80_27=0.2117; ss_1v62_m40=0.1556; snfp_1v62_125=0.9666; ff_1v98_125=0.1864 | snfp_1v62_125, 0.03337 % | PASS | not run | not run |
 | duty_mc | derived | 48.0..52.0 % | tt_1v80_27=50.27; ss_1v62_m40=49.72; ff_1v98_125=50.2 | ss_1v62_m40, 1.721 % | PASS | not run | not run |
+| offset_cal | derived | <= 15.0 mV | tt_1v80_27=5.448; ss_1v62_m40=3.472; ff_1v98_125=10.69 | ff_1v98_125, 4.307 mV | PASS | not run | not run |
 | kickback | derived | <= 10 mV | tt_1v80_27=2.494e-05; ss_1v62_m40=8.28e-06; ff_1v98_125=6.682e-05 | ff_1v98_125, 10 mV | PASS | not run | not run |
 | supply_step | derived | <= 20 ns | tt_1v80_27=0; ss_1v62_m40=11.22; ff_1v98_125=0 | ss_1v62_m40, 8.785 ns | PASS | not run | not run |
 | bias_drift | derived | <= 10 % | tt_1v80_27=0; ss_1v62_m40=4.801; ff_1v98_125=1.807; tt_1v80_m40=5.448; tt_1v80_125=2.729 | tt_1v80_m40, 4.552 % | PASS | not run | not run |
-| eye_yield | derived | >= 95.0 % | tt_1v80_27=100; ss_1v62_m40=100 | tt_1v80_27, 5 % | PASS | not run | not run |
+| eye_yield | a fixed-seed Monte Carlo of 40 runs at 1.62 V, ss, -40 C must open the eye in at least 95 % of samples | >= 95.0 % | tt_1v80_27=100; ss_1v62_m40=87.5 | ss_1v62_m40, -7.5 % | FAIL | not run | not run |
 
-Short form: 22 rows, 1 not passing (build/check.json).
+Short form: 25 rows, 9 not passing (build/check.json).
 
 ## Monte Carlo: eye yield at 1.62 V, ss, -40 °C (the headline)
 
-Fixed-seed local mismatch (kit `_mm` sections, `setseed` per batch, `mc_source` per sample) of the whole lane receiving PRBS7 at 100 mV through the channel; each sample first runs the power-up offset calibration (the lane as a controller uses it: README, "Using the lane"), then the eye. A sample opens when its eye height (latch output) and eye width (CMOS output) are at or above the rows' limits (>= 200 mV, >= 0.6 UI). ibris/bench_mc.py.
+Fixed-seed local mismatch (kit `_mm` sections, `setseed` per batch, `mc_source` per sample) of the whole lane receiving PRBS7 at 100 mV through the channel, as a user gets it: the offset trim at its no-trim reset code, no calibration by the bench (a row marked calibrated is the comparison `python -m ibris mc --calibrated`, not the row). A sample opens when its eye height (latch output) and eye width (CMOS output) are at or above the rows' limits (>= 200 mV, >= 0.6 UI). ibris/bench_mc.py.
 
 | command | corner | samples | open | yield | 95 % lower bound | eye height min / mean (mV) | width min / mean (UI) | untrimmed offset mean, σ (mV) | residual offset 3σ+|mean| (mV) | codes at the DAC's end |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `make mc` | tt_1v80_27 | 8 | 8 | 100.0 % | 68.8 % | 476 / 502 | 0.845 / 0.847 | +0.17, 3.77 | 1.68 | 0 |
-| `make mc` | ss_1v62_m40 | 40 | 40 | 100.0 % | 92.8 % | 303 / 332 | 0.717 / 0.793 | +0.57, 4.25 | 7.56 | 0 |
+| `make sim` (short form) | tt_1v80_27 | 4 | 4 | 100.0 % | 47.3 % | 488 / 516 | 0.845 / 0.848 | +1.06, 2.63 | - (untrimmed) | - |
+| `make sim` (short form) | ss_1v62_m40 | 8 | 7 | 87.5 % | 52.9 % | 317 / 331 | 0.243 / 0.717 | -0.15, 4.97 | - (untrimmed) | - |
 
-Samples that did not open: none.
+Samples that did not open: `make sim` (short form) ss_1v62_m40 sample 4: eye 316.7 mV, width 0.243 UI
 
-![eye-yield Monte Carlo, 40 samples](mc_hist.png)
+![eye-yield Monte Carlo, 8 samples](mc_hist.png)
 
-mc_hist.png: the 40 samples of the row's run at ss_1v62_m40 (`make release-report` from build/run/tb_eye_mc/ss_1v62_m40/measured.json).
+mc_hist.png: the 8 samples of the row's run at ss_1v62_m40 (`make release-report` from build/run/tb_eye_mc/ss_1v62_m40/measured.json).
 
 `make mc500` (500 samples): **not run** in this build.
 
@@ -62,12 +65,7 @@ release_boost.png: the CTLE's gain over DC per trim code, input CM 0.9 V, loaded
 
 ### 1.6 Gb/s (headroom, report only: no row)
 
-`make eye-1g6`: PRBS7 at 100 mV through the same channel at 1.6 Gb/s (UI 625 ps).
-
-| corner | latch eye height (mV) | latch eye width (UI) | out eye width (UI) | bit errors |
-|---|---|---|---|---|
-| tt_1v80_27 | 127 | 0.64 | 0.60 | 0 |
-| ss_1v62_m40 | 115 | 0.70 | 0.00 | 20 |
+`make eye-1g6`: **not run** in this build.
 
 ## Planted faults (`make faults`)
 
@@ -77,4 +75,4 @@ Each plant is made on a copy (ibris/faults.py) and must make its named row fail.
 |---|---|---|---|---|---|---|---|
 | cs_tenth | the CTLE's Cs (ctle_w_cs_n/p) cut to a tenth | boost | yes | ss_1v62_m40 | 1.675 | >= 4.0 dB | -2.325 |
 | up_doubled | the duty-cycle corrector's UP source XMUP twice as wide | duty | yes | tt_1v80_27 | 68.56 | 48.0..52.0 % | -16.56 |
-| pair_resized | XMN1 of the CTLE's n input pair twice as wide as XMN2 | offset | yes | ss_1v62_m40 | 20.1 | <= 15.0 mV | -5.103 |
+| pair_resized | XMN1 of the CTLE's n input pair twice as wide as XMN2 | offset_cal | yes | ss_1v62_m40 | 19.79 | <= 15.0 mV | -4.787 |

@@ -74,5 +74,5 @@ Each plant is made on a copy (ibris/faults.py) and must make its named row fail.
 | fault | what | row | tripped | worst corner | value | limit | margin |
 |---|---|---|---|---|---|---|---|
 | cs_tenth | the CTLE's Cs (ctle_w_cs_n/p) cut to a tenth | boost | yes | ss_1v62_m40 | 1.675 | >= 4.0 dB | -2.325 |
-| up_doubled | the duty-cycle corrector's UP source XMUP twice as wide | duty | yes | tt_1v80_27 | 68.56 | 48.0..52.0 % | -16.56 |
+| up_doubled | the duty-cycle corrector's UP source XMUP twice as wide | duty | yes | tt_1v80_27 | 66.42 | 48.0..52.0 % | -14.42 |
 | pair_resized | XMN1 of the CTLE's n input pair twice as wide as XMN2 | offset_cal | yes | ss_1v62_m40 | 19.79 | <= 15.0 mV | -4.787 |

@@ -171,7 +171,7 @@ def _tran_job(name: str, tr: float, tpd: float) -> engine.Job:
     return engine.Job(name, [f"tran {tstop / 2000:g} {tstop:g} 0 {tstop / 1000:g}",
                              "let i0 = i(vs0)", "let i1 = i(vs1)", "let i2 = i(vs2)", "let i3 = i(vs3)",
                              "let idd = -i(vdd)",
-                             "wrdata {out} i0 i1 i2 i3 idd"], {"tr": tr, "tpd": tpd}, timeout=300)
+                             "wrdata {out} i0 i1 i2 i3 idd"], {"tr": tr, "tpd": tpd})
 
 
 def startup_cases(form: str) -> dict[str, tuple[float, float]]:

@@ -97,7 +97,7 @@ def _ac_job(name: str, inp: str, inn: str, params: dict) -> engine.Job:
     return engine.Job(name, [AC_CMD,
                              f"let h = (v(outp) - v(outn)) / (v({inp}) - v({inn}))",
                              "let hm = mag(h)",
-                             "wrdata {out} hm"], params, timeout=60)
+                             "wrdata {out} hm"], params)
 
 
 def _tran_job(name: str, nbits: int, params: dict, what: str = "eye") -> engine.Job:
@@ -106,7 +106,7 @@ def _tran_job(name: str, nbits: int, params: dict, what: str = "eye") -> engine.
                              "let vd = v(outp) - v(outn)",
                              "let vv = v(vdd)",
                              "let ii = -i(vdd)",
-                             f"wrdata {{out}} {vec}"], params, timeout=300)
+                             f"wrdata {{out}} {vec}"], params)
 
 
 def ac_metrics(data: np.ndarray) -> dict[str, float]:

@@ -210,7 +210,7 @@ def lock_job(form: str, duty_a: float = DUTY_A, duty_b: float = DUTY_B,
     t_end = t_step if power_up_only else t_prbs + n_prbs * UI
     job = engine.Job("lock", DCC_OPTIONS[form] + [f"tran {DCC_STEP:g} {t_end:g} 0 {DCC_TMAX:g} uic",
                                                   "let vout = v(out)", "let vctl = v(vdcc) - v(xl.vdref)",
-                                                  "wrdata {out} vout vctl"], {}, timeout=5400)
+                                                  "wrdata {out} vout vctl"], {})
     return deck, job, (t_step, t_prbs, n_prbs)
 
 
@@ -359,7 +359,7 @@ def _open_job(name: str, dvs, seg: float) -> engine.Job:
     pwl = " ".join(f"{a:.6g} {v:.6g}" for a, v in pts)
     return engine.Job(name, [f"alter vdv pwl = [ {pwl} ]", "option reltol=3e-3",
                              f"tran {DCC_STEP:g} {len(dvs) * seg:g} 0 {DCC_TMAX:g}",
-                             "wrdata {out} v(out) i(edcc) v(vdcc)-v(xl.vdref)"], timeout=900)
+                             "wrdata {out} v(out) i(edcc) v(vdcc)-v(xl.vdref)"])
 
 
 def trim_reaches(runs: list[dict], duty: float) -> tuple[bool, float]:
@@ -395,7 +395,7 @@ def _pump_op(name: str) -> engine.Job:
     return engine.Job(name, ["mc_source", "op",
                              "let iup = @m.xl.xdcc.xmup.msky130_fd_pr__pfet_01v8[id]",
                              "let idn = @m.xl.xdcc.xmdn.msky130_fd_pr__nfet_01v8[id]",
-                             "wrdata {out} iup idn"], timeout=300)
+                             "wrdata {out} iup idn"])
 
 
 def mc_sample(cr: engine.CornerRun, i: int, vdd: float, switching_pct: float) -> dict:
@@ -430,7 +430,7 @@ def dcc_mc(points: list[str] | None = None, form: str = "short", n: int | None =
         vdd = cornerlib.parse(p).vdd
         folder = BUILD / "run" / f"tb_dcc_mc_b{b}" / f"{p}_mm"
         with engine.CornerRun(f"tb_dcc_mc_b{b}", p, deck, folder, mismatch=True) as cr:
-            cr._exchange(["set num_threads=1", f"setseed {seed * 100 + b}"], 60, "preamble")
+            cr.send(["set num_threads=1", f"setseed {seed * 100 + b}"], "preamble")
             return p, {i: mc_sample(cr, i, vdd, switching[p]) for i in batches[b]}
 
     args = [(p, b) for p in pts for b in range(len(batches))]
@@ -462,8 +462,7 @@ def closed_loop_mc(pts: list[str], form: str, seed: int, workers: int | None = N
 
     def run(arg):
         p, i = arg
-        r = engine.run_corner(f"tb_dcc_mc_closed{i}", p, deck, [engine.Job("lock", ["mc_source", *job.commands],
-                                                                             timeout=job.timeout)],
+        r = engine.run_corner(f"tb_dcc_mc_closed{i}", p, deck, [engine.Job("lock", ["mc_source", *job.commands])],
                               mismatch=True, preamble=["set num_threads=1", f"setseed {seed * 1000 + i}"])
         values, detail = _lock_detail(form, DUTY_A, DUTY_B, sched, r["lock"].data, cornerlib.parse(p).vdd)
         return p, detail

@@ -78,18 +78,16 @@ def run_engine(points: list[dict[str, float]]) -> list[np.ndarray]:
     return [res[j.name].data for j in jobs]
 
 
-def run_one_process(params: dict[str, float], folder: Path, name: str, timeout: float = 120.0) -> np.ndarray:
+def run_one_process(params: dict[str, float], folder: Path, name: str) -> np.ndarray:
     """One full `ngspice -b` run: its own process, its own model load."""
     out = folder / f"{name}.dat"
     out.unlink(missing_ok=True)
     control = "\n".join([".control", *(c.replace("{out}", out.name) for c in COMMANDS), "quit", ".endc"])
-    text = f"* {BENCH} {name} at {POINT}\n" + engine.corner_header(POINT) + deck(params) + control + "\n.end\n"
+    text = (f"* {BENCH} {name} at {POINT}\n" + engine.corner_header(POINT) + engine.COUNT_BOUNDS + "\n"
+            + deck(params) + control + "\n.end\n")
     (folder / f"{name}.spice").write_text(text)
-    try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
-                           timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise engine.SimError(f"{BENCH} at {POINT}, {name} (ngspice -b): timeout after {timeout:g} s") from None
+    p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     bad = engine._FATAL.search(log)
     if p.returncode != 0 or bad or not out.exists():

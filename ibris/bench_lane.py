@@ -100,7 +100,7 @@ def _prbs_job(name: str, nbits: int, amp: float, vcm: float = 0.9, pins_cm: bool
                              "let pw = -v(vdd) * i(vdd)", *probe,
                              "wrdata {out} vlat vout pw" + (" vicm" if pins_cm else ""),
                              *(["destroy all"] if pins_cm else [])],
-                      {"amp": amp, "vcm": vcm}, timeout=900)
+                      {"amp": amp, "vcm": vcm})
 
 
 def _measure(d: np.ndarray, bits: list[int], vdd: float, nbits: int) -> dict:
@@ -181,7 +181,7 @@ def _lane_corner(p: str, deck: str, cms: list[float], form: str, sens: bool) -> 
     eye_cm: dict[str, dict] = {}
     sens_cm: dict[str, dict] | None = {} if sens else None
     with engine.CornerRun("tb_eye_prbs7", p, engine.expand(deck), BUILD / "run" / "tb_eye_prbs7" / p) as cr:
-        cr._exchange(THREADS, 60, "preamble")
+        cr.send(THREADS, "preamble")
 
         def trial(name: str, cm: float, amp: float, nbits: int) -> dict:
             where = f"tb_eye_prbs7 at {p}, input CM {cm:.2f} V, {1e3 * amp:.1f} mV"
@@ -299,7 +299,7 @@ def kickback(points: list[str] | None = None, form: str = "short", workers: int 
     t_end = 20e-9 + tramp + 20e-9
     job = engine.Job("kick", [f"alterparam tramp={tramp:g}", "reset", f"tran {STEP:g} {t_end:g} 0 {TMAX:g}",
                               "let vp = v(inp)", "let vn = v(inn)", "let vo = v(out)",
-                              "wrdata {out} vp vn vo"], timeout=900)
+                              "wrdata {out} vp vn vo"])
     res = engine.run_corners("tb_kickback", pts, _deck("tb_kickback"), lambda p: [job], workers=workers,
                              preamble=_threads_preamble(len(pts), workers))
     out = {}
@@ -360,7 +360,7 @@ def supply_step(points: list[str] | None = None, form: str = "short", workers: i
     bits = prbs7(nbits)
     deck = _deck("tb_supply_step", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI, TR, 2.0), VDD_PWL=vdd_pwl())
     job = engine.Job("step", [f"tran {STEP:g} {(nbits + TAIL) * UI:g} 0 {TMAX:g}",
-                              "let vo = v(out)", "let vv = v(vdd)", "wrdata {out} vo vv"], timeout=900)
+                              "let vo = v(out)", "let vv = v(vdd)", "wrdata {out} vo vv"])
     res = engine.run_corners("tb_supply_step", pts, deck, lambda p: [job], workers=workers,
                              preamble=_threads_preamble(len(pts), workers))
     out = {}
@@ -498,8 +498,8 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
                 jobs.append(engine.Job(f"r{i}_{v}", (["mc_source"] if j == 0 else []) + [
                     f"alter vcm dc = {v:g}", f"let osc = {OS_MID}", *_code_sources("osc", vdd),
                     f"dc vid {-RAW_SPAN:g} {RAW_SPAN:g} {RAW_SPAN:g}",
-                    "wrdata {out} v(lat_outp)-v(lat_outn)"], timeout=300))
-                jobs.append(engine.Job(f"c{i}_{v}", calibration(v, vdd), timeout=300))
+                    "wrdata {out} v(lat_outp)-v(lat_outn)"]))
+                jobs.append(engine.Job(f"c{i}_{v}", calibration(v, vdd)))
         return engine.run_corner(f"{bench}_b{b}", p, deck, jobs, mismatch=True,
                                  preamble=["set num_threads=1", f"setseed {seed * 100 + b}"])
 

@@ -331,7 +331,7 @@ OPTRAN = "optran 0 0 0 100n 10u 0"
 
 def _eye_job(name: str, nbits: int) -> engine.Job:
     # the eye bench's own commands (vlat, vout, power), without its .param changes
-    return engine.Job(name, lane._prbs_job(name, nbits, AMP, CM).commands, {}, timeout=900)
+    return engine.Job(name, lane._prbs_job(name, nbits, AMP, CM).commands, {})
 
 
 def sample_jobs(i: int, vdd: float, nbits: int, calibrate: bool) -> list[engine.Job]:
@@ -340,11 +340,11 @@ def sample_jobs(i: int, vdd: float, nbits: int, calibrate: bool) -> list[engine.
                                  *lane._code_sources("osc", vdd),
                                  f"dc {VID} {-vid_span(lane.RAW_SPAN):g} {vid_span(lane.RAW_SPAN):g} "
                                  f"{vid_span(lane.RAW_SPAN):g}",
-                                 "wrdata {out} v(lat_outp)-v(lat_outn) v(rxp)-v(rxn)"], timeout=300)
+                                 "wrdata {out} v(lat_outp)-v(lat_outn) v(rxp)-v(rxn)"])
     jobs = [raw]
     if calibrate:
         jobs.append(engine.Job(f"cal{i}", lane.calibration(CM, vdd, src=VID, span=vid_span(lane.RESID_STEP),
-                                                           probe="v(rxp)-v(rxn)"), timeout=300))
+                                                           probe="v(rxp)-v(rxn)")))
     jobs.append(_eye_job(f"eye{i}", nbits))
     return jobs
 
@@ -379,9 +379,9 @@ def run_batch(point: str, b: int, idx: list[int], seed: int, nbits: int, calibra
 
     def start(draws: int) -> engine.CornerRun:
         cr = engine.CornerRun(BENCH, point, deck, folder, mismatch=True)
-        cr._exchange(pre, 60, "preamble")
+        cr.send(pre, "preamble")
         for _ in range(draws):
-            cr._exchange(["mc_source"], 120, "fast-forward")
+            cr.send(["mc_source"], "fast-forward")
         return cr
 
     out = []
@@ -530,7 +530,7 @@ def eye_fast(points: list[str] | None = None, workers: int | None = None) -> dic
     deck = lane._deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(nbits + TAIL), UI_FAST, TR, 2.0))
     job = engine.Job("prbs", [f"tran {STEP:g} {(nbits + TAIL) * UI_FAST:g} 0 {TMAX / 2:g}",
                               "let vlat = v(lat_outp) - v(lat_outn)", "let vout = v(out)",
-                              "wrdata {out} vlat vout"], {}, timeout=900)
+                              "wrdata {out} vlat vout"], {})
     from .bench_ctle import _threads_preamble
     res = engine.run_corners(FAST_BENCH, pts, deck, lambda p: [job], workers=workers,
                              preamble=_threads_preamble(len(pts), workers))

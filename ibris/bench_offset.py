@@ -79,8 +79,6 @@ RESOLUTION = SLOPE_FINE * TMAX   # 0.25 mV: input step between two time points a
 WINDOW = COARSE_STEP + 2e-3      # half-width of a fine window around the coarse trip point
 IB_MIN = 2e-6                    # A: the bias cell's output carries 8-12 uA at these corners when started
 IB_PROBE = "@m.xl.xbias.xpco0.msky130_fd_pr__pfet_01v8[id]"
-JOB_TIMEOUT = 3600.0             # catches a hung ngspice only; never decides a value
-LOAD_TIMEOUT = 900.0
 
 
 class NoCrossing(IbrisError):
@@ -222,7 +220,7 @@ def _sweep_job(name: str, cms, span: float, windows: dict | None, first: list[st
                     f"tran {TMAX / 10:g} {t_stop:.10g} 0 {TMAX:g} uic",
                     f"let ib = abs({IB_PROBE})",
                     "wrdata {out} v(vid) v(out) ib v(cm)"]
-    return engine.Job(name, cmds, timeout=JOB_TIMEOUT), segs
+    return engine.Job(name, cmds), segs
 
 
 def _trips(res: engine.JobResult, segs: dict, vdd: float, where: str) -> dict:
@@ -277,7 +275,7 @@ def run_sample(cr: engine.CornerRun, point: str, i: int, cms, first: list[str]) 
 
 def run_batch(point: str, b: int, idx: list[int], seed: int, cms) -> list[dict]:
     folder = BUILD / "run" / BENCH / point / f"b{b}"
-    with engine.CornerRun(BENCH, point, deck_text(), folder, mismatch=True, load_timeout=LOAD_TIMEOUT) as cr:
+    with engine.CornerRun(BENCH, point, deck_text(), folder, mismatch=True) as cr:
         first = ["set num_threads=1", f"setseed {seed * 1000 + b}"]
         out = []
         for j, i in enumerate(idx):

@@ -232,11 +232,9 @@ def measure_ngspice(path=SUBCKT_PATH, bench=BENCH_PATH) -> dict[float, float]:
         d.mkdir()
         shutil.copy(path, d / "channel_rlgc.spice")
         shutil.copy(bench, d / "tb_channel_ac.spice")
-        try:
-            pr = subprocess.run(["ngspice", "-b", "tb_channel_ac.spice"], cwd=d,
-                                capture_output=True, text=True, timeout=60)
-        except subprocess.TimeoutExpired:
-            raise IbrisError(f"ngspice timed out (60 s) on {bench.name}") from None
+        # a linear AC sweep over a fixed frequency grid: bounded by its point count, no clock needed
+        pr = subprocess.run(["ngspice", "-b", "tb_channel_ac.spice"], cwd=d, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
     if pr.returncode != 0:
         tail = (pr.stderr.strip().splitlines() or ["no stderr"])[-1]
         raise IbrisError(f"ngspice failed on {bench.name} (rc={pr.returncode}): {tail}")

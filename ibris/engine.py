@@ -3,20 +3,23 @@
 Why a pipe and not one process per simulation: loading sky130's combined library costs ~3-4 s, while an
 `alterparam` + `reset` + small analysis costs ~0.05-0.2 s (docs/engine.md, `make bench-engine`). So each
 corner gets ONE ngspice process in pipe mode (`ngspice -p deck`); the engine writes each job's commands to
-its stdin and reads its stdout up to a per-job marker, with a per-job timeout. Corners run in parallel
-processes (one ngspice is single-threaded).
+its stdin and reads its stdout up to a per-job marker. Corners run in parallel processes (one ngspice is
+single-threaded).
 
-Failure is never silent: a job whose data file was not written, whose output shows an aborted analysis,
-that exceeds its timeout, or whose ngspice died becomes a SimError naming bench, corner and job.
+Runs are bounded by count, never by the clock: every deck carries ngspice's iteration limits (COUNT_BOUNDS:
+Newton iterations per DC point and per time point, gmin and source steps), and a transient whose step
+falls below ngspice's minimum aborts ("timestep too small"), so every job ends after a bounded number of
+iterations and time points however fast the machine is. No job has a wall-clock timeout.
+
+Failure is never silent: a job whose data file was not written, whose output shows an aborted analysis
+(an exceeded count among them), or whose ngspice died becomes a SimError naming bench, corner and job.
 """
 from __future__ import annotations
 
 import os
 import re
-import select
 import shutil
 import subprocess
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -38,6 +41,12 @@ _FATAL = re.compile(
     re.IGNORECASE,
 )
 _MARK = "@@IBRIS_DONE"
+# ngspice's own counts, written into every deck so the bound each run has is stated where it runs. The
+# values are ngspice 45's defaults as its `option` command prints them (stating them changes no result):
+# Newton iterations per DC operating point (itl1) and per DC-sweep point (itl2), per transient time point
+# before the step is cut (itl4); gminsteps=1 and srcsteps=1 select its own adaptive gmin and source
+# stepping (a larger number would switch to the fixed-step algorithm and move operating points).
+COUNT_BOUNDS = ".options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
 
 
 class SimError(IbrisError):
@@ -54,7 +63,6 @@ class Job:
     name: str
     commands: list[str]
     params: dict[str, float] = field(default_factory=dict)
-    timeout: float = 120.0
 
 
 @dataclass
@@ -99,12 +107,12 @@ def corner_header(point: str, mismatch: bool = False) -> str:
 class CornerRun:
     """One ngspice process holding one corner's models; `run(job)` simulates one job in it."""
 
-    def __init__(self, bench: str, point: str, deck: str, folder: Path, mismatch: bool = False,
-                 load_timeout: float = 120.0):
+    def __init__(self, bench: str, point: str, deck: str, folder: Path, mismatch: bool = False):
         self.bench, self.point, self.folder = bench, point, folder
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
-        text = f"* {bench} at {point}\n" + corner_header(point, mismatch) + expand(deck)
+        text = (f"* {bench} at {point}\n" + corner_header(point, mismatch) + COUNT_BOUNDS + "\n"
+                + expand(deck))
         if not text.rstrip().lower().endswith(".end"):
             text += "\n.end\n"
         (folder / "deck.spice").write_text(text)
@@ -113,14 +121,24 @@ class CornerRun:
             ["stdbuf", "-o0", "-e0", "ngspice", "-p", "deck.spice"], cwd=folder, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self._n = 0
-        load_log = self._exchange([], load_timeout, "load")
+        load_log = self._exchange([], "load")
         bad = _FATAL.search(load_log)
         if bad:
             self.close()
             raise SimError(f"{bench} at {point}: netlist did not load: {_line_of(load_log, bad)}")
 
-    def _exchange(self, commands: list[str], timeout: float, job: str) -> str:
-        """Send commands, then a marker; return everything printed up to the marker."""
+    def send(self, commands: list[str], what: str) -> str:
+        """Control commands outside a job (a preamble: threads, seed, options; a Monte Carlo draw): their
+        output, or a SimError naming bench, corner and `what` if ngspice reports a failure."""
+        log = self._exchange(commands, what)
+        bad = _FATAL.search(log)
+        if bad:
+            raise SimError(f"{self.bench} at {self.point}, {what}: {_line_of(log, bad)}")
+        return log
+
+    def _exchange(self, commands: list[str], job: str) -> str:
+        """Send commands, then a marker; return everything printed up to the marker. It waits as long as
+        ngspice works: the job's end is bounded by ngspice's counts (module docstring), not by a clock."""
         self._n += 1
         mark = f"{_MARK} {self._n}"
         try:
@@ -130,7 +148,6 @@ class CornerRun:
             raise SimError(f"{self.bench} at {self.point}, job {job}: ngspice exited "
                            f"(code {self.proc.wait()}) before the job") from None
         buf = b""
-        end = time.monotonic() + timeout
         fd = self.proc.stdout.fileno()
         while True:
             # The marker is echoed twice: once as the command, once as its output (a line of its own).
@@ -143,13 +160,6 @@ class CornerRun:
                 bad = _FATAL.search(text) or re.search(r".*(error|Undefined).*", text, re.I)
                 why = _line_of(text, bad) if bad else "netlist error"
                 raise SimError(f"{self.bench} at {self.point}, job {job}: ngspice stopped: {why}")
-            left = end - time.monotonic()
-            if left <= 0:
-                self.kill()
-                raise SimError(f"{self.bench} at {self.point}, job {job}: timeout after {timeout:g} s")
-            ready, _, _ = select.select([fd], [], [], min(left, 1.0))
-            if not ready:
-                continue
             chunk = os.read(fd, 1 << 16)
             if not chunk:
                 code = self.proc.wait()
@@ -165,7 +175,7 @@ class CornerRun:
         if job.params:
             cmds.append("reset")
         cmds += [c.replace("{out}", out.name) for c in job.commands]
-        log = self._exchange(cmds, job.timeout, job.name)
+        log = self._exchange(cmds, job.name)
         bad = _FATAL.search(log)
         if bad:
             raise SimError(f"{self.bench} at {self.point}, job {job.name}: {_line_of(log, bad)}")
@@ -196,18 +206,15 @@ class CornerRun:
 
 
 def run_corner(bench: str, point: str, deck: str, jobs: list[Job], mismatch: bool = False,
-               preamble: list[str] | None = None, load_timeout: float = 120.0) -> dict[str, JobResult]:
+               preamble: list[str] | None = None) -> dict[str, JobResult]:
     """All jobs of one bench at one corner, in one ngspice (one model load).
 
     `preamble` runs once after the load (e.g. `setseed 7` before Monte Carlo jobs).
     """
     folder = BUILD / "run" / bench / (point + ("_mm" if mismatch else ""))
-    with CornerRun(bench, point, deck, folder, mismatch, load_timeout) as cr:
+    with CornerRun(bench, point, deck, folder, mismatch) as cr:
         if preamble:
-            log = cr._exchange(preamble, load_timeout, "preamble")
-            bad = _FATAL.search(log)
-            if bad:
-                raise SimError(f"{bench} at {point}, preamble: {_line_of(log, bad)}")
+            cr.send(preamble, "preamble")
         return {j.name: cr.run(j) for j in jobs}
 
 
@@ -265,7 +272,7 @@ class CornerPool:
     Monte Carlo batches): each corner loads its models once for the whole search.
 
     `run(jobs_for)` sends every corner its jobs in parallel and returns {point: {job: JobResult}}; a dead
-    process (crash, timeout) is restarted for the next round, and its error is raised for this one.
+    process (a crash) is restarted for the next round, and its error is raised for this one.
     """
 
     def __init__(self, bench: str, points: list[str], deck: str, mismatch: bool = False,
@@ -281,7 +288,7 @@ class CornerPool:
             folder = BUILD / "run" / self.bench / (point + ("_mm" if self.mismatch else ""))
             cr = self.runs[point] = CornerRun(self.bench, point, self.deck, folder, self.mismatch)
             if self.preamble:
-                cr._exchange(self.preamble, 30, "preamble")
+                cr.send(self.preamble, "preamble")
         return cr
 
     def _corner(self, point: str, jobs: list[Job]) -> dict[str, JobResult]:

@@ -94,7 +94,7 @@ def _jobs(s: params.Sizes, point: str) -> list[engine.Job]:
         b1, b2 = bench_ctle.CODES[code]
         cmds = [f"alter vcm dc={vcm}", f"alter vb1 dc={b1 * vdd}", f"alter vb2 dc={b2 * vdd}", AC_FAST,
                 "let hm = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))", "wrdata {out} hm"]
-        return engine.Job(name, cmds, first_params if first else {}, timeout=60)
+        return engine.Job(name, cmds, first_params if first else {})
 
     jobs = [ac(f"c{code}", bench_ctle.CM_NOM, code, first=(code == 0)) for code in bench_ctle.CODES]
     jobs += [ac(f"icmr{v}", v, 1) for v in ICMR_PROBE]

@@ -409,35 +409,35 @@ def jobs(kind: str, form: str) -> list[engine.Job]:
             AC_CMD, "let vi = v(lp) - v(ln)", "let hc = (v(ctle_outp) - v(ctle_outn)) / vi",
             "let hl = (v(lat_outp) - v(lat_outn)) / (v(ctle_outp) - v(ctle_outn))", "let yi = i(vmp) / vi",
             "let hr = real(hc)", "let hi = imag(hc)", "let lr = real(hl)", "let li = imag(hl)",
-            "let yim = imag(yi)", "wrdata {out} hr hi lr li yim"], _base(c), timeout=120))
+            "let yim = imag(yi)", "wrdata {out} hr hi lr li yim"], _base(c)))
     cms = CM_KNOTS if kind == "extract" else list(CM_CHECK)
     for cm in cms:
         js.append(engine.Job(f"cm_{cm:.2f}", _code(OS_MID) + [
             AC_CMD, "let hc = (v(ctle_outp) - v(ctle_outn)) / (v(lp) - v(ln))", "let hr = real(hc)",
-            "let hi = imag(hc)", "wrdata {out} hr hi"], _base(vcm=cm), timeout=120))
+            "let hi = imag(hc)", "wrdata {out} hr hi"], _base(vcm=cm)))
     if kind == "extract":
         js.append(engine.Job("lim", _code(OS_MID) + [
             f"dc vap {-LIM_SPAN:g} {LIM_SPAN:g} {LIM_STEP:g}", "let vi = v(lp) - v(ln)",
             "let vc = v(ctle_outp) - v(ctle_outn)", "let vl = v(lat_outp) - v(lat_outn)",
             "let cc = (v(ctle_outp) + v(ctle_outn)) / 2", "let cl = (v(lat_outp) + v(lat_outn)) / 2",
-            "wrdata {out} vi vc vl cc cl"], _base(), timeout=300))
+            "wrdata {out} vi vc vl cc cl"], _base()))
     codes = [OS_MID] + (TRIM_SINGLE["p"] + TRIM_SINGLE["n"] if kind == "extract" or form == "full" else [])
     codes += list(TRIM_CHECK) if kind == "check" else []
     for code in codes:
         js.append(engine.Job(f"trim_{code}", _code(code) + [
             f"dc vap {-TRIM_SPAN:g} {TRIM_SPAN:g} {TRIM_STEP:g}", "let vi = v(lp) - v(ln)",
-            "let vl = v(lat_outp) - v(lat_outn)", "wrdata {out} vi vl"], _base(), timeout=300))
+            "let vl = v(lat_outp) - v(lat_outn)", "wrdata {out} vi vl"], _base()))
     js.append(engine.Job("pd", _code(OS_MID) + [
         "dc vap 0 0.001 0.001", "let ivdd = -i(vdd)", "let vo = v(out)", "let vob = v(outb)",
         "let vc = v(ctle_outp)", "let vl = v(lat_outp)", "wrdata {out} ivdd vo vob vc vl"],
-        _base(pdv=1), timeout=120))
+        _base(pdv=1)))
     nb = _nbits(form)
     prbs_codes = ["10"] + (["11"] if form == "full" else [])
     for c in prbs_codes:
         js.append(engine.Job(f"prbs_{c}", _code(OS_MID) + [
             f"tran {STEP:g} {(nb + TAIL) * UI:g} 0 {TMAX:g}", "let vlat = v(lat_outp) - v(lat_outn)",
             "let vout = v(out)", "let pw = -v(vdd) * i(vdd)", "wrdata {out} vlat vout pw"],
-            _base(c, amp=0.1), timeout=900))
+            _base(c, amp=0.1)))
     return js
 
 
@@ -548,8 +548,7 @@ def model_edges(cases: list[tuple[dict, bool]], tag: str = "_edges") -> list[dic
     for i, (ov, en) in enumerate(cases):
         # one parameter per altermod (ngspice applies only one of several); after the job's reset
         alter = [f"altermod {MODEL_CARD} {k}={ov.get(k, defaults[k]):.9g}" for k in keys]
-        js.append(engine.Job(f"prbs_10_case{i}", alter + base.commands, {**base.params, "env": int(en)},
-                             base.timeout))
+        js.append(engine.Job(f"prbs_10_case{i}", alter + base.commands, {**base.params, "env": int(en)}))
     res = engine.run_corner(f"tb_va_vs_lane_model{tag}", POINT, deck("model", "short"), js,
                             preamble=["set num_threads=1"])
     nb = _nbits("short")

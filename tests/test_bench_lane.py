@@ -128,7 +128,7 @@ class FakeLane:
     def __exit__(self, *exc):
         pass
 
-    def _exchange(self, commands, timeout, job):
+    def send(self, commands, what):
         assert commands == ["set num_threads=1"]          # one thread per ngspice
         return ""
 
@@ -241,7 +241,7 @@ def test_vcm_moves_the_common_mode_at_the_lanes_pins(tmp_path):
     from ibris.eye import pwl
     deck = bl._deck("tb_lane_prbs", PRBS7_PWL=pwl(prbs7(4), UI, bl.TR, 2.0))
     with engine.CornerRun("t_vcm", "tt_1v80_27", engine.expand(deck), tmp_path) as cr:
-        cr._exchange(bl.THREADS, 60, "preamble")
+        cr.send(bl.THREADS, "preamble")
         for cm in (0.2, 1.6):
             d = cr.run(engine.Job(f"op{cm}", ["op", "wrdata {out} (v(rxp)+v(rxn))/2 v(rxp)-v(rxn)"],
                                   {"vcm": cm, "amp": bl.AMP})).data

@@ -18,7 +18,7 @@ from pathlib import Path
 import pytest
 
 from ibris import engine
-from ibris.engine import CornerRun, Job, SimError
+from ibris.engine import COUNT_BOUNDS, CornerRun, Job, SimError
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = "tt_1v80_27"
@@ -132,20 +132,14 @@ def test_impossible_circuit_is_a_simerror(tmp_path):
     assert_names(e.value, "t_impossible", TT, "loop")
 
 
-# ------------------------------------------------------------------ (4) timeout
+# ------------------------------------------------------------------ (4) bounded by count, not by the clock
 
-def test_timeout_kills_the_process(tmp_path):
-    cr = CornerRun("t_timeout", TT, RC, tmp_path)
-    try:
-        t0 = time.monotonic()
-        with pytest.raises(SimError) as e:
-            cr.run(Job("long", ["tran 1p 10m", "wrdata {out} v(out)"], timeout=0.5))
-        assert time.monotonic() - t0 < 5
-        assert "timeout" in str(e.value)
-        assert_names(e.value, "t_timeout", TT, "long")
-        assert cr.proc.poll() is not None, "ngspice still running after a timeout"
-    finally:
-        cr.kill()
+def test_every_deck_states_its_count_bounds(tmp_path):
+    with CornerRun("t_bounds", TT, RC, tmp_path) as cr:
+        cr.run(rc_job("ok", 1e3))
+    assert COUNT_BOUNDS in (tmp_path / "deck.spice").read_text()
+    assert not hasattr(Job("x", []), "timeout")            # no job carries a wall-clock limit
+    # an exceeded count ends a job as a SimError: test_non_convergence_is_a_simerror
 
 
 # ------------------------------------------------------------------ (5) crashed ngspice
@@ -171,7 +165,7 @@ def test_killed_mid_job_is_exited_not_data(tmp_path):
     try:
         killer.start()
         with pytest.raises(SimError) as e:
-            cr.run(Job("victim", ["tran 1p 10m", "wrdata {out} v(out)"], timeout=30))
+            cr.run(Job("victim", ["tran 1p 10m", "wrdata {out} v(out)"]))
         assert "exited" in str(e.value)
         assert_names(e.value, "t_kill", TT, "victim")
     finally:
@@ -185,7 +179,7 @@ def test_netlist_error_at_load_fails_fast(tmp_path):
     deck = RC + "Xbad out out 0 0 sky130_fd_pr__nfet_01v8 W={wundefined} L=0.15 nf=1\n"
     t0 = time.monotonic()
     with pytest.raises(SimError) as e:
-        CornerRun("t_badnet", TT, deck, tmp_path, load_timeout=60)
+        CornerRun("t_badnet", TT, deck, tmp_path)
     took = time.monotonic() - t0
     assert took < 20, f"load error took {took:.1f} s"
     assert "t_badnet" in str(e.value) and TT in str(e.value)

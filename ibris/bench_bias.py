@@ -29,7 +29,7 @@ from . import corners as cornerlib
 from .corners import form_from_env
 from .corners import check_form as _form
 from . import engine, sizes_bias
-from .benches import write_result
+from .benches import write_detail, write_result
 from .errors import IbrisError
 from .paths import BUILD, ROOT, SIM, atomic_write
 
@@ -263,10 +263,6 @@ def psrr(points: list[str] | None = None, form: str = "short", workers: int | No
 
 # ------------------------------------------------------------------ all three, results
 
-def _save(point: str, detail: dict) -> None:
-    atomic_write(BUILD / "run" / BENCH / point / "measured.json", json.dumps(detail, indent=1) + "\n")
-
-
 def run(form: str = "short", workers: int | None = None, points: list[str] | None = None) -> dict[str, dict]:
     """DC, start-up and PSRR at the form's corners; writes bias_drift per corner (result files for
     every point measured) and the detail. Returns {corner: {"dc", "startup", "psrr", "values"}}."""
@@ -282,7 +278,7 @@ def run(form: str = "short", workers: int | None = None, points: list[str] | Non
         values = {ROW: abs(d[p]["drift_pct"])}
         detail = {"form": form, "values": values, "dc": d[p], "startup": s[p], "psrr": q.get(p)}
         write_result(BENCH, p, values)
-        _save(p, detail)
+        write_detail(BENCH, p, detail)
         out[p] = detail
     return out
 

@@ -10,7 +10,6 @@ Forms: "short" (CI) and "full" (sign-off). Only the ICMR sweep and the transient
 """
 from __future__ import annotations
 
-import json
 import math
 import time
 
@@ -20,10 +19,10 @@ from . import corners as cornerlib
 from .corners import form_from_env
 from .corners import check_form as _form
 from . import engine
-from .benches import write_result
+from .benches import write_detail, write_result
 from .errors import IbrisError
 from .eye import PRBS7_PERIOD, eye, prbs7, pwl
-from .paths import BUILD, SIM, atomic_write
+from .paths import SIM
 
 UI = 1.25e-9                   # 800 Mb/s
 TR = 40e-12                    # transmitter edges
@@ -130,10 +129,6 @@ def ac_metrics(data: np.ndarray) -> dict[str, float]:
             "peak_hz": float(10 ** lf), "peak_db": pk}
 
 
-def _save(bench: str, point: str, detail: dict) -> None:
-    atomic_write(BUILD / "run" / bench / point / "measured.json", json.dumps(detail, indent=1) + "\n")
-
-
 # ------------------------------------------------------------------ boost per code
 
 def ac_boost(points: list[str] | None = None, form: str = "short",
@@ -165,7 +160,7 @@ def ac_boost(points: list[str] | None = None, form: str = "short",
         values["trim_order"] = min(b[1] - b[0], b[2] - b[1])
         detail = {"codes": codes, "monotonic": bool(b[0] < b[1] < b[2]), "values": values, "cm": CM_NOM}
         write_result(bench, p, values)
-        _save(bench, p, detail)
+        write_detail(bench, p, detail)
         out[p] = detail
     return out
 
@@ -222,7 +217,7 @@ def icmr_sweep(points: list[str] | None = None, form: str = "short",
         detail = {"form": form, "table": table, "values": values, "worst_cm": worst["cm"],
                   "amp_v": AMP, "nbits": nbits, "eye_steps": eyes}
         write_result(bench, p, values)
-        _save(bench, p, detail)
+        write_detail(bench, p, detail)
         out[p] = detail
     return out
 

@@ -37,8 +37,8 @@ import numpy as np
 from . import corners as cornerlib
 from . import engine
 from .bench_ctle import TR, UI, _threads_preamble
-from .bench_lane import _deck, _save, bias_currents
-from .benches import write_result
+from .bench_lane import _deck, bias_currents
+from .benches import write_detail, write_result
 from .corners import check_form as _form
 from .corners import form_from_env
 from .errors import IbrisError
@@ -241,7 +241,7 @@ def dcc_lock(points: list[str] | None = None, form: str = "short", workers: int 
         values, detail = _lock_detail(form, duty_a, duty_b, sched, res[p]["lock"].data, cornerlib.parse(p).vdd)
         if write:
             write_result(bench, p, values)
-        _save(bench, p, detail)
+        write_detail(bench, p, detail)
         out[p] = detail
     return out
 
@@ -261,7 +261,7 @@ def power_up_duty(points: list[str], form: str = "short", workers: int | None = 
         a = lock_section(d[:, 0], d[:, 1], cornerlib.parse(p).vdd, T_RAMP, t_step)
         write_result("tb_dcc_lock", p, {"duty": a["locked"]})
         out[p] = {"locked_a": a["locked"], "lock_us": a["lock_us"] + T_RAMP * 1e6, "t_step_us": t_step * 1e6}
-        _save("tb_dcc_lock", p, {"form": form, "power_up_only": True, **out[p]})
+        write_detail("tb_dcc_lock", p, {"form": form, "power_up_only": True, **out[p]})
     return out
 
 
@@ -312,7 +312,7 @@ def dcc_pump(points: list[str] | None = None, form: str = "short", workers: int 
         detail = {"form": form, "ibias_ua": ib[p] * 1e6, "i_up_na": i_up * 1e9, "i_dn_na": i_dn * 1e9,
                   "static_lock_pct": 100 * i_up / (i_up + i_dn), "dv_v": list(PUMP_DV), "lock_pct": locks,
                   "values": {"dcc_updn": err}}
-        _save("tb_dcc_pump", p, detail)
+        write_detail("tb_dcc_pump", p, detail)
         out[p] = detail
     return out
 
@@ -449,7 +449,7 @@ def dcc_mc(points: list[str] | None = None, form: str = "short", n: int | None =
         detail = {"form": form, "n": n, "seed": seed, "duty_in": duty_in, "values": {"duty_mc": worst},
                   "duty": duty, "untrimmed_duty": [x["untrimmed_duty"] for x in s],
                   "switching_pct": switching[p], "samples": s, "closed_loop": closed.get(p, [])}
-        _save("tb_dcc_mc", p, detail)
+        write_detail("tb_dcc_mc", p, detail)
         out[p] = detail
     return out
 

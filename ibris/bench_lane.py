@@ -33,7 +33,6 @@ from __future__ import annotations
 
 import json
 import math
-import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -44,7 +43,7 @@ from . import engine
 from .bench_ctle import CM_NOM, PLACEHOLDER, SETTLE, STEP, TAIL, TMAX, TR, UI, _threads_preamble
 from .corners import check_form as _form
 from .corners import form_from_env
-from .benches import write_result
+from .benches import write_detail, write_result
 from .errors import IbrisError
 from .eye import PRBS7_PERIOD, eye, prbs7, pwl
 from .paths import BUILD, ROOT, SIM, atomic_write
@@ -76,10 +75,6 @@ def _deck(name: str, **subst: str) -> str:
             raise IbrisError(f"{name}.spice: no {{{k}}} placeholder")
         text = text.replace("{" + k + "}", v)
     return text
-
-
-def _save(bench: str, point: str, detail: dict) -> None:
-    atomic_write(BUILD / "run" / bench / point / "measured.json", json.dumps(detail, indent=1, default=float) + "\n")
 
 
 def _union(*sets: str, form: str) -> list[str]:
@@ -261,16 +256,16 @@ def eye_prbs7(points: list[str] | None = None, form: str = "short", workers: int
                   "worst": worst, "per_cm": eye_cm}
         if p in power_points:
             write_result("tb_power", p, {"power": worst["power"]["value"]})
-            _save("tb_power", p, {"form": form, "measured_in": "tb_eye_prbs7", "power_mw": worst["power"]["value"],
+            write_detail("tb_power", p, {"form": form, "measured_in": "tb_eye_prbs7", "power_mw": worst["power"]["value"],
                                   "worst_cm": worst["power"]["cm"],
                                   "per_cm": {k: v["power_mw"] for k, v in eye_cm.items()}})
         if sens_cm is not None:
             s = worst["sensitivity"]
             write_result("tb_sensitivity", p, {"sensitivity": s["value"]})
-            _save("tb_sensitivity", p, {"form": form, "measured_in": "tb_eye_prbs7", "sens_mv": s["value"],
+            write_detail("tb_sensitivity", p, {"form": form, "measured_in": "tb_eye_prbs7", "sens_mv": s["value"],
                                         "worst_cm": s["cm"], "per_cm": sens_cm})
             detail["sensitivity"] = {"sens_mv": s["value"], "worst_cm": s["cm"], "per_cm": sens_cm}
-        _save("tb_eye_prbs7", p, detail)
+        write_detail("tb_eye_prbs7", p, detail)
         out[p] = detail
     _RAN.add((form, str(BUILD)))
     return out
@@ -319,7 +314,7 @@ def kickback(points: list[str] | None = None, form: str = "short", workers: int 
         worst = max(dev.values())
         write_result("tb_kickback", p, {"kickback": worst})
         detail = {"form": form, "t_decision_ns": tc * 1e9, "glitch_mv": dev, "ramp_ns": tramp * 1e9}
-        _save("tb_kickback", p, detail)
+        write_detail("tb_kickback", p, detail)
         out[p] = detail
     return out
 
@@ -377,7 +372,7 @@ def supply_step(points: list[str] | None = None, form: str = "short", workers: i
         write_result("tb_supply_step", p, {"supply_step": worst})
         detail = {"form": form, "recovery_ns": [1e9 * r for r in rec], "wrong_bits": wrong,
                   "pre_step_errors": e.errors, "latency_ns": 1e9 * e.latency}
-        _save("tb_supply_step", p, detail)
+        write_detail("tb_supply_step", p, detail)
         out[p] = detail
     return out
 
@@ -531,18 +526,12 @@ def offset_mc(points: list[str] | None = None, form: str = "short", n: int | Non
                   "codes": {str(k): v for k, v in codes.items()},
                   # a code at either end means the DAC ran out of range for that sample
                   "codes_at_end": sum(c in (0, (1 << OS_BITS) - 1) for v in codes.values() for c in v)}
-        _save(bench, p, detail)
+        write_detail(bench, p, detail)
         out[p] = detail
     return out
 
 
 # ------------------------------------------------------------------ registry helpers (ibris.benches)
-
-def _cpu_s() -> float:
-    """CPU seconds of this process and of its finished children (the ngspice processes)."""
-    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
-
 
 def _lane_lines(found: dict) -> list[str]:
     lines = []
@@ -562,7 +551,7 @@ def _lane_lines(found: dict) -> list[str]:
 
 def run_bench(name: str, workers: int | None = None):
     form = form_from_env()
-    start, cpu0 = time.monotonic(), _cpu_s()
+    start, cpu0 = time.monotonic(), engine.cpu_seconds()
     if name == "tb_eye_prbs7":
         yield from _lane_lines(eye_prbs7(form=form, workers=workers))
     elif name == "tb_sensitivity":
@@ -588,4 +577,4 @@ def run_bench(name: str, workers: int | None = None):
     else:
         raise IbrisError(f"unknown lane bench '{name}'")
     yield (f"  ({name}, {form} form: {time.monotonic() - start:.1f} s wall, "
-           f"{_cpu_s() - cpu0:.0f} CPU-s)")
+           f"{engine.cpu_seconds() - cpu0:.0f} CPU-s)")

@@ -51,7 +51,7 @@ from . import bench_lane as lane
 from . import corners as cornerlib
 from . import engine
 from .bench_ctle import CM_NOM, SETTLE, STEP, TAIL, TMAX, TR, UI
-from .benches import write_result
+from .benches import write_detail, write_result
 from .corners import check_form as _form
 from .corners import form_from_env
 from .errors import IbrisError
@@ -442,7 +442,7 @@ def eye_mc(points: list[str] | None = None, form: str = "short", workers: int | 
         write_result(BENCH, p, {ROW: r["summary"]["yield_pct"]})
         detail = {k: v for k, v in r.items()}
         detail["form"] = form
-        atomic_write(BUILD / "run" / BENCH / p / "measured.json", json.dumps(detail, indent=1, default=float) + "\n")
+        write_detail(BENCH, p, detail)
         out[p] = detail
     return out
 
@@ -544,7 +544,7 @@ def eye_fast(points: list[str] | None = None, workers: int | None = None) -> dic
         detail = {"rate_gbps": 1e-9 / UI_FAST, "amp_v": AMP, "nbits": nbits, "eye_lat_mv": 1e3 * lat.height,
                   "width_lat_ui": lat.width, "errors_lat": lat.errors, "width_out_ui": o.width,
                   "errors": o.errors, "latency_ns": 1e9 * o.latency}
-        atomic_write(BUILD / "run" / FAST_BENCH / p / "measured.json", json.dumps(detail, indent=1) + "\n")
+        write_detail(FAST_BENCH, p, detail)
         out[p] = detail
     atomic_write(BUILD / "run" / FAST_BENCH / "summary.json", json.dumps(out, indent=1) + "\n")
     return out

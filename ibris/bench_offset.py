@@ -43,8 +43,6 @@ the seed and its index only (not on the worker count). Workers (processes) are c
 """
 from __future__ import annotations
 
-import json
-import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -53,10 +51,10 @@ import numpy as np
 from . import corners as cornerlib
 from . import engine
 from .bench_lane import OS_MID, code_bits
-from .benches import write_result
+from .benches import write_detail, write_result
 from .corners import check_form, form_from_env
 from .errors import IbrisError
-from .paths import BUILD, SIM, atomic_write
+from .paths import BUILD, SIM
 
 BENCH = "tb_offset_lane"
 DECK = SIM / "rx_lane" / f"{BENCH}.spice"
@@ -285,10 +283,6 @@ def run_batch(point: str, b: int, idx: list[int], seed: int, cms) -> list[dict]:
         return out
 
 
-def _save(point: str, detail: dict) -> None:
-    atomic_write(BUILD / "run" / BENCH / point / "measured.json", json.dumps(detail, indent=1, default=float) + "\n")
-
-
 def offset_lane(points: list[str] | None = None, form: str = "short", n: int | None = None, seed: int = SEED,
                 write: bool = True, workers: int | None = None, cms=None) -> dict:
     """The untrimmed input offset at `out` (module docstring): {corner: detail}; the row value per corner
@@ -316,7 +310,7 @@ def offset_lane(points: list[str] | None = None, form: str = "short", n: int | N
                               for s in samples]}
         if write:                   # the result for the checker and the detail beside the run folder
             write_result(BENCH, p, {"offset": detail["offset_mv"]})
-            _save(p, detail)
+            write_detail(BENCH, p, detail)
         out[p] = detail
     return out
 
@@ -327,16 +321,11 @@ def run_bench(name: str, workers: int | None = None):
         raise IbrisError(f"unknown offset bench '{name}'")
     form = form_from_env()
     start = time.monotonic()
-    cpu0 = _cpu()
+    cpu0 = engine.cpu_seconds()
     for p, d in offset_lane(form=form, workers=workers).items():
         w = d["per_cm"][str(d["worst_cm"])]
         yield (f"{BENCH} {p}: 3-sigma+|mean| {d['offset_mv']:.1f} mV at CM {d['worst_cm']:g} V, "
                f"{d['worst_direction']} (hysteresis {w['hysteresis']['mean']:.1f} mV; {d['n']} samples, "
                f"seed {d['seed']})")
-    yield f"  ({name}, {form} form: {time.monotonic() - start:.1f} s wall, {_cpu() - cpu0:.1f} s CPU)"
+    yield f"  ({name}, {form} form: {time.monotonic() - start:.1f} s wall, {engine.cpu_seconds() - cpu0:.1f} s CPU)"
 
-
-def _cpu() -> float:
-    """CPU seconds of this process and of its finished children (the ngspice processes)."""
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime

@@ -25,6 +25,14 @@ def write_result(bench: str, corner: str, values: dict[str, float]) -> Path:
     return path
 
 
+def write_detail(bench: str, point: str, detail: dict) -> Path:
+    """A bench's full figures at one corner, beside the engine's run folder:
+    build/run/<bench>/<point>/measured.json (atomic; numpy scalars written as floats)."""
+    path = BUILD / "run" / bench / point / "measured.json"
+    atomic_write(path, json.dumps(detail, indent=1, default=float) + "\n")
+    return path
+
+
 def _channel(jobs: int | None) -> Iterator[str]:
     from . import channel
 

@@ -96,7 +96,7 @@ def _layout_lines(cell: str) -> list[str]:
     folder = BUILD / "layout" / cell
     lay = _load_check(folder / "layout.json", "`make layout`")
     if lay is None:
-        return [f"Not built in this build (`make layout drc lvs`): the area row above is then missing, "
+        return ["Not built in this build (`make layout drc lvs`): the area row above is then missing, "
                 "and fails."]
     verdict = {k: _load_check(folder / f"{k}.json", f"`make {k}`") for k in ("drc", "lvs")}
     said = ", ".join(f"{k.upper()} {'clean' if v and v.get('ok') else ('not run' if v is None else 'NOT clean')}"

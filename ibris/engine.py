@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -216,6 +217,13 @@ def run_corner(bench: str, point: str, deck: str, jobs: list[Job], mismatch: boo
         if preamble:
             cr.send(preamble, "preamble")
         return {j.name: cr.run(j) for j in jobs}
+
+
+def cpu_seconds() -> float:
+    """CPU seconds of this process and of its finished children (the ngspice processes): a bench's
+    report line gives its CPU time beside its wall time, which on a loaded machine says more."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def workers_for(workers: int | None, n: int | None = None) -> int:

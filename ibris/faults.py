@@ -98,7 +98,8 @@ def child(name: str) -> None:
 
 def judge(name: str) -> dict:
     """Whether the fault's run violates its row: values measured, worst margin."""
-    row = spec.load().row(FAULTS[name][0])
+    sp = spec.load()
+    row = sp.row(FAULTS[name][0])
     res = _folder(name) / "results" / row.bench
     vals = {}
     for f in sorted(res.glob("*.json")) if res.is_dir() else []:
@@ -113,7 +114,7 @@ def judge(name: str) -> dict:
     # a row that already fails without the plant (on the unmet list) cannot tell the plant from the
     # design: the plant counts only where it makes the row worse than the list's own figure there
     from . import unmet
-    listed = unmet.load(spec=spec.load()).figure(row.id, "sch")
+    listed = unmet.load(spec=sp).figure(row.id, "sch")
     if caught and listed is not None and worst in listed.values:
         caught = row.limit.margin(vals[worst]) < row.limit.margin(listed.values[worst]) - 1e-9
     return {"fault": name, "row": row.id, "caught": caught, "values": vals, "worst": worst,

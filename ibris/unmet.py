@@ -123,7 +123,7 @@ def load(path: Path | str | None = None, spec: Spec | None = None) -> Unmet:
             raise fail(where, sorted(extra)[0], "unknown field")
         row = text(raw, where, "row")
         if row_ids is not None and row not in row_ids:
-            raise fail(where, "row", f"no such row in the spec")
+            raise fail(where, "row", "no such row in the spec")
         view = text(raw, where, "view")
         if view not in VIEWS:
             raise fail(where, "view", f"must be one of {', '.join(VIEWS)}")

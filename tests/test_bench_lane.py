@@ -158,6 +158,7 @@ def fake_lane(tmp_path, monkeypatch):
     monkeypatch.setattr(engine, "expand", lambda deck: deck)
     monkeypatch.setattr(bl, "BUILD", tmp_path / "build")
     monkeypatch.setattr(benches, "RESULTS", tmp_path / "build" / "results")
+    monkeypatch.setattr(benches, "BUILD", tmp_path / "build")                 # the detail files (write_detail)
     monkeypatch.setenv("IBRIS_FORM", "short")
     FakeLane.opened, FakeLane.jobs, FakeLane.fail_at, FakeLane.cm_shift = [], [], None, 0.0
     return tmp_path / "build"
